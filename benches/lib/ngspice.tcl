@@ -1,0 +1,137 @@
+namespace eval ngspice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+
+    # corner libraries used when no sign-off header is given
+    variable corners {
+        tt {mos tt res typ cap typ hbt typ dio tt temp 25 vdd 1.2 vddq 1.2}
+        ss {mos ss res wcs cap wcs hbt wcs dio ss temp 125 vdd 1.14 vddq 1.14}
+        ff {mos ff res bcs cap bcs hbt bcs dio ff temp -40 vdd 1.26 vddq 1.26}
+    }
+}
+
+proc ngspice::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ngspice::spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ngspice::corner_header {corner} {
+    variable corners
+    variable pdk_root
+    if {![dict exists $corners $corner]} {
+        error "unknown corner '$corner'"
+    }
+    set c [dict get $corners $corner]
+    set models $pdk_root/ihp-sg13g2/libs.tech/ngspice/models
+    set text "* $corner\n"
+    append text ".lib $models/cornerMOSlv.lib mos_[dict get $c mos]\n"
+    append text ".lib $models/cornerMOShv.lib mos_[dict get $c mos]\n"
+    append text ".lib $models/cornerRES.lib res_[dict get $c res]\n"
+    append text ".lib $models/cornerCAP.lib cap_[dict get $c cap]\n"
+    append text ".lib $models/cornerHBT.lib hbt_[dict get $c hbt]\n"
+    append text ".lib $models/cornerDIO.lib dio_[dict get $c dio]\n"
+    append text ".include $models/sg13g2_bondpad.lib\n"
+    append text ".option seed=1\n"
+    append text ".temp [dict get $c temp]\n"
+    append text ".param vdd=[dict get $c vdd]\n"
+    append text ".param vddq=[dict get $c vddq]\n"
+    return $text
+}
+
+proc ngspice::corner {} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} { return $::env(SIGNOFF_CORNER) }
+    if {[info exists ::env(HYDAS_CORNER)]} { return $::env(HYDAS_CORNER) }
+    return tt
+}
+
+# the sign-off header where signoff runs the bench, else the corner's own
+proc ngspice::header {} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        return [slurp $::env(SIGNOFF_HEADER)]
+    }
+    return [corner_header [corner]]
+}
+
+proc ngspice::cells {} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        return [slurp $::env(SIGNOFF_NETLIST)]
+    }
+    set paths [lsort [glob -nocomplain $root/build/cells/*.spice]]
+    if {![llength $paths]} {
+        error "no cell netlists in build/cells: run 'make netlists'"
+    }
+    set text ""
+    foreach path $paths { append text [slurp $path] "\n" }
+    return $text
+}
+
+proc ngspice::param {name} {
+    if {[info exists ::env(SIGNOFF_[string toupper $name])]} {
+        return $::env(SIGNOFF_[string toupper $name])
+    }
+    variable corners
+    return [dict get [dict get $corners [corner]] $name]
+}
+
+# Writes folder/run.sp from the deck with header, parameters and cells, runs
+# ngspice on one thread and returns the "name = value" lines as a dict.
+proc ngspice::run {deck folder {params {}}} {
+    variable root
+    variable pdk_root
+    file mkdir $folder
+    set lines [split [slurp $deck] "\n"]
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] "\n"]
+
+    set text "$title\n[header]\n"
+    dict for {name value} $params { append text ".param $name=$value\n" }
+    append text [cells] "\n" $body "\n"
+    spit $folder/run.sp $text
+
+    set init [slurp $pdk_root/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+    spit $folder/.spiceinit "$init\nset num_threads=1\n"
+    foreach link {lane benches} {
+        if {![file exists $folder/$link]} { file link -symbolic $folder/$link $root/$link }
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK_ROOT) $pdk_root
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    set log [slurp $folder/run.log]
+    if {$failed} {
+        error "ngspice failed on $deck in $folder: $message"
+    }
+    foreach pattern {{^Error} {^\s*Error:} {could not find a valid modelname} {simulation\(s\) aborted} {measure .* failed} {Unknown model}} {
+        if {[regexp -line -nocase -- $pattern $log match]} {
+            error "ngspice reported '$match' on $deck in $folder"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# fails when a figure the caller relies on was not printed
+proc ngspice::require {figures names context} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$context printed no figure '$name'"
+        }
+    }
+}

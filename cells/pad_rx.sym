@@ -1,0 +1,20 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -54 -80 0 0 0.3 0.3 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=PAD dir=inout}
+L 7 130 -30 150 -30 {}
+T {PAD} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=VTT dir=inout}
+L 7 130 -10 150 -10 {}
+T {VTT} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VDDQ dir=inout}
+L 7 130 10 150 10 {}
+T {VDDQ} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VSS dir=inout}
+L 7 130 30 150 30 {}
+T {VSS} 125 26 0 1 0.2 0.2 {}

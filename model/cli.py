@@ -1,0 +1,125 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import lane_check, stimulus
+from model.link import LinkModel, UI
+from model.measure import subeye_heights
+
+
+def say(name, value):
+    if isinstance(value, float):
+        value = f"{value:.6g}"
+    print(f"{name} = {value}")
+
+
+def controls(arguments):
+    if arguments.codes:
+        codes = json.loads(Path(arguments.codes).read_text())
+        stimulus.write_controls(arguments.folder, codes["boost"], codes["delay"], np.array(codes["dac_codes"]))
+    else:
+        stimulus.write_controls(arguments.folder, arguments.boost, arguments.delay)
+
+
+def sources(arguments):
+    stimulus.write_lane_sources(arguments.folder, arguments.count, arguments.start, arguments.vdd)
+
+
+def train(arguments):
+    from model import training
+    work = Path(arguments.work)
+    link = LinkModel.from_folder(work)
+    say("model_clock_delay_code0_ps", link.clock_delay_s[0] * 1e12)
+    say("model_symbol_shift", link.shift)
+
+    result = training.train(link)
+    best = training.exhaustive(link)
+    say("model_train_boost", result.boost)
+    say("model_train_delay", result.delay)
+    say("model_train_worst_margin_codes", result.worst_margin)
+    say("model_exhaustive_worst_margin_codes", best)
+    say("model_train_word_clocks", result.word_clocks)
+    say("model_train_evaluations", result.evaluations)
+    shortfall = 100.0 * (best - result.worst_margin) / best if best > 0 else float("nan")
+    say("model_train_shortfall_pct", shortfall)
+
+    heights = subeye_heights(link.sample(result.boost, result.delay), link.symbols)
+    for level in range(3):
+        say(f"model_subeye_height_mv_{level}", float(heights[level]))
+    codes = {"boost": int(result.boost), "delay": int(result.delay),
+             "dac_codes": np.asarray(result.dac_codes).astype(int).tolist(),
+             "model_heights_mv": heights.tolist(),
+             "worst_margin": int(result.worst_margin), "exhaustive": int(best)}
+    (work / "codes.json").write_text(json.dumps(codes, indent=1))
+    (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
+
+
+def check(arguments):
+    work = Path(arguments.work)
+    blocks = json.loads((work / "blocks.json").read_text())
+    codes = json.loads((work / "codes.json").read_text())
+    vdd, vddq = blocks["vdd"], blocks["vddq"]
+    table = lane_check.read_lane(work / "lane" / "lane.txt")
+
+    window_start = arguments.start + 24 * UI
+    window_stop = window_start + 127 * UI
+    edges, words = lane_check.demux_words(table, vdd, arguments.word_sample_ps * 1e-12)
+    errors, shift, bank_first, bubbles = lane_check.compare(edges, words, window_start + arguments.latency_ns * 1e-9)
+    say("symbol_errors", errors)
+    say("symbols", 127)
+    say("thermometer_bubbles", bubbles)
+    say("word_rotation", shift)
+    say("first_bank", bank_first)
+
+    heights, widths, scan, _, _ = lane_check.lane_eye(table, vdd, window_start, window_stop,
+                                                      blocks.get("aperture_ps", 0.0) * 1e-12)
+    for level in range(3):
+        say(f"subeye_height_mv_{level}", float(heights[level]))
+        say(f"subeye_width_ui_{level}", float(widths[level]))
+    say("subeye_height_mv", float(heights.min()))
+    say("subeye_width_ui", float(widths.min()))
+    np.savetxt(work / "eye_scan.txt", scan, header="shift_ui height0_mv height1_mv height2_mv")
+
+    say("energy_pj_per_bit", lane_check.lane_energy(table, vdd, vddq, window_start, window_stop))
+    say("model_error_pct", lane_check.model_error_pct(codes["model_heights_mv"], heights))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.cli")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("controls")
+    command.add_argument("folder")
+    command.add_argument("--boost", type=int, default=0)
+    command.add_argument("--delay", type=int, default=0)
+    command.add_argument("--codes")
+    command.set_defaults(run=controls)
+
+    command = commands.add_parser("sources")
+    command.add_argument("folder")
+    command.add_argument("--count", type=int, required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.set_defaults(run=sources)
+
+    command = commands.add_parser("train")
+    command.add_argument("work")
+    command.set_defaults(run=train)
+
+    command = commands.add_parser("check")
+    command.add_argument("work")
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--word-sample-ps", type=float, default=200.0)
+    command.add_argument("--latency-ns", type=float, default=4.0)
+    command.set_defaults(run=check)
+
+    arguments = parser.parse_args(argv)
+    arguments.run(arguments)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+import numpy as np
+
+from model import measure
+from model.link import UI, read_table
+from model.measure import MeasurementError
+from model.prbs import gray_symbols, PERIOD
+
+BIT_RATE = 2 / UI
+
+
+def demux_words(table, vdd, sample_before):
+    """Slicer decisions per bank and level from the demux outputs, read
+    sample_before seconds ahead of each rising CK250 edge. Returns the edge
+    times and an array (edges, 2, 3, 4) with Q0 (oldest) first."""
+    time = table["time"]
+    edges = measure.rising_edges(time, table["v(ck250)"], vdd / 2)
+    edges = edges[edges - sample_before > time[0]]
+    if edges.size < 2:
+        raise MeasurementError("CK250 has fewer than two rising edges")
+    words = np.empty((edges.size, 2, 3, 4), dtype=int)
+    for bank in range(2):
+        for level in range(3):
+            for slot in range(4):
+                wave = table[f"v(q{bank}{level}_{slot})"]
+                words[:, bank, level, slot] = np.interp(edges - sample_before, time, wave) > vdd / 2
+    return edges, words
+
+
+def symbol_stream(words, bank_first):
+    """Symbols in time order: within a word Q0 to Q3 of each bank, the banks
+    interleaved, bank_first taking the earlier UI of each pair."""
+    other = 1 - bank_first
+    decisions = []
+    for word in words:
+        for slot in range(4):
+            decisions.append(word[bank_first, :, slot])
+            decisions.append(word[other, :, slot])
+    return measure.decode_thermometer(np.array(decisions).T)
+
+
+def compare(edges, words, start, count=PERIOD):
+    """Symbol errors over count symbols decoded from words whose edge lies
+    after start, at the best word rotation and bank order, as the logic's
+    align step finds them."""
+    sent = gray_symbols(PERIOD)
+    late = words[edges > start]
+    best = None
+    for bank_first in (0, 1):
+        symbols, bubbles = symbol_stream(late, bank_first)
+        if symbols.size < count:
+            raise MeasurementError(f"{symbols.size} symbols decoded after the preamble, {count} needed")
+        shift, errors = measure.align(symbols[:count], sent)
+        if best is None or errors < best[0]:
+            best = (errors, shift, bank_first, bubbles)
+    return best
+
+
+def sampling_instants(table, vdd, start, stop, aperture):
+    time = table["time"]
+    instants = np.concatenate([measure.rising_edges(time, table["v(clk0)"], vdd / 2),
+                               measure.rising_edges(time, table["v(clk1)"], vdd / 2)])
+    instants = np.sort(instants) + aperture
+    return instants[(instants > start) & (instants < stop)]
+
+
+def lane_eye(table, vdd, start, stop, aperture=0.0):
+    """Sub-eye heights (mV) and widths (UI) at the slicer inputs, at the
+    bank clocks' own sampling instants."""
+    instants = sampling_instants(table, vdd, start, stop, aperture)
+    if instants.size < PERIOD:
+        raise MeasurementError(f"only {instants.size} sampling instants in the window")
+    spacing = np.diff(instants)
+    if np.any(spacing < 0.6 * UI) or np.any(spacing > 1.4 * UI):
+        raise MeasurementError("bank clocks do not alternate once a UI")
+    wave = table["vdiff"] * 1e3
+    samples = measure.interpolate(table["time"], wave, instants)
+    shift = measure.align_samples(samples, gray_symbols(PERIOD))
+    labels = gray_symbols(PERIOD)[(np.arange(instants.size) + shift) % PERIOD]
+    heights, widths, scan = measure.subeye_scan(table["time"], wave, instants, labels, UI)
+    return heights, widths, scan, instants, labels
+
+
+def lane_energy(table, vdd, vddq, start, stop):
+    time = table["time"]
+    supplies = [(np.full(time.size, vdd), table["idd"]), (np.full(time.size, vddq), table["iddq"])]
+    return measure.energy_per_bit(time, supplies, start, stop, BIT_RATE)
+
+
+def model_error_pct(model_heights, lane_heights):
+    """Largest difference between model and transistor sub-eye heights, as a
+    share of the transistor height."""
+    model_heights = np.asarray(model_heights, dtype=float)
+    lane_heights = np.asarray(lane_heights, dtype=float)
+    if model_heights.shape != (3,) or lane_heights.shape != (3,):
+        raise MeasurementError("three sub-eye heights are needed from each side")
+    if np.any(lane_heights <= 0):
+        raise MeasurementError("a transistor sub-eye is closed, so agreement is undefined")
+    return float(np.max(np.abs(model_heights - lane_heights) / lane_heights) * 100)
+
+
+def read_lane(path):
+    table = read_table(path)
+    needed = ["time", "vdiff", "v(clk0)", "v(clk1)", "v(ck250)", "idd", "iddq"]
+    needed += [f"v(q{bank}{level}_{slot})" for bank in range(2) for level in range(3) for slot in range(4)]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise MeasurementError(f"{path}: no column {missing[0]}")
+    return table

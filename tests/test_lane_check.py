@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from model import lane_check
+from model.link import UI
+from model.measure import MeasurementError
+from model.prbs import gray_symbols, thermometer
+
+VDD = 1.2
+
+
+def synthetic_lane(symbols, bank_first=0, flip=()):
+    """Demux outputs as a 250 MHz word clock would present them: each CK250
+    period carries eight UIs, the earlier UI of each pair in bank_first."""
+    decisions = thermometer(symbols)
+    for index in flip:
+        decisions[1, index] ^= 1
+    words = len(symbols) // 8
+    step = 10e-12
+    time = np.arange(0, (words + 1) * 8 * UI, step)
+    table = {"time": time, "v(ck250)": np.where((time % (8 * UI)) < 4 * UI, VDD, 0.0)}
+    for bank in range(2):
+        for level in range(3):
+            for slot in range(4):
+                wave = np.zeros(time.size)
+                for word in range(words):
+                    index = word * 8 + 2 * slot + (0 if bank == bank_first else 1)
+                    # valid through the word before the next rising edge
+                    window = (time >= word * 8 * UI + 2 * UI) & (time < (word + 1) * 8 * UI + 2 * UI)
+                    wave[window] = decisions[level, index] * VDD
+                table[f"v(q{bank}{level}_{slot})"] = wave
+    return table
+
+
+def test_clean_stream_has_no_errors():
+    symbols = np.resize(gray_symbols(127), 8 * 40)
+    table = synthetic_lane(symbols)
+    edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
+    errors, shift, bank_first, bubbles = lane_check.compare(edges, words, 0.0)
+    assert errors == 0 and bubbles == 0 and bank_first == 0
+
+
+def test_bank_order_is_found():
+    symbols = np.resize(gray_symbols(127), 8 * 40)
+    table = synthetic_lane(symbols, bank_first=1)
+    edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
+    errors, _, bank_first, _ = lane_check.compare(edges, words, 0.0)
+    assert errors == 0 and bank_first == 1
+
+
+def test_flipped_decisions_are_counted():
+    symbols = np.resize(gray_symbols(127), 8 * 40)
+    table = synthetic_lane(symbols, flip=(100, 101, 150))
+    edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
+    errors, _, _, bubbles = lane_check.compare(edges, words, 8 * UI * 10)
+    assert errors == 3
+    assert bubbles >= 1
+
+
+def test_too_few_symbols_fails():
+    symbols = np.resize(gray_symbols(127), 8 * 10)
+    table = synthetic_lane(symbols)
+    edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        lane_check.compare(edges, words, 0.0)
+
+
+def test_model_error_either_order():
+    assert lane_check.model_error_pct([40, 50, 60], [50, 50, 50]) == pytest.approx(20)
+    assert lane_check.model_error_pct([50, 50, 50], [40, 50, 60]) == pytest.approx(25)
+    assert lane_check.model_error_pct([100, 50, 50], [50, 50, 50]) == pytest.approx(100)
+    with pytest.raises(MeasurementError):
+        lane_check.model_error_pct([40, 50, 60], [50, -1, 50])
+    with pytest.raises(MeasurementError):
+        lane_check.model_error_pct([40, 50], [50, 50, 50])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "lane.txt"
+    path.write_text("time vdiff\n0 0\n1e-12 0\n2e-12 0\n")
+    with pytest.raises(MeasurementError):
+        lane_check.read_lane(path)
