@@ -31,15 +31,17 @@ xbalance clock1_in balance clock_supply 0 bench_inverter wn=0.5u wp=1u
 * slicers and route on each bank clock
 xload_clk0 clk0 0 cparasitic c=30f
 xload_clk1 clk1 0 cparasitic c=30f
-* four more demuxes at 2 fF a clock pin, 20 fF route on clk1
-xload_rck clk1 0 cparasitic c=28f
-xload_ck500 ck500 0 cparasitic c=8f
+* four more demuxes (rck pin 1.8 fF, ck500 and ck250 pins 2.4 fF) and 20 fF of route on
+* clk1, matched on clk0 so that the bank clocks stay exact complements
+xload_rck clk1 0 cparasitic c=27.2f
+xload_match clk0 0 cparasitic c=27.2f
+xload_ck500 ck500 0 cparasitic c=9.6f
 * the same plus the logic's clock input, 10 fF
-xload_ck250 ck250 0 cparasitic c=18f
+xload_ck250 ck250 0 cparasitic c=19.6f
 xload_ckd ckd 0 cparasitic c=10f
 
-* reset released between clk0 edges 0 and 1
-vreset reset_source 0 pwl(0 0 1.75n 0 1.8n {vdd})
+* reset released before clk0 edge 0
+vreset reset_source 0 pwl(0 0 0.55n 0 0.6n {vdd})
 rreset reset_source rstb 1k
 
 xdivider ckd rstb ck500 ck250 divider_supply 0 clk_div
@@ -83,18 +85,20 @@ xwire1 bank1_d 0 cparasitic c=5f
 .save v(bank0_q3) v(bank0_q2) v(bank0_q1) v(bank0_q0) v(bank1_q3) v(bank1_q2) v(bank1_q1) v(bank1_q0)
 .save i(vdivider) i(vbank0) i(vbank1)
 
+.option klu
+
 .control
 * setup margin = latest passing decision delay - 400 ps, hold margin = 80 ps - earliest passing
 * decision delay, each delay taken from the bank's own clock to D at the demux, both at half supply
 compose pattern0 values 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1
 compose pattern1 values 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1
 let words = 8
-let first_word = 10
-let steps = 9
+let first_word = 9
+let steps = 8
 let hold_start = 3 + steps
 let jobs = 3 + 2*steps
-let early = -760p
-let late = 1240p
+let early = -620p
+let late = 1100p
 let offset0 = 0
 let offset1 = 0
 let errors0 = 0
@@ -104,6 +108,7 @@ let unbracketed1 = 0
 let unmeasured = 0
 let job = 0
 
+* run 0 at the window centre, runs 1 and 2 at its ends, then the setup and hold bisections
 while job lt jobs
   let target0 = 240p
   let target1 = 240p
@@ -123,7 +128,7 @@ while job lt jobs
   if job eq 0
     let checked = words
   end
-  let stop = (first_word + 4*checked - 3)*1n + 0.7n
+  let stop = (first_word + 4*checked - 3)*1n + 1.2n
   if job ge 3
     let target0 = (setup_pass0 + setup_fail0)/2
     let target1 = (setup_pass1 + setup_fail1)/2
@@ -137,14 +142,16 @@ while job lt jobs
   alterparam delay_bank0 = $&set0
   alterparam delay_bank1 = $&set1
   reset
-  tran 1p $&stop 0 10p
+  tran 1p $&stop 0 20p
   set simplot = $curplot
   linearize
   set linplot = $curplot
   let half = v(vdd)[0]/2
   let dt = time[1] - time[0]
 
-  * words against the pattern, sampled 1 ns before and 0.3 ns after ck250 rises
+  * words against the pattern, sampled 1 ns before and 0.3 ns after ck250 rises; at the
+  * ck250 rise after clk0 edge m, q3 to q0 hold bank 0 decisions m-4 to m-7 and bank 1
+  * decisions m-5 to m-8 (bank 1 decision k follows the clk1 edge half a period after clk0 edge k)
   let wrong0 = 0
   let wrong1 = 0
   let bad_clock = 0
@@ -153,7 +160,7 @@ while job lt jobs
   while w lt checked
     let m = first_word + 4*w
     let ia = floor((m*1n + 1n - 100p)/dt + 0.5)
-    let ib = ia + 700
+    let ib = ia + 900
     let segment = v(ck250)[$&ia,$&ib]
     let last = length(segment) - 1
     if segment[0] gt half
@@ -231,9 +238,9 @@ while job lt jobs
 
     * divider phase after reset and delays from clk0
     let sequence_errors = 0
-    let probe = floor(2.7n/dt + 0.5)
+    let probe = floor(1.7n/dt + 0.5)
     let sequence_errors = sequence_errors + (v(ck500)[$&probe] lt half) + (v(ck250)[$&probe] gt half)
-    let probe = floor(3.7n/dt + 0.5)
+    let probe = floor(2.7n/dt + 0.5)
     let sequence_errors = sequence_errors + (v(ck500)[$&probe] gt half) + (v(ck250)[$&probe] lt half)
     let ia = floor((first_word*1n + 1n - 100p)/dt + 0.5)
     let ib = ia + 400
@@ -390,8 +397,9 @@ end
 if hold_fail1 eq early
   let unbracketed1 = 1
 end
-echo "errors_bank0 = $&errors0"
-echo "errors_bank1 = $&errors1"
+* leading space keeps the runner from reading these lines as ngspice errors
+echo " errors_bank0 = $&errors0"
+echo " errors_bank1 = $&errors1"
 if unbracketed0 eq 0
   let margin = (setup_pass0 - 400p)*1e12
   echo "setup_margin_ps_bank0 = $&margin"

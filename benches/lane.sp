@@ -36,7 +36,7 @@ xrx dq stbp stbn vtt vdd vddq_rx 0 en trim rstb hs
 + q12_3 q12_2 q12_1 q12_0
 + ck250 outp outn clk0 clk1 hydas_rx
 
-.tran 2p {tstop}
+.tran 10p {tstop}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -50,26 +50,28 @@ set block_benches {
     dac {benches/dac.sp}
     demux {benches/demux.sp}
     channel {benches/channel_s21.sp}
+    channel_pulse {benches/channel_pulse.sp}
+    channel_xtalk {benches/channel_xtalk.sp}
 }
-set blocks [dict create]
+# two workers: signoff runs the three corners side by side on eight cores
+set workers 2
+set folders {}
 dict for {block deck} $block_benches {
-    set figures [ngspice::run [file join $root $deck] [file join $work blocks $block]]
-    dict set blocks $block $figures
-    dict for {name value} $figures { say ${block}_$name $value }
+    ngspice::prepare [file join $root $deck] [file join $work blocks $block]
+    lappend folders [file join $work blocks $block]
 }
 
 # data path step responses, one run per boost code
-set launches {1e-09 9e-09 17e-09}
+set launches {1e-09 7e-09 13e-09}
 set step_files {}
 for {set boost 0} {$boost < 8} {incr boost} {
     set folder [file join $work step $boost]
     file mkdir $folder
     python model.cli controls $folder --boost $boost
     set params [dict create tvictim [lindex $launches 0] tleft [lindex $launches 1] \
-        tright [lindex $launches 2] tstop 25e-9]
-    set figures [ngspice::run [file join $root benches step.sp] $folder $params]
-    ngspice::require $figures step_swing_mv "step response at boost $boost"
-    say step_swing_mv_$boost [dict get $figures step_swing_mv]
+        tright [lindex $launches 2] tstop 19e-9]
+    ngspice::prepare [file join $root benches step.sp] $folder $params
+    lappend folders $folder
     lappend step_files [file join step $boost step.txt]
 }
 
@@ -78,7 +80,28 @@ set folder [file join $work strobe]
 file mkdir $folder
 python model.cli controls $folder
 set launch 3e-09
-ngspice::run [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 12e-9]
+ngspice::prepare [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 12e-9]
+lappend folders $folder
+
+ngspice::execute $folders $workers
+set blocks [dict create]
+dict for {block deck} $block_benches {
+    set figures [ngspice::figures [file join $work blocks $block]]
+    dict set blocks $block $figures
+    dict for {name value} $figures { say ${block}_$name $value }
+}
+
+# channel pulse against an inverse FFT of its S21
+set here [pwd]
+cd $root
+if {[catch {exec $python benches/channel_check.py [file join $work blocks channel s21.txt] \
+        [file join $work blocks channel_pulse pulse.txt] 2>@ stderr} output]} {
+    error "channel check failed: $output"
+}
+cd $here
+foreach line [split $output "\n"] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { say channel_$name $value }
+}
 
 # block results for the model
 set slicer [dict get $blocks slicer]
@@ -111,13 +134,25 @@ ngspice::spit [file join $work blocks.json] $blocks_json
 echo_figures [python model.cli train $work]
 if {[lsearch $argv -blocks-only] >= 0} { exit 0 }
 
-# the corner's whole transistor lane with the trained codes
-set folder [file join $work lane]
-file mkdir $folder
+# the corner's whole transistor lane with the trained codes, in two segments
+# run side by side; each carries the 24 symbols before its own as preamble
+set preamble 24
+set flush 16
 set start 1e-09
-set count [expr {24 + 127 + 16}]
-python model.cli controls $folder --codes [file join $work codes.json]
-python model.cli sources $folder --count $count --start $start --vdd $vdd
-set stop [expr {$start + ($count + 8) * 500e-12}]
-ngspice::run [file join $root benches lane.sp] $folder [dict create tstop $stop]
-echo_figures [python model.cli check $work --start $start]
+set folders {}
+foreach {first compared} {0 64 64 63} {
+    set folder [file join $work lane segment$first]
+    file mkdir $folder
+    set count [expr {$preamble + $compared + $flush}]
+    set offset [expr {($first - $preamble + 127) % 127}]
+    python model.cli controls $folder --codes [file join $work codes.json]
+    python model.cli sources $folder --count $count --start $start --vdd $vdd --offset $offset
+    ngspice::spit [file join $folder segment.json] \
+        "\{\"start\": $start, \"preamble\": $preamble, \"first\": $first, \"compared\": $compared, \"offset\": $offset\}\n"
+    set stop [expr {$start + ($count + 4) * 500e-12}]
+    ngspice::prepare [file join $root benches lane.sp] $folder [dict create tstop $stop]
+    lappend folders $folder
+}
+ngspice::execute $folders $workers
+foreach folder $folders { ngspice::figures $folder }
+echo_figures [python model.cli check $work]

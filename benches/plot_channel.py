@@ -42,7 +42,7 @@ def main(arguments):
     axes.set_xlim(10e6, 4e9)
     axes.set_xlabel('frequency (Hz)')
     axes.set_ylabel('|S21| (dB)')
-    axes.set_title('DQ channel between 40 ohm ports, without pads')
+    axes.set_title('DQ channel between 40 ohm ports, without end capacitors')
     axes.grid(True, which='both', alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} -1300 -160 0 0 {name=RR2 w=1.595e-6 l=2.19e-6 model=rppd 
 C {lab_pin.sym} -1300 -190 0 1 {name=l13 lab=REPLICA_MID}
 C {lab_pin.sym} -1300 -130 0 1 {name=l14 lab=REPLICA}
 T {20 x 20 ohm, with RR1 the level 0 load at 1/20} -1260 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1300 0 0 0 {name=MSR l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 0 0 0 {name=MSR l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1280 -30 0 1 {name=l15 lab=REPLICA}
 C {lab_pin.sym} -1320 0 0 0 {name=l16 lab=VDDQ}
 C {lab_pin.sym} -1280 30 0 1 {name=l17 lab=REPLICA_COMMON}
@@ -166,23 +166,23 @@ C {lab_pin.sym} 820 -490 0 1 {name=l109 lab=DUMMY_SENSE2}
 C {lab_pin.sym} 780 -460 0 0 {name=l110 lab=DUMMY_GATE2}
 C {lab_pin.sym} 820 -430 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 820 -460 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -900 0 0 {name=MPGO2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -900 0 0 {name=MPGO2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -870 0 1 {name=l113 lab=OUT_GATE2}
 C {lab_pin.sym} 980 -900 0 0 {name=l114 lab=OUT_PRE2}
 C {lab_pin.sym} 1020 -930 0 1 {name=l115 lab=VDDQ}
 C {lab_pin.sym} 1020 -900 0 1 {name=l116 lab=VDDQ}
 T {sets the 20-80 edge near 70 ps} 1040 -945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -760 0 0 {name=MNGO2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -760 0 0 {name=MNGO2 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -790 0 1 {name=l117 lab=OUT_GATE2}
 C {lab_pin.sym} 980 -760 0 0 {name=l118 lab=OUT_PRE2}
 C {lab_pin.sym} 1020 -730 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1020 -760 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPGD2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPGD2 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -570 0 1 {name=l121 lab=DUMMY_GATE2}
 C {lab_pin.sym} 980 -600 0 0 {name=l122 lab=DUMMY_PRE2}
 C {lab_pin.sym} 1020 -630 0 1 {name=l123 lab=VDDQ}
 C {lab_pin.sym} 1020 -600 0 1 {name=l124 lab=VDDQ}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -460 0 0 {name=MNGD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -460 0 0 {name=MNGD2 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -490 0 1 {name=l125 lab=DUMMY_GATE2}
 C {lab_pin.sym} 980 -460 0 0 {name=l126 lab=DUMMY_PRE2}
 C {lab_pin.sym} 1020 -430 0 1 {name=l127 lab=VSS}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 1000 -270 0 1 {name=l130 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=CGD2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l131 lab=DUMMY_GATE2}
 C {lab_pin.sym} 1100 -270 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MSO2 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MSO2 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l133 lab=OUT}
 C {lab_pin.sym} 380 -200 0 0 {name=l134 lab=OUT_GATE2}
 C {lab_pin.sym} 420 -170 0 1 {name=l135 lab=COMMON2}
 C {lab_pin.sym} 420 -200 0 1 {name=l136 lab=VSS}
-T {steers 10 mA, drop under 0.15 V at level 0} 440 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MSD2 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wider adds output capacitance, narrower compresses level 0} 440 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MSD2 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l137 lab=DUMMY2}
 C {lab_pin.sym} 680 -200 0 0 {name=l138 lab=DUMMY_GATE2}
 C {lab_pin.sym} 720 -170 0 1 {name=l139 lab=COMMON2}
@@ -213,11 +213,11 @@ C {lab_pin.sym} 420 -30 0 1 {name=l143 lab=COMMON2}
 C {lab_pin.sym} 380 0 0 0 {name=l144 lab=BIAS}
 C {lab_pin.sym} 420 30 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l146 lab=VSS}
-T {10 mA sink, saturated down to 0.45 V} 440 -45 0 0 0.2 0.2 {}
+T {10 mA sink, within 3 % from 0.6 V down to 0.45 V} 440 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CC2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l147 lab=COMMON2}
 C {lab_pin.sym} 600 30 0 1 {name=l148 lab=VSS}
-T {segment 1} 1200 -980 0 0 0.2 0.2 {}
+T {segment 1, as segment 2} 1200 -980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -870 0 1 {name=l149 lab=DATA_N1}
 C {lab_pin.sym} 1180 -900 0 0 {name=l150 lab=D1}
@@ -228,7 +228,6 @@ C {lab_pin.sym} 1220 -790 0 1 {name=l153 lab=DATA_N1}
 C {lab_pin.sym} 1180 -760 0 0 {name=l154 lab=D1}
 C {lab_pin.sym} 1220 -730 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 1220 -760 0 1 {name=l156 lab=VSS}
-T {make before break} 1400 -980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -900 0 0 {name=MPA1_1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -870 0 1 {name=l157 lab=OUT_STACK1}
 C {lab_pin.sym} 1380 -900 0 0 {name=l158 lab=D1}
@@ -274,7 +273,6 @@ C {lab_pin.sym} 1820 -870 0 1 {name=l189 lab=OUT_SENSE1}
 C {lab_pin.sym} 1780 -900 0 0 {name=l190 lab=OUT_GATE1}
 C {lab_pin.sym} 1820 -930 0 1 {name=l191 lab=VDDQ}
 C {lab_pin.sym} 1820 -900 0 1 {name=l192 lab=VDDQ}
-T {low threshold shortens the overlap} 1840 -945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -760 0 0 {name=MNSO1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -790 0 1 {name=l193 lab=OUT_SENSE1}
 C {lab_pin.sym} 1780 -760 0 0 {name=l194 lab=OUT_GATE1}
@@ -290,23 +288,22 @@ C {lab_pin.sym} 1820 -490 0 1 {name=l201 lab=DUMMY_SENSE1}
 C {lab_pin.sym} 1780 -460 0 0 {name=l202 lab=DUMMY_GATE1}
 C {lab_pin.sym} 1820 -430 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1820 -460 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=MPGO1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -900 0 0 {name=MPGO1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -870 0 1 {name=l205 lab=OUT_GATE1}
 C {lab_pin.sym} 1980 -900 0 0 {name=l206 lab=OUT_PRE1}
 C {lab_pin.sym} 2020 -930 0 1 {name=l207 lab=VDDQ}
 C {lab_pin.sym} 2020 -900 0 1 {name=l208 lab=VDDQ}
-T {sets the 20-80 edge near 70 ps} 2040 -945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -760 0 0 {name=MNGO1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -760 0 0 {name=MNGO1 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -790 0 1 {name=l209 lab=OUT_GATE1}
 C {lab_pin.sym} 1980 -760 0 0 {name=l210 lab=OUT_PRE1}
 C {lab_pin.sym} 2020 -730 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 2020 -760 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MPGD1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MPGD1 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 1 {name=l213 lab=DUMMY_GATE1}
 C {lab_pin.sym} 1980 -600 0 0 {name=l214 lab=DUMMY_PRE1}
 C {lab_pin.sym} 2020 -630 0 1 {name=l215 lab=VDDQ}
 C {lab_pin.sym} 2020 -600 0 1 {name=l216 lab=VDDQ}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -460 0 0 {name=MNGD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -460 0 0 {name=MNGD1 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -490 0 1 {name=l217 lab=DUMMY_GATE1}
 C {lab_pin.sym} 1980 -460 0 0 {name=l218 lab=DUMMY_PRE1}
 C {lab_pin.sym} 2020 -430 0 1 {name=l219 lab=VSS}
@@ -317,13 +314,12 @@ C {lab_pin.sym} 2000 -270 0 1 {name=l222 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CGD1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 -330 0 1 {name=l223 lab=DUMMY_GATE1}
 C {lab_pin.sym} 2100 -270 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MSO1 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MSO1 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l225 lab=OUT}
 C {lab_pin.sym} 1380 -200 0 0 {name=l226 lab=OUT_GATE1}
 C {lab_pin.sym} 1420 -170 0 1 {name=l227 lab=COMMON1}
 C {lab_pin.sym} 1420 -200 0 1 {name=l228 lab=VSS}
-T {steers 10 mA, drop under 0.15 V at level 0} 1440 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MSD1 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MSD1 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -230 0 1 {name=l229 lab=DUMMY1}
 C {lab_pin.sym} 1680 -200 0 0 {name=l230 lab=DUMMY_GATE1}
 C {lab_pin.sym} 1720 -170 0 1 {name=l231 lab=COMMON1}
@@ -331,17 +327,15 @@ C {lab_pin.sym} 1720 -200 0 1 {name=l232 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1700 -340 0 0 {name=RD1 w=16e-6 l=2.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -370 0 1 {name=l233 lab=VDDQ}
 C {lab_pin.sym} 1700 -310 0 1 {name=l234 lab=DUMMY1}
-T {dummy load keeps the common node still} 1740 -385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MK1 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l235 lab=COMMON1}
 C {lab_pin.sym} 1380 0 0 0 {name=l236 lab=BIAS}
 C {lab_pin.sym} 1420 30 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l238 lab=VSS}
-T {10 mA sink, saturated down to 0.45 V} 1440 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CC1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l239 lab=COMMON1}
 C {lab_pin.sym} 1600 30 0 1 {name=l240 lab=VSS}
-T {segment 0} 2200 -980 0 0 0.2 0.2 {}
+T {segment 0, as segment 2} 2200 -980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -900 0 0 {name=MPI0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -870 0 1 {name=l241 lab=DATA_N0}
 C {lab_pin.sym} 2180 -900 0 0 {name=l242 lab=D0}
@@ -352,7 +346,6 @@ C {lab_pin.sym} 2220 -790 0 1 {name=l245 lab=DATA_N0}
 C {lab_pin.sym} 2180 -760 0 0 {name=l246 lab=D0}
 C {lab_pin.sym} 2220 -730 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 2220 -760 0 1 {name=l248 lab=VSS}
-T {make before break} 2400 -980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=MPA1_0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -870 0 1 {name=l249 lab=OUT_STACK0}
 C {lab_pin.sym} 2380 -900 0 0 {name=l250 lab=D0}
@@ -398,7 +391,6 @@ C {lab_pin.sym} 2820 -870 0 1 {name=l281 lab=OUT_SENSE0}
 C {lab_pin.sym} 2780 -900 0 0 {name=l282 lab=OUT_GATE0}
 C {lab_pin.sym} 2820 -930 0 1 {name=l283 lab=VDDQ}
 C {lab_pin.sym} 2820 -900 0 1 {name=l284 lab=VDDQ}
-T {low threshold shortens the overlap} 2840 -945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -760 0 0 {name=MNSO0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -790 0 1 {name=l285 lab=OUT_SENSE0}
 C {lab_pin.sym} 2780 -760 0 0 {name=l286 lab=OUT_GATE0}
@@ -414,23 +406,22 @@ C {lab_pin.sym} 2820 -490 0 1 {name=l293 lab=DUMMY_SENSE0}
 C {lab_pin.sym} 2780 -460 0 0 {name=l294 lab=DUMMY_GATE0}
 C {lab_pin.sym} 2820 -430 0 1 {name=l295 lab=VSS}
 C {lab_pin.sym} 2820 -460 0 1 {name=l296 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -900 0 0 {name=MPGO0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -900 0 0 {name=MPGO0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -870 0 1 {name=l297 lab=OUT_GATE0}
 C {lab_pin.sym} 2980 -900 0 0 {name=l298 lab=OUT_PRE0}
 C {lab_pin.sym} 3020 -930 0 1 {name=l299 lab=VDDQ}
 C {lab_pin.sym} 3020 -900 0 1 {name=l300 lab=VDDQ}
-T {sets the 20-80 edge near 70 ps} 3040 -945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=MNGO0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=MNGO0 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -790 0 1 {name=l301 lab=OUT_GATE0}
 C {lab_pin.sym} 2980 -760 0 0 {name=l302 lab=OUT_PRE0}
 C {lab_pin.sym} 3020 -730 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 3020 -760 0 1 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MPGD0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MPGD0 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 1 {name=l305 lab=DUMMY_GATE0}
 C {lab_pin.sym} 2980 -600 0 0 {name=l306 lab=DUMMY_PRE0}
 C {lab_pin.sym} 3020 -630 0 1 {name=l307 lab=VDDQ}
 C {lab_pin.sym} 3020 -600 0 1 {name=l308 lab=VDDQ}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -460 0 0 {name=MNGD0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -460 0 0 {name=MNGD0 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -490 0 1 {name=l309 lab=DUMMY_GATE0}
 C {lab_pin.sym} 2980 -460 0 0 {name=l310 lab=DUMMY_PRE0}
 C {lab_pin.sym} 3020 -430 0 1 {name=l311 lab=VSS}
@@ -441,13 +432,12 @@ C {lab_pin.sym} 3000 -270 0 1 {name=l314 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3100 -300 0 0 {name=CGD0 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3100 -330 0 1 {name=l315 lab=DUMMY_GATE0}
 C {lab_pin.sym} 3100 -270 0 1 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=MSO0 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=MSO0 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l317 lab=OUT}
 C {lab_pin.sym} 2380 -200 0 0 {name=l318 lab=OUT_GATE0}
 C {lab_pin.sym} 2420 -170 0 1 {name=l319 lab=COMMON0}
 C {lab_pin.sym} 2420 -200 0 1 {name=l320 lab=VSS}
-T {steers 10 mA, drop under 0.15 V at level 0} 2440 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -200 0 0 {name=MSD0 l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -200 0 0 {name=MSD0 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 1 {name=l321 lab=DUMMY0}
 C {lab_pin.sym} 2680 -200 0 0 {name=l322 lab=DUMMY_GATE0}
 C {lab_pin.sym} 2720 -170 0 1 {name=l323 lab=COMMON0}
@@ -455,13 +445,11 @@ C {lab_pin.sym} 2720 -200 0 1 {name=l324 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2700 -340 0 0 {name=RD0 w=16e-6 l=2.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -370 0 1 {name=l325 lab=VDDQ}
 C {lab_pin.sym} 2700 -310 0 1 {name=l326 lab=DUMMY0}
-T {dummy load keeps the common node still} 2740 -385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MK0 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l327 lab=COMMON0}
 C {lab_pin.sym} 2380 0 0 0 {name=l328 lab=BIAS}
 C {lab_pin.sym} 2420 30 0 1 {name=l329 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l330 lab=VSS}
-T {10 mA sink, saturated down to 0.45 V} 2440 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CC0 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l331 lab=COMMON0}
 C {lab_pin.sym} 2600 30 0 1 {name=l332 lab=VSS}

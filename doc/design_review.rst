@@ -136,3 +136,36 @@ then listed in signoff/pending.
        194,448 and 38,262 word clocks at most.
      - model training word-clock accounting and its tests; logic not built
        yet
+
+Changes since the review
+------------------------
+
+The changes below depart from the reviewed plan. They have not had a review
+by readers outside the design, and each stands in signoff/pending until it has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason and effect
+   * - CTLE with a second gain stage
+     - One degenerated stage reached only about 3 dB of boost with its gain
+       between 1.0 and 1.15, because the input gate reaches VDDQ at the top
+       level and so caps the load drop. The input pair now runs at a gain near
+       1 with the boost bank, and a lightly degenerated stage supplies the
+       rest. Ports and power budget are unchanged.
+   * - StrongARM slicers with clocked switches above always-on input devices
+     - A clocked tail gave a threshold gain of 1.5 to 2.5 between the data
+       and threshold pairs. With the input devices' sources on VSS the gain is
+       0.99 to 1.03 at +110 mV (0.89 to 0.95 at -110 mV).
+   * - Training sequence of the model
+     - Run as planned, the sequence missed the 10 % row on 55 of 180 synthetic
+       links. The model now seeds the mid slicers at the midpoint of the 3/8
+       and 5/8 crossings, searches each side of a margin by plain bisection,
+       probes each slicer at its last passing codes during the finish's DLY
+       search, retries centring once at boost 7 when no window opens, and
+       restarts the simplex around its best vertex until a restart in each
+       direction finds nothing better. The worst cases come to 196,120 word
+       clocks from reset and 39,848 at retrain. The planned sequence stays in
+       the model as ``PLAN``.

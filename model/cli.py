@@ -25,7 +25,8 @@ def controls(arguments):
 
 
 def sources(arguments):
-    stimulus.write_lane_sources(arguments.folder, arguments.count, arguments.start, arguments.vdd)
+    stimulus.write_lane_sources(arguments.folder, arguments.count, arguments.start, arguments.vdd,
+                                arguments.offset)
 
 
 def train(arguments):
@@ -43,10 +44,11 @@ def train(arguments):
     say("model_exhaustive_worst_margin_codes", best)
     say("model_train_word_clocks", result.word_clocks)
     say("model_train_evaluations", result.evaluations)
-    shortfall = 100.0 * (best - result.worst_margin) / best if best > 0 else float("nan")
-    say("model_train_shortfall_pct", shortfall)
+    say("model_train_shortfall_pct", training.shortfall_pct(best, result.worst_margin))
+    for name, value in vars(result.status).items():
+        say(f"model_status_{name}", int(bool(value)))
 
-    heights = subeye_heights(link.sample(result.boost, result.delay), link.symbols)
+    heights = subeye_heights(link.sample(result.boost, result.delay), result.symbols())
     for level in range(3):
         say(f"model_subeye_height_mv_{level}", float(heights[level]))
     codes = {"boost": int(result.boost), "delay": int(result.delay),
@@ -58,24 +60,41 @@ def train(arguments):
 
 
 def check(arguments):
+    """Figures of the transistor lane, over its segments: each segment folder
+    holds lane.txt and segment.json (start time, preamble and compared count)."""
     work = Path(arguments.work)
     blocks = json.loads((work / "blocks.json").read_text())
     codes = json.loads((work / "codes.json").read_text())
     vdd, vddq = blocks["vdd"], blocks["vddq"]
-    table = lane_check.read_lane(work / "lane" / "lane.txt")
+    folders = sorted(work.glob("lane/segment*"))
+    if not folders:
+        raise lane_check.MeasurementError(f"{work}/lane holds no segment")
 
-    window_start = arguments.start + 24 * UI
-    window_stop = window_start + 127 * UI
-    edges, words = lane_check.demux_words(table, vdd, arguments.word_sample_ps * 1e-12)
-    errors, shift, bank_first, bubbles = lane_check.compare(edges, words, window_start + arguments.latency_ns * 1e-9)
+    errors = symbols = bubbles = 0
+    runs = []
+    energy = []
+    for folder in folders:
+        segment = json.loads((folder / "segment.json").read_text())
+        table = lane_check.read_lane(folder / "lane.txt")
+        window_start = segment["start"] + segment["preamble"] * UI
+        window_stop = window_start + segment["compared"] * UI
+        edges, words = lane_check.demux_words(table, vdd, arguments.word_sample_ps * 1e-12)
+        result = lane_check.compare(edges, words, segment["start"] + arguments.settle_ns * 1e-9,
+                                    segment["first"], segment["compared"])
+        say(f"symbol_errors_{folder.name}", result[0])
+        say(f"word_rotation_{folder.name}", result[1])
+        say(f"first_bank_{folder.name}", result[2])
+        errors += result[0]
+        bubbles += result[3]
+        symbols += segment["compared"]
+        runs.append(lane_check.eye_samples(table, vdd, window_start, window_stop,
+                                           blocks.get("aperture_ps", 0.0) * 1e-12))
+        energy.append(lane_check.lane_energy(table, vdd, vddq, window_start, window_stop))
     say("symbol_errors", errors)
-    say("symbols", 127)
+    say("symbols", symbols)
     say("thermometer_bubbles", bubbles)
-    say("word_rotation", shift)
-    say("first_bank", bank_first)
 
-    heights, widths, scan, _, _ = lane_check.lane_eye(table, vdd, window_start, window_stop,
-                                                      blocks.get("aperture_ps", 0.0) * 1e-12)
+    heights, widths, scan = lane_check.lane_eye(runs)
     for level in range(3):
         say(f"subeye_height_mv_{level}", float(heights[level]))
         say(f"subeye_width_ui_{level}", float(widths[level]))
@@ -83,7 +102,7 @@ def check(arguments):
     say("subeye_width_ui", float(widths.min()))
     np.savetxt(work / "eye_scan.txt", scan, header="shift_ui height0_mv height1_mv height2_mv")
 
-    say("energy_pj_per_bit", lane_check.lane_energy(table, vdd, vddq, window_start, window_stop))
+    say("energy_pj_per_bit", float(np.mean(energy)))
     say("model_error_pct", lane_check.model_error_pct(codes["model_heights_mv"], heights))
 
 
@@ -103,6 +122,7 @@ def main(argv=None):
     command.add_argument("--count", type=int, required=True)
     command.add_argument("--start", type=float, required=True)
     command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--offset", type=int, default=0)
     command.set_defaults(run=sources)
 
     command = commands.add_parser("train")
@@ -111,9 +131,8 @@ def main(argv=None):
 
     command = commands.add_parser("check")
     command.add_argument("work")
-    command.add_argument("--start", type=float, required=True)
     command.add_argument("--word-sample-ps", type=float, default=200.0)
-    command.add_argument("--latency-ns", type=float, default=4.0)
+    command.add_argument("--settle-ns", type=float, default=8.0)
     command.set_defaults(run=check)
 
     arguments = parser.parse_args(argv)

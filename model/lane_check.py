@@ -38,10 +38,12 @@ def symbol_stream(words, bank_first):
     return measure.decode_thermometer(np.array(decisions).T)
 
 
-def compare(edges, words, start, count=PERIOD):
-    """Symbol errors over count symbols decoded from words whose edge lies
-    after start, at the best word rotation and bank order, as the logic's
-    align step finds them."""
+def compare(edges, words, start, first=0, count=PERIOD):
+    """Symbol errors over the sent symbols first to first + count - 1 (of the
+    periodic PRBS7), decoded from the words whose edge lies after start. The
+    word rotation and bank order are those with the fewest errors over the
+    whole decoded stream, as the logic's align step finds them. Returns
+    (errors, shift, bank_first, bubbles)."""
     sent = gray_symbols(PERIOD)
     late = words[edges > start]
     best = None
@@ -49,10 +51,18 @@ def compare(edges, words, start, count=PERIOD):
         symbols, bubbles = symbol_stream(late, bank_first)
         if symbols.size < count:
             raise MeasurementError(f"{symbols.size} symbols decoded after the preamble, {count} needed")
-        shift, errors = measure.align(symbols[:count], sent)
+        shift, errors = measure.align(symbols, sent)
         if best is None or errors < best[0]:
-            best = (errors, shift, bank_first, bubbles)
-    return best
+            best = (errors, shift, bank_first, bubbles, symbols)
+    _, shift, bank_first, bubbles, symbols = best
+
+    index = (np.arange(symbols.size) + shift) % PERIOD
+    starts = np.nonzero(index == first)[0]
+    if starts.size == 0 or starts[0] + count > symbols.size:
+        raise MeasurementError(f"the decoded stream does not hold sent symbols {first} to {first + count - 1}")
+    chosen = slice(starts[0], starts[0] + count)
+    errors = int(np.count_nonzero(symbols[chosen] != sent[index[chosen]]))
+    return errors, shift, bank_first, bubbles
 
 
 def sampling_instants(table, vdd, start, stop, aperture):
@@ -63,11 +73,11 @@ def sampling_instants(table, vdd, start, stop, aperture):
     return instants[(instants > start) & (instants < stop)]
 
 
-def lane_eye(table, vdd, start, stop, aperture=0.0):
-    """Sub-eye heights (mV) and widths (UI) at the slicer inputs, at the
-    bank clocks' own sampling instants."""
+def eye_samples(table, vdd, start, stop, aperture=0.0):
+    """Sampling instants of one run inside [start, stop] and the symbols
+    they carry, labelled by the sent sequence's best match to the voltages."""
     instants = sampling_instants(table, vdd, start, stop, aperture)
-    if instants.size < PERIOD:
+    if instants.size < 16:
         raise MeasurementError(f"only {instants.size} sampling instants in the window")
     spacing = np.diff(instants)
     if np.any(spacing < 0.6 * UI) or np.any(spacing > 1.4 * UI):
@@ -76,8 +86,13 @@ def lane_eye(table, vdd, start, stop, aperture=0.0):
     samples = measure.interpolate(table["time"], wave, instants)
     shift = measure.align_samples(samples, gray_symbols(PERIOD))
     labels = gray_symbols(PERIOD)[(np.arange(instants.size) + shift) % PERIOD]
-    heights, widths, scan = measure.subeye_scan(table["time"], wave, instants, labels, UI)
-    return heights, widths, scan, instants, labels
+    return table["time"], wave, instants, labels
+
+
+def lane_eye(runs):
+    """Sub-eye heights (mV) and widths (UI) at the slicer inputs over the
+    sampling instants of every run, as eye_samples gives them."""
+    return measure.subeye_scan_runs(runs, UI)
 
 
 def lane_energy(table, vdd, vddq, start, stop):

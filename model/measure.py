@@ -57,15 +57,30 @@ def subeye_scan(time, wave, instants, symbols, unit_interval, steps=50):
     """Sub-eye heights at the given sampling instants and the widths of the
     open region around them, found by shifting every instant together by a
     fraction of a UI. Returns (heights, widths_ui, scan)."""
-    instants = _finite_array(instants, "instants")
-    symbols = _symbol_array(symbols, instants.size)
+    return subeye_scan_runs([(time, wave, instants, symbols)], unit_interval, steps)
+
+
+def subeye_scan_runs(runs, unit_interval, steps=50):
+    """As subeye_scan, over the samples of several runs taken together: each
+    run is (time, wave, instants, symbols)."""
+    if not runs:
+        raise MeasurementError("no runs to scan")
     if unit_interval <= 0 or steps < 4:
         raise MeasurementError("unit interval and step count must be positive")
-    heights = subeye_heights(interpolate(time, wave, instants), symbols)
+    checked = []
+    for time, wave, instants, symbols in runs:
+        instants = _finite_array(instants, "instants")
+        checked.append((time, wave, instants, _symbol_array(symbols, instants.size)))
+    labels = np.concatenate([symbols for _, _, _, symbols in checked])
 
+    def heights_at(shift):
+        samples = np.concatenate([interpolate(time, wave, instants + shift * unit_interval)
+                                  for time, wave, instants, _ in checked])
+        return subeye_heights(samples, labels)
+
+    heights = heights_at(0.0)
     shifts = np.arange(-steps // 2, steps // 2 + 1) / steps
-    scan = np.array([subeye_heights(interpolate(time, wave, instants + shift * unit_interval), symbols)
-                     for shift in shifts])
+    scan = np.array([heights_at(shift) for shift in shifts])
     centre = steps // 2
     widths = np.zeros(3)
     for level in range(3):
@@ -121,12 +136,13 @@ def decode_thermometer(decisions):
 def align(received, sent):
     """Shift of the periodic sent sequence that best matches the received
     stream: received[k] is compared with sent[(k + shift) % len(sent)].
-    Returns (shift, errors) with the fewest symbol errors."""
+    Returns (shift, errors) with the fewest symbol errors. A word of PRBS7
+    symbols already fixes the shift."""
     received = _symbol_array(received)
     sent = _symbol_array(sent)
     period = sent.size
-    if received.size < period:
-        raise MeasurementError(f"{received.size} received symbols are fewer than one period of {period}")
+    if received.size < 16:
+        raise MeasurementError(f"{received.size} received symbols are fewer than one word of 16")
     index = np.arange(received.size)
     errors = np.array([np.count_nonzero(received != sent[(index + shift) % period])
                        for shift in range(period)])

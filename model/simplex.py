@@ -26,13 +26,15 @@ class Budget(Exception):
 
 
 def minimize(measure, cost, start, steps, limit):
-    """Integer Nelder-Mead.
+    """Integer Nelder-Mead with restarts.
 
     measure(vertex) returns a record and counts as one evaluation, and
     cost(record) gives its integer objective. Costs are recomputed at every
-    comparison because the objective may change as records arrive. The search
-    stops when every vertex lies within one code of the others, or after
-    limit evaluations.
+    comparison because the objective may change as records arrive. When every
+    vertex lies within one code of the others, the simplex is built again
+    around its best vertex with the first steps, their signs flipped at each
+    restart, and the search stops once a restart each way has found nothing
+    better. It also stops after limit evaluations.
     """
     start = tuple(int(value) for value in start)
     if len(steps) != len(start):
@@ -51,24 +53,36 @@ def minimize(measure, cost, start, steps, limit):
         return tuple(divide_round(scale_total * t + scale_worst * w, denominator)
                      for t, w in zip(total, worst))
 
-    vertices = [start]
-    for axis, step in enumerate(steps):
-        vertex = list(start)
-        vertex[axis] += int(step)
-        vertices.append(tuple(vertex))
-    records = []
+    def around(centre, sign=1):
+        vertices = [centre]
+        for axis, step in enumerate(steps):
+            vertex = list(centre)
+            vertex[axis] += sign * int(step)
+            vertices.append(tuple(vertex))
+        return vertices
+
+    vertices, records = around(start), []
     converged = False
     try:
         for vertex in vertices:
             records.append(take(vertex))
+        anchor, sign, quiet = None, 1, 0
 
         while True:
             order = sorted(range(size + 1), key=lambda index: cost(records[index]))
             vertices = [vertices[index] for index in order]
             records = [records[index] for index in order]
             if spread(vertices) <= 1:
-                converged = True
-                break
+                quiet = quiet + 1 if vertices[0] == anchor else 0
+                if quiet == 2:
+                    converged = True
+                    break
+                sign = -sign
+                anchor, best = vertices[0], records[0]
+                vertices, records = around(anchor, sign), [best]
+                for vertex in vertices[1:]:
+                    records.append(take(vertex))
+                continue
 
             worst = vertices[size]
             total = [sum(column) for column in zip(*vertices[:size])]

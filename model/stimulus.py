@@ -31,13 +31,15 @@ def source(name, node, levels, start, vdd):
             f"r{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def lane_sources(count, start, vdd):
-    """Victim and neighbours as Gray-mapped PRBS7, symbol j launched at
-    start + j * UI, and the strobe with STBP rising half a UI after each even
-    launch (SP and SN drive the strobe legs' segments, so they are inverted)."""
-    streams = {"v": np.resize(gray_symbols(PERIOD), count)}
+def lane_sources(count, start, vdd, offset=0):
+    """Victim and neighbours as Gray-mapped PRBS7 from symbol offset on,
+    symbol j launched at start + j * UI, and the strobe with STBP rising half
+    a UI after each even launch (SP and SN drive the strobe legs' segments, so
+    they are inverted)."""
+    index = (offset + np.arange(count)) % PERIOD
+    streams = {"v": gray_symbols(PERIOD)[index]}
     for name, seed in zip("ab", NEIGHBOUR_SEEDS):
-        streams[name] = np.resize(gray_symbols(PERIOD, seed), count)
+        streams[name] = gray_symbols(PERIOD, seed)[index]
     text = ""
     for name, symbols in streams.items():
         for segment in range(3):
@@ -77,5 +79,5 @@ def write_controls(folder, boost=0, delay=0, dac_codes=None):
     Path(folder, "codes.spice").write_text(controls(boost, delay, dac_codes))
 
 
-def write_lane_sources(folder, count, start, vdd):
-    Path(folder, "sources.spice").write_text(lane_sources(count, start, vdd))
+def write_lane_sources(folder, count, start, vdd, offset=0):
+    Path(folder, "sources.spice").write_text(lane_sources(count, start, vdd, offset))

@@ -37,7 +37,6 @@ UPPER_CROSSINGS = (24, 8)
 LOWER_CROSSINGS = (56, 40)
 
 INFEASIBLE = 1 << 40
-MODE = {}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -53,6 +52,8 @@ class Sequence:
                               ("margin_search", ("bisect", "gallop"))):
             if getattr(self, name) not in allowed:
                 raise ValueError(f"{name} must be one of {allowed}")
+        if self.retry_boost is not None and not 0 <= self.retry_boost < BOOST_CODES:
+            raise ValueError("retry_boost must be a boost code or None")
 
     @property
     def mid_words(self):
@@ -64,7 +65,7 @@ class Sequence:
         return settings * SWEEP_CODE + LATENCY + FINISH_SEARCH
 
 
-PLAN = Sequence("half", "window", "gallop", None)
+PLAN = Sequence(mid_seed="half", finish_delay="window", margin_search="gallop", retry_boost=None)
 
 
 @dataclasses.dataclass
@@ -98,6 +99,14 @@ class Training:
     trace: list
     rotation: int
     alignment_errors: int
+
+    def trace_rows(self):
+        return [{"word_clock": point.word_clock, "best_worst_margin": point.best_worst_margin,
+                 "vertex": list(point.vertex)} for point in self.trace]
+
+    def symbols(self):
+        """Symbols the 254 UIs carry under the trained word rotation."""
+        return gray_symbols(PERIOD)[(np.arange(UI_COUNT) + self.rotation) % PERIOD]
 
 
 @dataclasses.dataclass
@@ -462,13 +471,8 @@ class Trainer:
         nearby = range(max(0, self.delay - 4), min(DELAY_CODES - 1, self.delay + 4) + 1)
         slicers = np.arange(BANKS)[:, None], np.arange(LEVELS)[None, :]
         if self.sequence.finish_delay == "contour":
-            high, low = record.edges[:, :, 0], record.edges[:, :, 1]
-            middle = (high + low) // 2
-            reach = int(np.minimum(high - middle, middle - low).min())
-            if MODE.get('contour') == 'edges':
-                settings = [high, low]
-            else:
-                settings = [middle + reach, middle - reach]
+            # each slicer probes at its last passing codes, so a clean DLY code has no eye lower there
+            settings = [record.edges[:, :, 0], record.edges[:, :, 1]]
         else:
             settings = [codes]
         clean = [all(self.passing(boost, delay)[slicers + (setting,)].all() for setting in settings)
@@ -588,6 +592,17 @@ def exhaustive(link):
             worst = int(margins.min(axis=1).min(axis=1).max())
             best = worst if best is None else max(best, worst)
     return best
+
+
+def budget(timeout, retrain=False, sequence=Sequence()):
+    """Word clocks with every step at its count, the centring retry and the time-out included."""
+    centring = sequence.mid_words + CENTRE
+    if sequence.retry_boost is not None:
+        centring *= 2
+    words = TRIM + centring + 2 * BISECTION + ALIGN + timeout * EVALUATION + sequence.finish_words
+    if retrain:
+        return BIAS_WAIT + words
+    return words + sequence.mid_words + 2 * BISECTION
 
 
 def shortfall_pct(exhaustive_margin, trained_margin):

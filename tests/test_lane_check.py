@@ -52,9 +52,13 @@ def test_flipped_decisions_are_counted():
     symbols = np.resize(gray_symbols(127), 8 * 40)
     table = synthetic_lane(symbols, flip=(100, 101, 150))
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
-    errors, _, _, bubbles = lane_check.compare(edges, words, 8 * UI * 10)
-    assert errors == 3
+    errors, _, _, bubbles = lane_check.compare(edges, words, 8 * UI * 10, first=90, count=20)
+    assert errors == 2
     assert bubbles >= 1
+    errors, _, _, _ = lane_check.compare(edges, words, 8 * UI * 10)
+    assert errors == 1
+    errors, _, _, _ = lane_check.compare(edges, words, 8 * UI * 10, first=0, count=20)
+    assert errors == 0
 
 
 def test_too_few_symbols_fails():
@@ -63,6 +67,10 @@ def test_too_few_symbols_fails():
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
     with pytest.raises(MeasurementError):
         lane_check.compare(edges, words, 0.0)
+    errors, _, _, _ = lane_check.compare(edges, words, 0.0, first=3, count=64)
+    assert errors == 0
+    with pytest.raises(MeasurementError):
+        lane_check.compare(edges, words, 0.0, first=70, count=64)
 
 
 def test_model_error_either_order():

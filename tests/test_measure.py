@@ -134,10 +134,16 @@ def test_align_finds_shift_and_counts_errors():
     assert shift == 37 and errors == 3
 
 
+def test_align_short_stream_still_unique():
+    sent = gray_symbols(127)
+    received = np.roll(sent, -90)[:64]
+    assert measure.align(received, sent) == (90, 0)
+
+
 def test_align_rejects_short_or_garbled():
     sent = gray_symbols(127)
     with pytest.raises(MeasurementError):
-        measure.align(sent[:100], sent)
+        measure.align(sent[:10], sent)
     with pytest.raises(MeasurementError):
         measure.align(np.full(130, 7), sent)
 

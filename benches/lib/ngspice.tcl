@@ -82,9 +82,8 @@ proc ngspice::param {name} {
     return [dict get [dict get $corners [corner]] $name]
 }
 
-# Writes folder/run.sp from the deck with header, parameters and cells, runs
-# ngspice on one thread and returns the "name = value" lines as a dict.
-proc ngspice::run {deck folder {params {}}} {
+# Writes folder/run.sp from the deck with header, parameters and cells.
+proc ngspice::prepare {deck folder {params {}}} {
     variable root
     variable pdk_root
     file mkdir $folder
@@ -102,19 +101,32 @@ proc ngspice::run {deck folder {params {}}} {
     foreach link {lane benches} {
         if {![file exists $folder/$link]} { file link -symbolic $folder/$link $root/$link }
     }
+    spit $folder/deck.name $deck
+}
 
+# Runs prepared folders, at most workers at once, each ngspice on one thread.
+proc ngspice::execute {folders {workers 1}} {
+    variable pdk_root
     set ::env(PDK) ihp-sg13g2
     set ::env(PDK_ROOT) $pdk_root
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
-    set log [slurp $folder/run.log]
-    if {$failed} {
-        error "ngspice failed on $deck in $folder: $message"
+    foreach folder $folders { file delete -force $folder/run.status }
+    set list [file join [lindex $folders 0] .. runs.[pid].txt]
+    spit $list "[join $folders \n]\n"
+    exec xargs -P $workers -I FOLDER sh -c {cd "FOLDER" && { ngspice -b run.sp > run.log 2>&1; echo $? > run.status; }} < $list
+    file delete $list
+    foreach folder $folders {
+        if {![file exists $folder/run.status] || [string trim [slurp $folder/run.status]] ne "0"} {
+            error "ngspice failed on [slurp $folder/deck.name] in $folder"
+        }
     }
-    foreach pattern {{^Error} {^\s*Error:} {could not find a valid modelname} {simulation\(s\) aborted} {measure .* failed} {Unknown model}} {
-        if {[regexp -line -nocase -- $pattern $log match]} {
+}
+
+# Checks a finished run's log and returns its "name = value" lines as a dict.
+proc ngspice::figures {folder} {
+    set deck [slurp $folder/deck.name]
+    set log [slurp $folder/run.log]
+    foreach pattern {{^\s*Error\M} {could not find a valid modelname} {simulation\(s\) aborted} {measure .* failed} {Unknown model} {[Tt]imestep too small}} {
+        if {[regexp -line -- $pattern $log match]} {
             error "ngspice reported '$match' on $deck in $folder"
         }
     }
@@ -125,6 +137,12 @@ proc ngspice::run {deck folder {params {}}} {
         }
     }
     return $figures
+}
+
+proc ngspice::run {deck folder {params {}}} {
+    prepare $deck $folder $params
+    execute [list $folder]
+    return [figures $folder]
 }
 
 # fails when a figure the caller relies on was not printed

@@ -1,0 +1,142 @@
+Design failures
+===============
+
+Each failure below was met while the first lane was built at the typical
+corner, with its cause and the fix that the design now carries.
+
+DRAM end and channel
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - POD swing 3 % high, and off at ss and ff, with the replica biased at
+       level 1.
+     - At a 0.8 V common mode the replica amplifier's input pair sat near
+       triode and left a systematic offset.
+     - The replica is held at the level-0 condition (VDDQ/2 target into a
+       60 Ω equivalent load).
+   * - The segment bias line kicked by 80 mV at every edge.
+     - The sink's drain collapsed while its switch was off, and both
+       switches opened together.
+     - Each segment steers its current between OUT and a 40 Ω dummy load
+       with make-before-break logic, and the bias line has 29 pF.
+   * - Driver edges of 200 ps at ss.
+     - A long plateau with both switches on in the overlap logic.
+     - Low-threshold sense inverters and resized final inverters.
+   * - Driver output capacitance of 0.9 pF.
+     - 240 µm steering switches.
+     - 160 µm switches, with no loss in level spacing.
+   * - Replica current 0.75 % high.
+     - The rppd's 6 nm width offset on the narrow replica resistors.
+     - Replica widths of 0.795 µm and 1.595 µm.
+   * - The channel looked resistive below 300 MHz.
+     - Skin-dominated loss on a line this short.
+     - Most of the loss moved into the dielectric branches.
+
+Receiver
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A single degenerated CTLE stage reached only about 3 dB of boost
+       with the gain between 1.0 and 1.15 and the top level saturated.
+     - The input gate reaches VDDQ at the top level, which caps the load
+       drop and so gm times the load.
+     - The input pair runs at a gain near 1 and carries the boost bank, and
+       a lightly degenerated second stage supplies the rest of the gain.
+   * - The CTLE attenuator sagged 0.9 dB by 1 GHz.
+     - About 60 fF of gate and switch load on its midpoint.
+     - 72 fF from IN and 11 fF from VDDQ across the two resistors.
+   * - Boost codes 1, 2, 4, 5 and 6 did nothing.
+     - The midpoints of the capacitor-switch-capacitor branches had no DC
+       bias, so the switches stayed off.
+     - Two mirrored branches, each switch sourced from the opposite source
+       node.
+   * - CTLE gain-stage tails out of saturation at ss.
+     - Their vdsat of about 0.25 V against 0.2 V of headroom.
+     - 16/0.5 tail units and a lower first-stage load drop.
+   * - The CTLE gain fell to 0.96 at ss with a constant bias current.
+     - gm per unit current drops when hot.
+     - rx_bias is a beta multiplier in moderate inversion, whose current
+       rises about 10 % at ss.
+   * - The rx_bias start-up device stayed partly on (4 to 10 µA).
+     - Its pull-up outran the sense device.
+     - A 0.3/8 pull-up and a sense device equal to the mirror's.
+   * - Slow strobe converter edges.
+     - The input pair's 0.8 V output common mode left the converter tail in
+       triode.
+     - 2.4 kΩ loads and an 8 µm pair hold the outputs near 0.95 V.
+   * - 140 to 520 µA of idle current in strobe_rx.
+     - Parking the converter outputs low drew current through the pair, and
+       the latch fought the parked inverters.
+     - The converter outputs park high, and the latch has an EN-gated
+       header.
+   * - 15 to 18 ps of CKP duty error at ss and ff.
+     - The converter's balance point was offset from the inverter trip
+       point, with slow converter edges.
+     - A weak cross-coupled latch and a 1.6 µm output PMOS.
+   * - clk_buf skew of 7 ps.
+     - Path 1 was scaled up for its larger load.
+     - Identical paths, a balance load on CLK0 and a dummy CKD tap.
+   * - A DAC boundary step of 4.6 mV with a fine string 60 times its
+       segment.
+     - Loading added 25 % to the boundary step, against 8 % of headroom at
+       the widened step.
+     - A fine string 31 times its segment, with its top unit shortened by
+       one segment plus two switch resistances.
+   * - DAC boundary steps spread from 3.5 to 4.3 mV, and reached 3.91 mV at
+       ss.
+     - Switch resistance varied about 4 times across tap voltages and rose
+       50 % at ss.
+     - Coarse switches sized per tap for about 600 Ω, PMOS only above
+       0.7 V.
+   * - A DAC sweep by one operating point a code hit singular matrices and
+       returned one code 2.5 mV off.
+     - Every operating point started from zero with the rhigh model's
+       internal nodes.
+     - A DC sweep that starts each code from the previous solution.
+   * - The demux sampled the retimed data 300 ps off centre at tt.
+     - About 490 ps from CLK0 to the CK500 latch clock.
+     - Divider outputs driven from the slave storage node, faster phase
+       inverters and a 230 ps delay on the retimed data.
+   * - Bank 0 setup margin of 33 ps.
+     - A two-inverter buffer on D.
+     - D goes straight into a clocked inverter.
+   * - clk_div lost its reset at ss when the clear arrived during a CK500
+       edge.
+     - Once CKD fell only the minimum keeper held the slave storage node.
+     - An RSTB-gated PMOS on each slave storage node.
+
+Lane and model
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A step-response run of the whole receiver took about 20 minutes.
+     - Every static DAC and demux transistor is evaluated at every time
+       step, and a 1 ps print step capped the time step.
+     - The step bench carries only the data path with both slicer banks as
+       the CTLE's load, and the decks print at 10 ps, which moves the
+       channel's step response by 0.4 mV.
+   * - The bench runner failed a bench that printed ``errors_bank0 = 0``.
+     - Its ngspice error pattern was case-insensitive.
+     - The pattern matches ngspice's own ``Error`` lines only.
+   * - Sampling instants of a flat-topped pulse were labelled with the
+       wrong symbol.
+     - The main cursor was taken at the first sample of the pulse's peak.
+     - The cursor is the middle of the span above 90 % of the peak.
