@@ -1,7 +1,7 @@
 strobe_dly: delay of both strobe phases over all 64 codes, steps, range, duty cycle, power
 
 .param period=1n edge=40p
-.param hs=0 icbias=0
+.param hs=0
 .param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 vsupply vdd 0 {vdd}
@@ -9,7 +9,7 @@ vdrive vdrive 0 {vdd}
 vbuffer vbuf 0 {vdd}
 vss vss 0 0
 
-* complementary 1 GHz clocks through kit inverters and 5 fF of wire, about 35 ps edges
+* complementary clocks through kit inverters and 5 fF of wire, about 35 ps edges
 vclockp sourcep 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 vclockn sourcen 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
 xdrivepp ckp_in sourcep vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -35,47 +35,17 @@ xbank0 clk0 vss cparasitic c=77f
 xbank1 clk1 vss cparasitic c=98f
 xdivider ckd vss cparasitic c=5f
 
-* every code run starts the loop at its locked voltage, found by the first run
-.ic v(xdelay.bias_n)={icbias}
-
 .control
 set noaskquit
-let half = vdd/2
-set halfv = $&half
-
-* lock from power-up at code 0; the loop must hold still over the last 10 ns
-tran 10p 120n
-meas tran vlock avg v(xdelay.bias_n) from=110n to=120n
-meas tran vearly avg v(xdelay.bias_n) from=100n to=110n
-meas tran tlock when v(xdelay.bias_n)=vlock-0.005 rise=1
-let drift = abs(vlock - vearly)*1000
-if drift > 1
-  echo "Error: delay loop not locked, drift $&drift mV"
-end
-let lockns = tlock*1e9
-echo "lock_ns = $&lockns"
-echo "lock_mv = $&vlock"
-set vlockv = $&vlock
-
-* before the replicas answer, the pump runs down for half a nanosecond;
-* each code run therefore starts that much above the locked voltage
-alterparam icbias = $vlockv
-reset
-tran 10p 4n
-meas tran vstart avg v(xdelay.bias_n) from=1n to=3n
-let icset = 2*$vlockv - vstart
-set icv = $&icset
-alterparam icbias = $icv
-
 set ci = 0
-set dprev = 1.8e-9
+set dprev = 0
+set fprev = 0
 set smax = 0
-set smin = 1
+set smin = 1000
 set nonmono = 0
 set duty = 0
 set skew = 0
 set pmax = 0
-set biaserr = 0
 while $ci < 64
   let b5 = floor($ci/32)
   let b4 = floor($ci/16) - 2*floor($ci/32)
@@ -96,18 +66,38 @@ while $ci < 64
   alterparam bit1 = $s1
   alterparam bit0 = $s0
   reset
-  let tstop = 2.6e-9 + $dprev
-  set tstopv = $&tstop
-  tran 5p $tstopv
-  meas tran dr trig v(ckp_in) val=$halfv rise=2 targ v(ckp) val=$halfv rise=2
-  meas tran df trig v(ckp_in) val=$halfv fall=2 targ v(ckp) val=$halfv fall=2
-  meas tran tpf when v(ckp)=$halfv fall=2
-  meas tran tnr when v(ckn)=$halfv rise=2
+  if $ci = 0
+    tran 10p 5n
+  else
+    let tstop = 2.2e-9 + $dprev
+    set tstopv = $&tstop
+    tran 10p $tstopv
+  end
+  meas tran supply find v(vdd) at=1n
+  let half = supply/2
+  set halfv = $&half
+  meas tran tin when v(ckp_in)=$halfv rise=2
+  meas tran tinf when v(ckp_in)=$halfv fall=2
+  if $ci = 0
+*   code 0 by edge count; every later code is found next to the one before it
+    meas tran dstart trig v(ckp_in) val=$halfv rise=2 targ v(ckp) val=$halfv rise=2
+    meas tran fstart trig v(ckp_in) val=$halfv fall=2 targ v(ckp) val=$halfv fall=2
+    set dprev = $&dstart
+    set fprev = $&fstart
+  end
+  let wr = tin + $dprev - 150p
+  let wf = tinf + $fprev - 150p
+  set wrv = $&wr
+  set wfv = $&wf
+  meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
+  meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
+  meas tran tnr when v(ckn)=$halfv rise=1 td=$wfv
   meas tran isup avg i(vsupply) from=1n to=2n
-  meas tran vbias avg v(xdelay.bias_n) from=1n to=2n
+  let dr = tout - tin
+  let df = toutf - tinf
   let dps = dr*1e12
   echo "delay_code_{$ci}_ps = $&dps"
-  let p = -isup*vdd*1000
+  let p = -isup*supply*1000
   if p > $pmax
     set pmax = $&p
   end
@@ -131,15 +121,12 @@ while $ci < 64
   if du > $duty
     set duty = $&du
   end
-  let sk = abs(tnr - tpf)*1e12
+  let sk = abs(tnr - toutf)*1e12
   if sk > $skew
     set skew = $&sk
   end
-  let be = abs(vbias - $vlockv)*1000
-  if be > $biaserr
-    set biaserr = $&be
-  end
   set dprev = $&dr
+  set fprev = $&df
   let cn = $ci + 1
   set ci = $&cn
 end
@@ -153,6 +140,41 @@ echo "duty_error_ps = $duty"
 echo "complement_skew_ps = $skew"
 echo "power_mw = $pmax"
 echo "power_code0_mw = $p0"
-echo "bias_error_mv = $biaserr"
+
+* half rate: 500 MHz strobe with HS high, codes 0 and 63
+alterparam period = 2n
+alterparam hs = 1
+alterparam bit5 = 0
+alterparam bit4 = 0
+alterparam bit3 = 0
+alterparam bit2 = 0
+alterparam bit1 = 0
+alterparam bit0 = 0
+reset
+tran 10p 9n
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+set halfv = $&half
+meas tran hzero trig v(ckp_in) val=$halfv rise=2 targ v(ckp) val=$halfv rise=2
+set hzerov = $&hzero
+alterparam bit5 = 1
+alterparam bit4 = 1
+alterparam bit3 = 1
+alterparam bit2 = 1
+alterparam bit1 = 1
+alterparam bit0 = 1
+reset
+let tstop = 2.4e-9 + 2*$hzerov + 0.5e-9
+set tstopv = $&tstop
+tran 10p $tstopv
+meas tran supply find v(vdd) at=1n
+meas tran tin when v(ckp_in)=$halfv rise=2
+let wr = tin + $hzerov - 150p
+set wrv = $&wr
+meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
+let rhs = (tout - tin - $hzerov)*1e12
+let hz = $hzerov*1e12
+echo "delay0_hs_ps = $&hz"
+echo "range_hs_ps = $&rhs"
 .endc
 .end
