@@ -1,4 +1,4 @@
-"""Generates doc/eye_tt.png from a lane run folder (default build/lane/tt)."""
+"""Generates doc/eye_tt.png from a lane bench folder (default build/lane/tt)."""
 import json
 import sys
 from pathlib import Path
@@ -15,22 +15,27 @@ from model.link import UI
 work = Path(sys.argv[1] if len(sys.argv) > 1 else "build/lane/tt")
 output = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/eye_tt.png")
 blocks = json.loads((work / "blocks.json").read_text())
-table = lane_check.read_lane(work / "lane" / "lane.txt")
-start = float(sys.argv[3]) if len(sys.argv) > 3 else 1e-9
-window_start = start + 24 * UI
-window_stop = window_start + 127 * UI
-heights, widths, scan, instants, labels = lane_check.lane_eye(table, blocks["vdd"], window_start, window_stop)
 
-# fold two UIs around every sampling instant
-time, wave = table["time"], table["vdiff"] * 1e3
-figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-span = np.linspace(-UI, UI, 201)
-for instant in instants:
-    axes.plot(span / UI, np.interp(instant + span, time, wave), color="tab:blue", alpha=0.15, linewidth=0.8)
+# fold two UIs around every sampling instant of every segment
+runs = []
+for folder in sorted(work.glob("lane/segment*")):
+    segment = json.loads((folder / "segment.json").read_text())
+    table = lane_check.read_lane(folder / "lane.txt")
+    start = segment["start"] + segment["preamble"] * UI
+    runs.append(lane_check.eye_samples(table, blocks["vdd"], start, start + segment["compared"] * UI))
+heights, widths, _ = lane_check.lane_eye(runs)
+
+figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+span = np.linspace(-UI, UI, 81)
+count = 0
+for time, wave, instants, _ in runs:
+    for instant in instants:
+        axes.plot(span / UI, np.interp(instant + span, time, wave), color="tab:blue", alpha=0.15, linewidth=0.8)
+        count += 1
 axes.axvline(0, color="black", linewidth=0.8, linestyle="--")
 axes.set_xlabel("time from sampling instant (UI)")
 axes.set_ylabel("slicer input, differential (mV)")
-axes.set_title(f"slicer input at tt, {instants.size} sampling instants, "
+axes.set_title(f"slicer input at tt, transistors, {count} sampling instants: "
                f"worst sub-eye {heights.min():.0f} mV, {widths.min():.2f} UI", fontsize=9)
 axes.grid(alpha=0.3)
 figure.tight_layout()

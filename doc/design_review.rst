@@ -154,7 +154,9 @@ by readers outside the design, and each stands in signoff/pending until it has.
        between 1.0 and 1.15, because the input gate reaches VDDQ at the top
        level and so caps the load drop. The input pair now runs at a gain near
        1 with the boost bank, and a lightly degenerated stage supplies the
-       rest. Ports and power budget are unchanged.
+       rest. Its gain was then lowered to 0.79 (from 1.08), because the
+       boosted outer levels at the slicers sat beyond the DAC's span. Ports
+       and power budget are unchanged.
    * - StrongARM slicers with clocked switches above always-on input devices
      - A clocked tail gave a threshold gain of 1.5 to 2.5 between the data
        and threshold pairs. With the input devices' sources on VSS the gain is

@@ -133,6 +133,20 @@ Lane and model
      - The step bench carries only the data path with both slicer banks as
        the CTLE's load, and the decks print at 10 ps, which moves the
        channel's step response by 0.4 mV.
+   * - The first transistor lane at tt sliced the outer sub-eyes wrongly
+       (42 errors in 152 symbols), with its upper and lower thresholds at
+       ±111 mV.
+     - With boost, the CTLE's outer levels at the slicers reached ±360 mV,
+       so the outer sub-eyes sat near ±248 mV, beyond the DAC's ±233 mV.
+     - The CTLE's second-stage degeneration was raised (gain 1.08 to 0.79),
+       and the thresholds come from the model's training.
+   * - The lane bench at tt was stopped by its 25-minute limit.
+     - The DACs and demuxes add about 2,000 transistors that are evaluated
+       at every time step, and the run carried 167 symbols in one
+       transient.
+     - The 127 compared symbols run in two transients side by side, each
+       with its own 24-symbol preamble, the block benches run on two
+       workers, and the limit is 60 minutes.
    * - The bench runner failed a bench that printed ``errors_bank0 = 0``.
      - Its ngspice error pattern was case-insensitive.
      - The pattern matches ngspice's own ``Error`` lines only.

@@ -12,9 +12,37 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/hydas.toml` by .ci/run on a clean clone of commit fd7bee6 on an 8-core machine: the `lane` bench at tt and ff and the `dac` deck at every corner. Its verdict was SIGNOFF OPEN, with 6 of 25 rows met and every other row in signoff/pending.
 
-Every figure above names the run that made it. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet. A transient run proves no low error rate: the lane carries 167 symbols, of which 127 are compared, and ngspice's devices are silent in transient.
+| figure | tt | ff | limit | source |
+|---|---|---|---|---|
+| PRBS7 symbol errors, 127 trained symbols compared | 0 | 0 | 0 | transistors, schematic |
+| worst sub-eye height at the slicer inputs (lower, mid, upper) | 92.8 mV (92.8, 105.9, 107.6) | 124.9 mV | 30 mV at ss after extraction | transistors, schematic |
+| worst sub-eye width at the slicer inputs | 0.50 UI | 0.57 UI | 0.30 UI at ss after extraction | transistors, schematic |
+| receiver energy, termination excluded | 1.76 pJ/bit | 1.97 pJ/bit | 4 pJ/bit at tt | transistors, schematic |
+| model against transistor sub-eye heights | 34.5 % | 23.6 % | 20 % | model and transistors |
+| trained worst margin against the exhaustive search | 16 and 19 codes (15.8 % short) | 5.3 % short | 10 % (for the RTL) | model |
+| word clocks from reset to trained | 28,896 | 33,996 | 200,000 (for the RTL) | model |
+
+| block figure (lane bench, tt) | value |
+|---|---|
+| POD swing | 604 mV |
+| pad capacitance at the mid level | 54.8 fF |
+| channel S21 at 1 GHz, bare line | −7.00 dB |
+| channel pulse against the inverse FFT of S21 | 0.010 % of the peak |
+| peak crosstalk at the victim's pad, victim quiet | 1.85 mV |
+| end capacitance at the receiver, pad and model | 199.8 fF |
+| CTLE DC gain, peaking at 1 GHz for codes 0 and 7 | 0.79, 0.25 dB and 7.34 dB |
+| strobe_rx duty-cycle error | 0.56 ps |
+| strobe_dly range, largest step, non-monotonic steps | 829 ps, 15.5 ps, 0 |
+| clk_buf skew between CLK0 and CLK1 | 0.09 ps |
+| slicer decision time for 5 mV, offset of the mid slicer | 280 ps, −0.21 mV |
+| DAC half-span, largest step (dac deck, worst corner) | 220.9 mV at ss, 3.89 mV at ff |
+| demux setup margin of bank 0, hold margin of bank 1 | 71 ps, 66 ps |
+
+At ss the lane bench stopped in the strobe_dly block bench, whose 1 GBd (HS) measurement fell outside its window, so no lane figure was printed at ss in that run. The trained codes at tt were boost 3, DLY 37 and threshold codes from the model's training.
+
+"Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet. A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient.
 
 The codes that the transistor lane uses come from the Python training sequence in model/training.py, run on the model built from that corner's block benches. The SystemVerilog logic that will run the same sequence is not built yet, so these codes do not come from RTL.
 
