@@ -6,7 +6,10 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists lane test unit signoff clean
+APT_PACKAGES := make tcl patch python3-pip
+TOOLS := ngspice xschem yosys iverilog verilator signoff
+
+.PHONY: all setup netlists lane test unit signoff clean rtl
 
 all: netlists
 
@@ -20,16 +23,31 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-lane: netlists
+# packages first, so that a fresh machine needs nothing else
+setup:
+	@command -v tclsh >/dev/null && command -v patch >/dev/null && $(PYTHON) -m pip --version >/dev/null 2>&1 || \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) >/dev/null; }
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+lane: setup netlists
 	signoff sim signoff/hydas.toml lane --corner tt
 
-unit:
+unit: setup
+	tclsh tb/shell.tcl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-test: netlists unit signoff
+test: setup netlists rtl unit signoff
+
+rtl: setup
+	@mkdir -p build/rtl
+	@rm -f build/rtl/stat.txt
+	@TMPDIR=/tmp yosys -qq -l build/rtl/synth.log -s rtl/synth.ys
+	@awk '/ cells$$/ { print "cells = " $$1; found = 1; exit } END { exit !found }' build/rtl/stat.txt
 
 clean:
 	rm -rf build

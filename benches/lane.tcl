@@ -48,10 +48,16 @@ set block_benches {
     clk_div {benches/clk_div.sp}
     slicer {benches/slicer.sp}
     dac {benches/dac.sp}
+    dac_settle {benches/dac_settle.sp}
     demux {benches/demux.sp}
     channel {benches/channel_s21.sp}
     channel_pulse {benches/channel_pulse.sp}
     channel_xtalk {benches/channel_xtalk.sp}
+}
+set blocks_only [expr {[lsearch $argv -blocks-only] >= 0}]
+# the model bench runs only the block benches that the model reads
+if {$blocks_only} {
+    set block_benches [dict filter $block_benches key strobe_dly slicer dac dac_settle]
 }
 # two workers: signoff runs the three corners side by side on eight cores
 set workers 2
@@ -92,15 +98,17 @@ dict for {block deck} $block_benches {
 }
 
 # channel pulse against an inverse FFT of its S21
-set here [pwd]
-cd $root
-if {[catch {exec $python benches/channel_check.py [file join $work blocks channel s21.txt] \
-        [file join $work blocks channel_pulse pulse.txt] 2>@ stderr} output]} {
-    error "channel check failed: $output"
-}
-cd $here
-foreach line [split $output "\n"] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { say channel_$name $value }
+if {!$blocks_only} {
+    set here [pwd]
+    cd $root
+    if {[catch {exec $python benches/channel_check.py [file join $work blocks channel s21.txt] \
+            [file join $work blocks channel_pulse pulse.txt] 2>@ stderr} output]} {
+        error "channel check failed: $output"
+    }
+    cd $here
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { say channel_$name $value }
+    }
 }
 
 # block results for the model
@@ -131,8 +139,22 @@ set blocks_json [subst {\{
 ngspice::spit [file join $work blocks.json] $blocks_json
 
 # model: training from reset and the exhaustive reference
-echo_figures [python model.cli train $work]
-if {[lsearch $argv -blocks-only] >= 0} { exit 0 }
+set settle [dict get $blocks dac_settle]
+ngspice::require $settle settle_ns "dac_settle bench"
+echo_figures [python model.cli train $work --dac-settle-ns [dict get $settle settle_ns]]
+
+# the RTL trained on the same tables; the lane takes its codes
+set here [pwd]
+cd $root
+set failed [catch {exec tclsh benches/logic.tcl -cases [file join $work logic cases] model 2>@ stderr} output]
+cd $here
+if {$failed} { error "logic testbench on the model failed: $output" }
+if {![regexp -line {^failures = (\d+)$} $output -> count]} {
+    error "logic testbench on the model printed no failure count"
+}
+say rtl_reference_mismatches $count
+echo_figures [python model.cli rtl $work]
+if {$blocks_only} { exit 0 }
 
 # the corner's whole transistor lane with the trained codes, in two segments
 # run side by side; each carries the 24 symbols before its own as preamble

@@ -66,41 +66,62 @@ while $ci < 64
   alterparam bit1 = $s1
   alterparam bit0 = $s0
   reset
+
+* third edges, after two periods of toggling
+* code 0 by edge count within 10 ns, every later code within half a period of the code before it
   if $ci = 0
-    tran 10p 5n
+    let tstop = 10e-9
   else
-    let tstop = 2.2e-9 + $dprev
-    set tstopv = $&tstop
-    tran 10p $tstopv
+    let tstop = 3.5e-9 + $dprev
   end
+  set tstopv = $&tstop
+  tran 10p $tstopv
   meas tran supply find v(vdd) at=1n
   let half = supply/2
   set halfv = $&half
-  meas tran tin when v(ckp_in)=$halfv rise=2
-  meas tran tinf when v(ckp_in)=$halfv fall=2
+  let tin = -1
+  let tinf = -1
+  let tout = -1
+  let toutf = -1
+  let tnr = -1
+  meas tran tin when v(ckp_in)=$halfv rise=3
+  meas tran tinf when v(ckp_in)=$halfv fall=3
   if $ci = 0
-*   code 0 by edge count; every later code is found next to the one before it
-    meas tran dstart trig v(ckp_in) val=$halfv rise=2 targ v(ckp) val=$halfv rise=2
-    meas tran fstart trig v(ckp_in) val=$halfv fall=2 targ v(ckp) val=$halfv fall=2
-    set dprev = $&dstart
-    set fprev = $&fstart
+    meas tran tout when v(ckp)=$halfv rise=3
+    meas tran toutf when v(ckp)=$halfv fall=3
+    meas tran tnr when v(ckn)=$halfv rise=3
+  else
+    let wr = tin + $dprev - 0.5e-9
+    let wf = tinf + $fprev - 0.5e-9
+    set wrv = $&wr
+    set wfv = $&wf
+    meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
+    meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
+    meas tran tnr when v(ckn)=$halfv rise=1 td=$wfv
   end
-  let wr = tin + $dprev - 150p
-  let wf = tinf + $fprev - 150p
-  set wrv = $&wr
-  set wfv = $&wf
-  meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
-  meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
-  meas tran tnr when v(ckn)=$halfv rise=1 td=$wfv
-  meas tran isup avg i(vsupply) from=1n to=2n
+  if tin < 0 or tinf < 0 or tout < 0 or toutf < 0 or tnr < 0
+    echo "Error: code $ci has an edge missing within $tstopv s"
+    quit 1
+  end
   let dr = tout - tin
   let df = toutf - tinf
-  let dps = dr*1e12
-  echo "delay_code_{$ci}_ps = $&dps"
+
+* supply power over the last period, when every stage toggles
+  let pstart = tstop - 1e-9
+  set pstartv = $&pstart
+  let isup = 0
+  meas tran isup avg i(vsupply) from=$pstartv to=$tstopv
+  if isup >= 0
+    echo "Error: no supply current at code $ci"
+    quit 1
+  end
   let p = -isup*supply*1000
   if p > $pmax
     set pmax = $&p
   end
+
+  let dps = dr*1e12
+  echo "delay_code_{$ci}_ps = $&dps"
   if $ci = 0
     set d0 = $&dps
     set p0 = $&p
@@ -127,12 +148,14 @@ while $ci < 64
   end
   set dprev = $&dr
   set fprev = $&df
+  destroy all
   let cn = $ci + 1
   set ci = $&cn
 end
 let range = $dprev*1e12 - $d0
+set rangev = $&range
 echo "delay0_ps = $d0"
-echo "range_ps = $&range"
+echo "range_ps = $rangev"
 echo "step_max_ps = $smax"
 echo "step_min_ps = $smin"
 echo "nonmonotonic_steps = $nonmono"
@@ -141,40 +164,71 @@ echo "complement_skew_ps = $skew"
 echo "power_mw = $pmax"
 echo "power_code0_mw = $p0"
 
-* half rate: 500 MHz strobe with HS high, codes 0 and 63
+* half rate: 500 MHz strobe with HS high, codes 0 and 63, third edges
+* a slow line can swallow the first pulses after the start, so no edge is counted here
+* code 0 is sought within half a period of 1.5 times the full-rate code 0, code 63 of code 0 plus twice the full-rate range
 alterparam period = 2n
 alterparam hs = 1
-alterparam bit5 = 0
-alterparam bit4 = 0
-alterparam bit3 = 0
-alterparam bit2 = 0
-alterparam bit1 = 0
-alterparam bit0 = 0
-reset
-tran 10p 9n
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-set halfv = $&half
-meas tran hzero trig v(ckp_in) val=$halfv rise=2 targ v(ckp) val=$halfv rise=2
-set hzerov = $&hzero
-alterparam bit5 = 1
-alterparam bit4 = 1
-alterparam bit3 = 1
-alterparam bit2 = 1
-alterparam bit1 = 1
-alterparam bit0 = 1
-reset
-let tstop = 2.4e-9 + 2*$hzerov + 0.5e-9
-set tstopv = $&tstop
-tran 10p $tstopv
-meas tran supply find v(vdd) at=1n
-meas tran tin when v(ckp_in)=$halfv rise=2
-let wr = tin + $hzerov - 150p
-set wrv = $&wr
-meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
-let rhs = (tout - tin - $hzerov)*1e12
-let hz = $hzerov*1e12
+set hcode = 0
+set hzero = 0
+set dutyhs = 0
+while $hcode < 2
+  let bit = $hcode
+  set sb = $&bit
+  alterparam bit5 = $sb
+  alterparam bit4 = $sb
+  alterparam bit3 = $sb
+  alterparam bit2 = $sb
+  alterparam bit1 = $sb
+  alterparam bit0 = $sb
+  if $hcode = 0
+    let estimate = 1.5*$d0*1e-12
+  else
+    let estimate = $hzero + 2*$rangev*1e-12
+  end
+  set estimatev = $&estimate
+  let tstop = 6e-9 + estimate
+  set tstopv = $&tstop
+  reset
+  tran 10p $tstopv
+  meas tran supply find v(vdd) at=1n
+  let half = supply/2
+  set halfv = $&half
+  let tin = -1
+  let tout = -1
+  let tinf = -1
+  let toutf = -1
+  meas tran tin when v(ckp_in)=$halfv rise=3
+  meas tran tinf when v(ckp_in)=$halfv fall=3
+  let wr = tin + $estimatev - 1e-9
+  let wf = tinf + $estimatev - 1e-9
+  set wrv = $&wr
+  set wfv = $&wf
+  meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
+  meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
+  if tin < 0 or tout < 0 or tinf < 0 or toutf < 0
+    echo "Error: HS code $hcode has no edge within a period around $estimatev s"
+    quit 1
+  end
+  let dhs = tout - tin
+  set dhsv = $&dhs
+  let du = abs(dhs - toutf + tinf)*1e12
+  if du > $dutyhs
+    set dutyhs = $&du
+  end
+  if $hcode = 0
+    set hzero = $dhsv
+  end
+  destroy all
+  let hn = $hcode + 1
+  set hcode = $&hn
+end
+let rhs = ($dhsv - $hzero)*1e12
+let hz = $hzero*1e12
+let ratio = rhs/$rangev
 echo "delay0_hs_ps = $&hz"
 echo "range_hs_ps = $&rhs"
+echo "hs_unit_ratio = $&ratio"
+echo "duty_error_hs_ps = $dutyhs"
 .endc
 .end

@@ -42,8 +42,8 @@ then listed in signoff/pending.
      - blocks training_margin, prbs_corners
      - Thresholds seeded from decision density, and a failing set code gets
        a negative margin.
-     - training tests with VREF 25 mV off; model bench at ss and ff not
-       built yet
+     - training tests with VREF 25 mV off; logic bench cases
+       ``vref_swing_high`` and ``vref_swing_low``; model bench at tt, ss and ff
    * - 4
      - At idle exit the clock path slows by 15 to 40 %, moving the
        sampling edge beyond a ±3-code search, and the stored lower code
@@ -51,8 +51,8 @@ then listed in signoff/pending.
      - blocks retrain_margin
      - Full DLY sweep at idle exit, density codes measured again and the
        stored thresholds shifted, retrain time-out of its own.
-     - retrain test with a 6-code phase move in the model's training tests;
-       retrain bench at ss not built yet
+     - retrain test with a 6-code phase move in the training tests; logic
+       bench case ``idle_exit``; retrain bench at ss not built yet
    * - 5
      - One divider in phase with CLK0 clocks both banks' demuxes, so bank 0
        is captured while its own decision still settles.
@@ -65,8 +65,10 @@ then listed in signoff/pending.
        error.
      - costs margin at ss
      - 6-bit strobe_dly (step at most 16 ps at ss, range at least 1 UI at
-       ff), window common to both banks, second centring after the simplex.
-     - strobe_dly bench at every corner; model training (finish step)
+       ff), window common to both banks and every bit of the byte, second
+       centring after the simplex judged by the byte's worst margin.
+     - strobe_dly bench at every corner; finish step of the training and the
+       logic bench
    * - 7
      - With a fixed mask the objective can prefer a boost whose worst
        margin is one code short of the best.
@@ -74,13 +76,14 @@ then listed in signoff/pending.
      - M becomes the best vertex's worst margin plus one after each
        evaluation, with ρ above 2·Σw·127, and the finish moves each
        threshold to the midpoint of its failing codes.
-     - training tests; logic bench case not built yet
+     - training tests; logic bench case ``boost_trade``
    * - 8
      - HS doubles the delay unit, so a code trained at 2 GBd lands 0.1 to
        0.3 UI early at 1 GBd.
      - costs margin, risks halfspeed_prbs
      - Entering or leaving the mode runs the whole training.
-     - not built yet (logic bench, halfspeed bench)
+     - logic bench case ``half_speed`` (2 to 1 GBd and back); halfspeed
+       bench not built yet
    * - 9
      - A bit that cannot be calibrated stops as converged and raises
        nothing, and neither does a trim that ends on a rail.
@@ -88,7 +91,7 @@ then listed in signoff/pending.
      - Status bits for a worst margin not above zero and for a trim on a
        rail.
      - training tests (impossible calibration, trim beyond the DAC range);
-       logic bench not built yet
+       logic bench cases ``impossible`` and ``trim_rail``
    * - 10
      - Every bench repeats its block runs, about 200 CPU minutes a landing.
      - costs CI time
@@ -124,24 +127,182 @@ then listed in signoff/pending.
      - Only the mid slicers are seeded before the DLY sweep, the upper and
        lower ones after it, and the stored density codes are measured at
        the end of training with the final DLY and boost.
-     - model training (order of steps) and its tests; logic not built yet
+     - training (order of steps), its tests and the logic bench
    * - R3
      - Two settling words do not cover a probe's loop latency (DAC, demux
        and 2:1 stage, checker and pointer synchroniser), so a good code
        probed after a failing one is called failing. One more word breaks
        both time budgets.
      - blocks training_time, retrain_time
-     - Each probe waits 4 words, 300 word clocks an evaluation, with
-       time-outs of 640 evaluations from reset and 120 at retrain:
-       194,448 and 38,262 word clocks at most.
-     - model training word-clock accounting and its tests; logic not built
-       yet
+     - Each probe waits a register's count of words (24 by default), which
+       covers the pipeline and the DAC's settling; see C3 and C5 below.
+     - training word-clock accounting and its tests; logic bench, which
+       prints the worst cases from reset and at retrain
+
+Review of the changes after the first lane
+------------------------------------------
+
+A second reading covered the first lane's departures from the plan and the
+figures that its sign-off run printed at tt, ss and ff. Each case below was
+worked through on that run's blocks and model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CTLE's 0.79 is gain from the pad, 1.58 from the attenuated gate.
+       At ss with the swing +15 %, VREF 25 mV off, 30 mV of slicer offset
+       and the lower slicers' threshold gain, no code of the lower slicer
+       passes.
+     - blocks prbs_corners and training_margin in that case
+     - Not built yet: the outer slicers' DAC ranges are to be centred on
+       their sub-eyes, and the case kept in the model bench.
+     - not built yet (listed in signoff/pending)
+   * - C2
+     - The model applies the slicers' threshold gain above the centre (0.99
+       to 1.03) to both signs, while below it the gain is 0.89 to 0.95, and
+       the slicer bench drives its data pair at another common mode than
+       the CTLE's.
+     - costs margin at ss, can block prbs_corners
+     - Not built yet: a code-to-threshold table per slicer at the CTLE's
+       output common mode. The logic bench's tables already carry one
+       table per slicer, so the stand-in takes it as it comes.
+     - not built yet (listed)
+   * - C3
+     - The DAC settles in 92 to 161 ns after a full-scale change, while each
+       probe waited 32 ns, so a good code probed after a failing one was
+       called failing.
+     - blocks training_time and retrain_time, or corrupts every margin
+     - Logic side: the probe wait is a register (24 words by default), and
+       a probe counts only decisions sliced 22 words (176 ns) after its
+       codes change. The time-outs are set so that both budgets hold with
+       that wait. The faster DAC is not built yet.
+     - logic bench, whose stand-in applies the settling measured at ss
+       (161 ns) to every slicer; ``dac_settle`` in the lane and model
+       benches at every corner
+   * - C4
+     - Training on the tt model stopped at boost 3 with 16 codes against
+       19 from the exhaustive search, because a vertex at a new boost was
+       ranked with the old thresholds and the finish kept the first DLY
+       code where every slicer passed.
+     - blocks training_margin
+     - Each evaluated vertex moves its thresholds to the middle of the span
+       both banks pass before it is ranked. The finish judges nine DLY codes
+       at the chosen boost and its two neighbours by the byte's worst
+       margin, and puts each slicer at its own midpoint.
+     - model bench at tt, ss and ff (training_margin on the RTL); logic
+       bench case ``low_boost``
+   * - C5
+     - DLY sweeps counted after 2 words, though the loop latency is longer,
+       and the retrain had 152 word clocks of slack.
+     - minor for margin, no room at retrain
+     - The sweep is pipelined: one guard word and 16 counted words a code,
+       the latency paid once a sweep. Worst cases 199,532 word clocks from
+       reset and 39,692 at retrain.
+     - logic bench (word_clocks_reset, word_clocks_retrain)
+   * - C6
+     - The strobe_dly bench's 1 GBd measurement ran past its window at ss,
+       so the lane and model benches stopped there.
+     - blocks every row at ss
+     - The bench sizes its windows from the measured delay at code 0.
+     - strobe_dly block bench in the lane and model benches at ss
+   * - C7
+     - The CTLE's saturation margin is 10.6 mV at ss, and its top level is
+       compressed.
+     - costs margin at ss
+     - Not built yet.
+     - not built yet (listed)
+   * - C8
+     - strobe_dly has about 3 UI of fixed delay ahead of its range and draws
+       a fifth of the receiver's power.
+     - costs energy and drift
+     - A shorter fixed part, after the specification is built.
+     - listed in signoff/pending
+   * - C9
+     - The transistor lane's eye peaks 0.16 UI (tt) and 0.12 UI (ff) before
+       the bank clock's edge, where the model believes it samples the
+       centre.
+     - blocks model_agreement
+     - Not built yet.
+     - not built yet (listed)
+
+Reading of the training as the logic runs it
+--------------------------------------------
+
+The training that the logic runs departs from the plan's sequence in its
+probe wait (24 words, 608 word clocks an evaluation), its time-outs (293
+evaluations from reset and 48 at retrain), the recentring of every
+evaluated vertex, a finish of 28 evaluations from reset and 10 at retrain,
+word alignment from seven mid decisions of one word, and a simplex that
+counts as converged only with a worst margin above zero. One reader who had
+no part in it was given the specification, the plan and the change. The
+budgets recomputed exactly. The faults below were shown on synthetic links
+and are fixed in the training that landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Both banks shared one threshold code a level, while the exhaustive
+       search gives each slicer its own. A ±2 % gain spread cost one code of
+       nine (11 %).
+     - blocks both 10 % rows near 10 codes of margin
+     - The finish's last evaluation puts each of the six slicers at the
+       midpoint of its own span, at no cost in probes.
+     - training test ``test_each_slicer_ends_at_its_own_midpoint``; model
+       bench
+   * - T2
+     - The finish searched DLY at the simplex's boost and then the boost at
+       that DLY, so an optimum at boost + 1 and DLY - 4 was missed (16 codes
+       against 18).
+     - blocks training_margin
+     - From reset the finish evaluates the nine DLY codes at the boost and at
+       both neighbours.
+     - training tests; model bench
+   * - T3
+     - One bit with no eye left no clean DLY code common to the byte, so
+       the whole byte went to boost 7 and the argmin of summed errors, and
+       the healthy bits lost up to half their margin.
+     - costs margin on the healthy bits
+     - The window is common to the bits that found a clean code of their
+       own, only the others retry at boost 7, and the finish is judged over
+       the bits whose simplex ended above zero.
+     - training test ``test_a_bit_without_an_eye_leaves_the_others_trained``;
+       logic bench case ``impossible``
+   * - T4
+     - After a retrain the stored density codes came from before the
+       simplex, at the old boost, so a second retrain started up to 4 codes
+       off.
+     - minor
+     - The retrain ends with the density measurement, as training from reset
+       does.
+     - logic bench case ``idle_exit``
+   * - T5
+     - The default wait leaves 15 ns over the DAC's settling at ss, and
+       neither budget leaves room for a longer wait.
+     - minor while the DAC is unchanged
+     - Kept as it is. A longer wait needs shorter time-outs (one wait word
+       costs 293 × 15 word clocks from reset). The faster DAC of finding C3
+       removes the constraint.
+     - listed in signoff/pending (dac_settling)
 
 Changes since the review
 ------------------------
 
-The changes below depart from the reviewed plan. They have not had a review
-by readers outside the design, and each stands in signoff/pending until it has.
+The changes below depart from the reviewed plan. Those without a reading
+outside the design stand in signoff/pending until they have one.
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +316,18 @@ by readers outside the design, and each stands in signoff/pending until it has.
        level and so caps the load drop. The input pair now runs at a gain near
        1 with the boost bank, and a lightly degenerated stage supplies the
        rest. Its gain was then lowered to 0.79 (from 1.08), because the
-       boosted outer levels at the slicers sat beyond the DAC's span. Ports
-       and power budget are unchanged.
+       boosted outer levels at the slicers sat beyond the DAC's span. Read in
+       the second review (C1).
    * - StrongARM slicers with clocked switches above always-on input devices
      - A clocked tail gave a threshold gain of 1.5 to 2.5 between the data
        and threshold pairs. With the input devices' sources on VSS the gain is
-       0.99 to 1.03 at +110 mV (0.89 to 0.95 at -110 mV).
-   * - Training sequence of the model
-     - Run as planned, the sequence missed the 10 % row on 55 of 180 synthetic
-       links. The model now seeds the mid slicers at the midpoint of the 3/8
-       and 5/8 crossings, searches each side of a margin by plain bisection,
-       probes each slicer at its last passing codes during the finish's DLY
-       search, retries centring once at boost 7 when no window opens, and
-       restarts the simplex around its best vertex until a restart in each
-       direction finds nothing better. The worst cases come to 196,120 word
-       clocks from reset and 39,848 at retrain. The planned sequence stays in
-       the model as ``PLAN``.
+       0.99 to 1.03 at +110 mV (0.89 to 0.95 at -110 mV). Read in the second
+       review (C2).
+   * - Training sequence
+     - The plan's sequence missed the 10 % row on synthetic links and on the
+       first lane's tt model. The training now seeds the mid slicers at the
+       midpoint of the 40/64 and 24/64 ones crossings, recentres every
+       evaluated vertex, retries centring at boost 7 for the bits without a
+       window, restarts the simplex around its best vertex until a restart
+       each way finds nothing better, and finishes as in T1 to T3. Read as
+       above (T1 to T5).

@@ -117,6 +117,45 @@ Receiver
      - Once CKD fell only the minimum keeper held the slave storage node.
      - An RSTB-gated PMOS on each slave storage node.
 
+Strobe delay line
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The strobe_dly bench's 1 GBd measurement ran out of its window at ss,
+       so the lane and model benches stopped there.
+     - The window for HS code 63 was sized from a fixed 2.9 ns rather than
+       from the range, and the first edge was taken after a fixed 150 ps,
+       which can pick the previous period's edge.
+     - Windows sized from the measured delays, and an error exit on a
+       missing edge.
+   * - A failed measure could print a stale figure.
+     - ngspice keeps a measure's old value when it fails.
+     - Every measure is preset and checked.
+   * - The delay line's power was under-read.
+     - It was averaged from 1 to 2 ns, before the later stages of a line
+       longer than 1 ns switch.
+     - Power is averaged over the last period of each run.
+   * - The largest step at ss was 27.1 ps against 16 ps.
+     - DLY0 was two half units of capacitors in series, whose switches hid
+       more of the unit at ss than the other bits' switches, and the rppd
+       loads gave too long a line at ss.
+     - A whole DLY0 unit, and rhigh loads, whose resistance falls with
+       temperature and offsets the slow transistors at 125 °C.
+   * - HS gave only 1.4 to 1.6 times the unit delay.
+     - The cut halves shared supply lines across all 32 stages, so other
+       stages kept feeding them.
+     - A separate cut in every stage (1.79 to 1.93 times the unit).
+   * - Slow settings lost their first pulses after the start, and edge
+       counting landed a period off.
+     - HS at ss and code 63 at ss swallow the first pulses.
+     - Edges are counted only for code 0 at the full rate.
+
 Lane and model
 --------------
 
@@ -154,3 +193,54 @@ Lane and model
        wrong symbol.
      - The main cursor was taken at the first sample of the pulse's peak.
      - The cursor is the middle of the span above 90 % of the peak.
+
+Logic and training
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Training on the first lane's tt model stopped at boost 3 with a
+       worst margin of 16 codes against 19 from the exhaustive search
+       (15.8 % short), and at ff at boost 3 with 18 against 19.
+     - A vertex at a new boost was ranked with the thresholds of the old
+       one, so boosts whose sub-eyes sit elsewhere looked worse than they
+       are, and the finish kept the first DLY code at which every slicer
+       passed rather than the one with the largest margin.
+     - Every evaluated vertex moves its thresholds to the middle of the span
+       both banks pass before it is ranked, the finish judges nine DLY codes
+       at the boost and both neighbours by the byte's worst margin, and each
+       slicer ends at its own midpoint.
+   * - DLY windows were found a code late.
+     - The sweep counted after 2 words while the loop latency was longer.
+     - The sweep is pipelined with a guard word per code, and the latency
+       is paid once a sweep.
+   * - A passing code probed after a failing one could read as failing.
+     - The threshold DAC settles in up to 161 ns at ss, longer than the 4
+       words each probe waited.
+     - The probe wait is a register of 24 words by default, and the
+       time-outs are set so that both budgets hold with it.
+   * - With both banks on one threshold code a level, a ±2 % spread of
+       slicer gain cost one code of nine against the exhaustive search.
+     - The exhaustive search sets every slicer at its own best code.
+     - The finish puts each slicer at the midpoint of its own span.
+   * - One bit with no eye moved the whole byte to boost 7 and to the DLY
+       code of least summed errors, and cost the healthy bits up to half
+       their margin.
+     - The centring window was required to be clean for every bit.
+     - The window is common to the bits that have a clean code of their
+       own, and only the others retry at boost 7.
+   * - A second retrain at an unchanged condition started up to 4 codes off.
+     - The retrain stored the density codes measured before its simplex, at
+       the old boost.
+     - The retrain ends with a density measurement at its final codes.
+   * - The read FIFO dropped about one word in five between two clocks of
+       equal frequency.
+     - Its writer stalled on a conservative full flag, and the pointer round
+       trip of about five cycles is longer than four entries.
+     - The writer never stalls, and an overrun is detected on the read side
+       (STATE.OVERFLOW).

@@ -30,33 +30,60 @@ def sources(arguments):
 
 
 def train(arguments):
-    from model import training
+    """The Python reference trained on the model's own tables, eight equal
+    bits, and the logic testbench's case that the RTL is trained on next."""
+    from model import tables, training
     work = Path(arguments.work)
     link = LinkModel.from_folder(work)
     say("model_clock_delay_code0_ps", link.clock_delay_s[0] * 1e12)
     say("model_symbol_shift", link.shift)
+    table = tables.TableLink.from_model(link, arguments.dac_settle_ns)
+    table.save(work / "link.npz")
 
-    result = training.train(link)
-    best = training.exhaustive(link)
-    say("model_train_boost", result.boost)
-    say("model_train_delay", result.delay)
-    say("model_train_worst_margin_codes", result.worst_margin)
-    say("model_exhaustive_worst_margin_codes", best)
-    say("model_train_word_clocks", result.word_clocks)
-    say("model_train_evaluations", result.evaluations)
-    say("model_train_shortfall_pct", training.shortfall_pct(best, result.worst_margin))
-    for name, value in vars(result.status).items():
-        say(f"model_status_{name}", int(bool(value)))
+    links = [table] * training.BITS
+    byte = training.train(links)
+    result = byte.bits[0]
+    best = training.exhaustive(table)
+    say("exhaustive_worst_margin_codes", best)
+    say("ref_train_boost", result.boost)
+    say("ref_train_delay", byte.delay)
+    say("ref_train_worst_margin_codes", result.worst_margin)
+    say("ref_train_word_clocks", byte.word_clocks)
+    say("ref_train_evaluations", result.evaluations)
+    say("ref_train_shortfall_pct", training.shortfall_pct(best, result.worst_margin))
+    settings = {"wait": training.WAIT, "timeout_reset": training.TIMEOUT,
+                "timeout_retrain": training.RETRAIN_TIMEOUT, "weights_log2": (0, 0, 0), "reset_at": 0}
+    tables.write_case(work / "logic" / "cases", "model", settings, [("reset", links)], [byte])
+    (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
 
-    heights = subeye_heights(link.sample(result.boost, result.delay), result.symbols())
+
+def rtl(arguments):
+    """Figures of the RTL's training on the model, and the codes that the
+    transistor lane takes from it (bit 0 of the byte)."""
+    from model import tables, training
+    work = Path(arguments.work)
+    table = tables.TableLink.load(work / "link.npz")
+    link = LinkModel.from_folder(work)
+    phase = tables.read_results(work / "logic" / "cases" / "model" / "results.txt")[0]
+    bits = phase["bits"]
+    best = training.exhaustive(table)
+    worst = min(int(np.min(bit["margins"])) for bit in bits)
+    say("train_boost", bits[0]["boost"])
+    say("train_delay", phase["delay"])
+    say("train_worst_margin_codes", worst)
+    say("train_word_clocks", phase["word_clocks"])
+    say("train_evaluations", max(bit["evaluations"] for bit in bits))
+    say("train_status", max(bit["status"] for bit in bits))
+    say("train_shortfall_pct", training.shortfall_pct(best, worst))
+
+    heights = subeye_heights(link.sample(bits[0]["boost"], phase["delay"]), link.symbols)
     for level in range(3):
         say(f"model_subeye_height_mv_{level}", float(heights[level]))
-    codes = {"boost": int(result.boost), "delay": int(result.delay),
-             "dac_codes": np.asarray(result.dac_codes).astype(int).tolist(),
-             "model_heights_mv": heights.tolist(),
-             "worst_margin": int(result.worst_margin), "exhaustive": int(best)}
+    codes = {"boost": int(bits[0]["boost"]), "delay": int(phase["delay"]),
+             "dac_codes": bits[0]["codes"].astype(int).tolist(),
+             "model_heights_mv": heights.tolist(), "worst_margin": worst, "exhaustive": int(best),
+             "source": "RTL (hydas_byte) trained on this corner's model"}
     (work / "codes.json").write_text(json.dumps(codes, indent=1))
-    (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
 
 
 def check(arguments):
@@ -127,7 +154,12 @@ def main(argv=None):
 
     command = commands.add_parser("train")
     command.add_argument("work")
+    command.add_argument("--dac-settle-ns", type=float, required=True)
     command.set_defaults(run=train)
+
+    command = commands.add_parser("rtl")
+    command.add_argument("work")
+    command.set_defaults(run=rtl)
 
     command = commands.add_parser("check")
     command.add_argument("work")

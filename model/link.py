@@ -208,14 +208,15 @@ class LinkModel:
 
 def clock_path_delay(path, launch, vdd, period=2 * UI):
     """Delay from a strobe launch (STBP rising at the DRAM end, SP falling)
-    to the CLK0 edge it makes, at DLY code 0, as the median over settled
-    cycles, folded into one clock period."""
+    to the CLK0 edge it makes, at DLY code 0, as the median over the cycles
+    from five periods after the launch, folded into one clock period."""
     from model.measure import rising_edges
     table = read_table(path)
     time = table["time"]
     clock = rising_edges(time, table["v(clk0)"], vdd / 2)
     strobe = rising_edges(time, -table["v(sp)"], -vdd / 2)
-    settled = clock[clock > launch + 3 * period]
+    # the delay line's start-up takes up to about 3 ns at ss, so the first edges are left out
+    settled = clock[clock > launch + 5 * period]
     if settled.size < 3 or strobe.size < 3:
         raise LinkDataError(f"{path}: too few clock or strobe edges")
     delays = []

@@ -25,16 +25,18 @@ class Budget(Exception):
     pass
 
 
-def minimize(measure, cost, start, steps, limit):
+def minimize(measure, cost, start, steps, limit, accept=lambda record: True):
     """Integer Nelder-Mead with restarts.
 
-    measure(vertex) returns a record and counts as one evaluation, and
-    cost(record) gives its integer objective. Costs are recomputed at every
-    comparison because the objective may change as records arrive. When every
-    vertex lies within one code of the others, the simplex is built again
-    around its best vertex with the first steps, their signs flipped at each
-    restart, and the search stops once a restart each way has found nothing
-    better. It also stops after limit evaluations.
+    measure(vertex) returns the vertex as the measurement left it (it may
+    move the coordinates it measured) and a record, and counts as one
+    evaluation; cost(record) gives its integer objective. Costs are
+    recomputed at every comparison because the objective may change as
+    records arrive. When every vertex lies within one code of the others, the
+    simplex is built again around its best vertex with the first steps, their
+    signs flipped at each restart, and the search stops once a restart each
+    way has found nothing better and accept(best record) holds. Otherwise it
+    stops after limit evaluations.
     """
     start = tuple(int(value) for value in start)
     if len(steps) != len(start):
@@ -64,8 +66,9 @@ def minimize(measure, cost, start, steps, limit):
     vertices, records = around(start), []
     converged = False
     try:
-        for vertex in vertices:
-            records.append(take(vertex))
+        for index, vertex in enumerate(vertices):
+            vertices[index], record = take(vertex)
+            records.append(record)
         anchor, sign, quiet = None, 1, 0
 
         while True:
@@ -74,26 +77,27 @@ def minimize(measure, cost, start, steps, limit):
             records = [records[index] for index in order]
             if spread(vertices) <= 1:
                 quiet = quiet + 1 if vertices[0] == anchor else 0
-                if quiet == 2:
+                if quiet >= 2 and accept(records[0]):
                     converged = True
                     break
                 sign = -sign
                 anchor, best = vertices[0], records[0]
                 vertices, records = around(anchor, sign), [best]
-                for vertex in vertices[1:]:
-                    records.append(take(vertex))
+                for index in range(1, size + 1):
+                    vertices[index], record = take(vertices[index])
+                    records.append(record)
                 continue
 
             worst = vertices[size]
             total = [sum(column) for column in zip(*vertices[:size])]
             reflected = combine(total, worst, 2, -size, size)
-            reflected_record = take(reflected)
+            reflected, reflected_record = take(reflected)
             reflected_cost = cost(reflected_record)
 
             # reflect or expand
             if reflected_cost < cost(records[0]):
                 expanded = combine(total, worst, 3, -2 * size, size)
-                expanded_record = take(expanded)
+                expanded, expanded_record = take(expanded)
                 if cost(expanded_record) < cost(reflected_record):
                     vertices[size], records[size] = expanded, expanded_record
                 else:
@@ -107,14 +111,14 @@ def minimize(measure, cost, start, steps, limit):
             if reflected_cost < cost(records[size]):
                 contracted = combine(total, worst, 3, -size, 2 * size)
                 bound = reflected_cost
-                accept = lambda value: value <= bound
+                better = lambda value: value <= bound
             else:
                 contracted = combine(total, worst, 1, size, 2 * size)
                 bound = cost(records[size])
-                accept = lambda value: value < bound
+                better = lambda value: value < bound
             if contracted != worst:
-                contracted_record = take(contracted)
-                if accept(cost(contracted_record)):
+                contracted, contracted_record = take(contracted)
+                if better(cost(contracted_record)):
                     vertices[size], records[size] = contracted, contracted_record
                     continue
 
@@ -122,8 +126,7 @@ def minimize(measure, cost, start, steps, limit):
             best = vertices[0]
             for index in range(1, size + 1):
                 shrunk = tuple(b + int((v - b) / 2) for v, b in zip(vertices[index], best))
-                records[index] = take(shrunk)
-                vertices[index] = shrunk
+                vertices[index], records[index] = take(shrunk)
     except Budget:
         pass
 

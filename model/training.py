@@ -10,62 +10,96 @@ DELAY_CODES = 64
 DAC_CODES = 128
 BANKS = 2
 LEVELS = 3
+BITS = 8
 UI_COUNT = 2 * PERIOD
 PER_WORD = 8
 NO_PASS = -128
 RESET_BOOST = 4
 RESET_DELAY = DELAY_CODES // 2
+RETRY_BOOST = BOOST_CODES - 1
 
 # word clocks
-LATENCY = 4
-PROBE = 16 + LATENCY
-EVALUATION = 15 * PROBE
-TRIM = LATENCY + 7 * (LATENCY + 4)
+PIPE = 2
+WAIT = 24
+PROBE_WORDS = 16
+TRIM_WORDS = 4
 DENSITY_WORDS = 8
-BISECTION = 7 * (DENSITY_WORDS + LATENCY)
-SWEEP_CODE = 16 + 2
-CENTRE = DELAY_CODES * SWEEP_CODE + LATENCY
-ALIGN = 300
+GUARD = 1
+BOOKKEEPING = 8
+PROBES = 15
+ALIGN_SEARCH = PERIOD
 BIAS_WAIT = 64
-FINISH_CODES = 9
-FINISH_SEARCH = 14 * PROBE
+FINISH_DELAYS = 9
+FINISH_OFFSETS = (0, -1, 1)
+RETRAIN_FINISH_OFFSETS = (0,)
+TIMEOUT = 293
+RETRAIN_TIMEOUT = 48
+START_STEPS = (2, 4, 4, 4)
+RETRAIN_STEPS = (1, 2, 2, 2)
 
 # density targets out of 64 decisions
-HALF = 32
 MID_CROSSINGS = (40, 24)
 UPPER_CROSSINGS = (24, 8)
 LOWER_CROSSINGS = (56, 40)
+INNER = (LOWER_CROSSINGS[0], MID_CROSSINGS[0], UPPER_CROSSINGS[0])
+OUTER = (LOWER_CROSSINGS[1], MID_CROSSINGS[1], UPPER_CROSSINGS[1])
 
+RHO = 4096
 INFEASIBLE = 1 << 40
 
 
 @dataclasses.dataclass(frozen=True)
-class Sequence:
-    mid_seed: str = "plateau"
-    finish_delay: str = "contour"
-    margin_search: str = "bisect"
-    retry_boost: int = BOOST_CODES - 1
+class Timing:
+    """Word clocks of each step for a probe wait of `wait` words.
+
+    A code presented in word t slices the decisions issued in word t, which
+    reach the checkers in word t + PIPE. A probe presents its codes, waits,
+    and counts the words that arrive in its last `words` clocks, so the DAC
+    must settle within wait - PIPE words.
+    """
+    wait: int = WAIT
 
     def __post_init__(self):
-        for name, allowed in (("mid_seed", ("plateau", "half")),
-                              ("finish_delay", ("contour", "window")),
-                              ("margin_search", ("bisect", "gallop"))):
-            if getattr(self, name) not in allowed:
-                raise ValueError(f"{name} must be one of {allowed}")
-        if self.retry_boost is not None and not 0 <= self.retry_boost < BOOST_CODES:
-            raise ValueError("retry_boost must be a boost code or None")
+        if not PIPE + 1 <= self.wait <= 63:
+            raise ValueError(f"probe wait {self.wait} must lie in {PIPE + 1} to 63 words")
+
+    def probe(self, words):
+        return self.wait + words
+
+    def first_issued(self, start):
+        return start + self.wait - PIPE
 
     @property
-    def mid_words(self):
-        return 2 * BISECTION if self.mid_seed == "plateau" else BISECTION
+    def trim(self):
+        return 7 * self.probe(TRIM_WORDS)
 
     @property
-    def finish_words(self):
-        settings = 2 * FINISH_CODES if self.finish_delay == "contour" else FINISH_CODES
-        return settings * SWEEP_CODE + LATENCY + FINISH_SEARCH
+    def crossing(self):
+        return 7 * self.probe(DENSITY_WORDS)
 
+    @property
+    def centre(self):
+        return self.wait + DELAY_CODES * (GUARD + PROBE_WORDS)
 
-PLAN = Sequence(mid_seed="half", finish_delay="window", margin_search="gallop", retry_boost=None)
+    @property
+    def align(self):
+        return self.wait + 1 + ALIGN_SEARCH
+
+    @property
+    def evaluation(self):
+        return BOOKKEEPING + PROBES * self.probe(PROBE_WORDS)
+
+    def finish(self, offsets):
+        return (len(offsets) * FINISH_DELAYS + 1) * self.evaluation
+
+    def budget(self, timeout, retrain=False):
+        """Word clocks with every step at its count, the centring retry and the time-out included."""
+        centring = 2 * (2 * self.crossing + self.centre)
+        words = (self.trim + centring + 2 * self.crossing + self.align + timeout * self.evaluation
+                 + 2 * self.crossing)
+        if retrain:
+            return BIAS_WAIT + words + self.finish(RETRAIN_FINISH_OFFSETS)
+        return words + self.finish(FINISH_OFFSETS)
 
 
 @dataclasses.dataclass
@@ -83,7 +117,22 @@ class TracePoint:
 
 
 @dataclasses.dataclass
-class Training:
+class Record:
+    """Level margins of an evaluation, and per slicer its margin at the set
+    code and the span of passing codes that its bisections found (None where
+    the set code failed)."""
+    margins: tuple = None
+    excess: int = 0
+    slicers: tuple = None
+    spans: tuple = None
+
+    @property
+    def worst(self):
+        return NO_PASS if self.margins is None else min(self.margins)
+
+
+@dataclasses.dataclass
+class BitResult:
     boost: int
     delay: int
     dac_codes: np.ndarray
@@ -92,13 +141,10 @@ class Training:
     density: np.ndarray
     margins: np.ndarray
     worst_margin: int
-    word_clocks: int
-    steps: dict
     evaluations: int
     status: Status
     trace: list
     rotation: int
-    alignment_errors: int
 
     def trace_rows(self):
         return [{"word_clock": point.word_clock, "best_worst_margin": point.best_worst_margin,
@@ -110,10 +156,11 @@ class Training:
 
 
 @dataclasses.dataclass
-class Record:
-    margins: tuple = None
-    edges: np.ndarray = None
-    excess: int = 0
+class ByteResult:
+    bits: list
+    delay: int
+    word_clocks: int
+    steps: dict
 
 
 def check_link(link, counts=(BOOST_CODES, DELAY_CODES, DAC_CODES)):
@@ -155,9 +202,14 @@ def bank_streams(link, boost, delay):
 
 
 def expected_decisions(symbols, rotation):
-    """Reference decisions (bank, level, decision) with UI i carrying symbol i + rotation."""
+    """Reference decisions (bank, level, position) with UI i carrying symbol i + rotation."""
     index = np.arange(BANKS)[:, None] + 2 * np.arange(PERIOD)[None, :]
     return np.moveaxis(thermometer(symbols[(index + rotation) % len(symbols)]), 0, 1).astype(bool)
+
+
+def window(first_word, words):
+    """Stream positions of each bank's decisions in issued words first_word onwards."""
+    return (PER_WORD * first_word + np.arange(PER_WORD * words)) % PERIOD
 
 
 def passing_codes(inputs, expected, table):
@@ -185,15 +237,19 @@ def exact_margin(passes, code):
     return -int(np.abs(codes[passes] - code).min())
 
 
-def self_sync_errors(bits):
-    """PRBS7 check predicting each bit from the seven before it, x^7 + x^6 + 1."""
+def self_sync_errors(bits, positions):
+    """PRBS7 check of one bank's stream over the given positions, predicting
+    each decision from the seventh and sixth before it (x^7 + x^6 + 1).
+
+    A window without a one counts as wholly wrong, because an all-zero stream
+    obeys the recurrence too.
+    """
     bits = np.asarray(bits, dtype=bool)
-    # an all-zero stream obeys the recurrence too
-    if not bits.any():
-        return len(bits)
-    index = np.arange(len(bits))
-    predicted = bits[(index - 7) % len(bits)] ^ bits[(index - 6) % len(bits)]
-    return int((predicted != bits).sum())
+    positions = np.asarray(positions)
+    if not bits[positions].any():
+        return len(positions)
+    predicted = bits[(positions - 7) % len(bits)] ^ bits[(positions - 6) % len(bits)]
+    return int((predicted != bits[positions]).sum())
 
 
 def widest_run(flags):
@@ -225,37 +281,8 @@ def bisect_failing(passes, code, direction):
     return failed
 
 
-def gallop_failing(passes, code, direction, probes=7):
-    """Steps of 1, 2, 4... then bisection, within 7 probes.
-
-    Beyond a distance of 8 the probes run out before the bracket closes, and
-    the nearest code not known to pass is taken.
-    """
-    passed, failed, used, distance = 0, None, 0, 1
-    while used < probes:
-        target = code + direction * distance
-        if not 0 <= target < len(passes):
-            failed = distance
-            break
-        used += 1
-        if not passes[target]:
-            failed = distance
-            break
-        passed, distance = distance, 2 * distance
-    while failed is not None and failed - passed > 1 and used < probes:
-        distance = (passed + failed) // 2
-        target = code + direction * distance
-        if 0 <= target < len(passes):
-            used += 1
-            if passes[target]:
-                passed = distance
-                continue
-        failed = distance
-    return passed + 1
-
-
 def nearest_passing(passes, code, probes=7):
-    """Nearest passing probe at steps of 1, 2, 4... either way, or None."""
+    """Nearest passing probe at steps of 1, 2, 4... up first, then down, or None."""
     nearest = None
     for direction in (1, -1):
         for power in range(probes):
@@ -267,245 +294,13 @@ def nearest_passing(passes, code, probes=7):
     return nearest
 
 
-class Trainer:
-    def __init__(self, link, weights=(1, 1, 1), rho=1024, sequence=Sequence()):
-        self.offset, self.trim_input, self.table = check_link(link)
-        self.link = link
-        self.sequence = sequence
-        self.weights = tuple(int(weight) for weight in weights)
-        if len(self.weights) != LEVELS or any(w < 1 or w & (w - 1) for w in self.weights):
-            raise ValueError("weights must be three powers of two")
-        # margins reach down to NO_PASS, so rho must cover a weighted span of 2 * 128
-        if rho <= 2 * sum(self.weights) * -NO_PASS:
-            raise ValueError("rho must exceed 2 * sum(weights) * 128")
-        self.rho = int(rho)
-        self.reference = gray_symbols(PERIOD)
-        self.clock = 0
-        self.steps = {}
-        self.streams = {}
-        self.passes = {}
-        self.trace = []
-
-    def charge(self, step, words):
-        self.clock += words
-        self.steps[step] = self.steps.get(step, 0) + words
-
-    def inputs(self, boost, delay):
-        if (boost, delay) not in self.streams:
-            self.streams[boost, delay] = bank_streams(self.link, boost, delay)
-        return self.streams[boost, delay][:, None, :] + self.offset[:, :, None]
-
-    def threshold(self, codes):
-        return np.take_along_axis(self.table, np.asarray(codes)[:, :, None], axis=2)
-
-    def dac_codes(self, thresholds):
-        return np.clip(self.zeros + np.asarray(thresholds)[None, :], 0, DAC_CODES - 1)
-
-    def failing(self, passes, code, direction):
-        if self.sequence.margin_search == "gallop":
-            return gallop_failing(passes, code, direction)
-        return bisect_failing(passes, code, direction)
-
-    # trim
-    def trim(self):
-        low = np.zeros((BANKS, LEVELS), dtype=int)
-        high = np.full((BANKS, LEVELS), DAC_CODES - 1)
-        seen_one = np.zeros((BANKS, LEVELS), dtype=bool)
-        seen_zero = np.zeros((BANKS, LEVELS), dtype=bool)
-        inputs = (self.trim_input[:, None] + self.offset)[:, :, None]
-        for _ in range(7):
-            middle = (low + high) // 2
-            ones = (inputs > self.threshold(middle))[:, :, 0]
-            high = np.where(ones, high, middle)
-            low = np.where(ones, middle + 1, low)
-            seen_one |= ones
-            seen_zero |= ~ones
-        self.zeros = low
-        self.rail = ((low == DAC_CODES - 1) & ~seen_zero) | ((low == 0) & ~seen_one)
-        self.charge("trim", TRIM)
-
-    # density
-    def crossing(self, boost, delay, targets, first_probe):
-        """Lowest code at which at most the target count of 64 decisions are ones."""
-        inputs = self.inputs(boost, delay)
-        targets = np.tile(targets, (BANKS, 1))
-        low = np.zeros((BANKS, LEVELS), dtype=int)
-        high = np.full((BANKS, LEVELS), DAC_CODES - 1)
-        for probe in range(first_probe, first_probe + 7):
-            start = self.clock + probe * (DENSITY_WORDS + LATENCY) + LATENCY
-            window = (PER_WORD * start + np.arange(PER_WORD * DENSITY_WORDS)) % PERIOD
-            middle = (low + high) // 2
-            ones = (inputs[:, :, window] > self.threshold(middle)).sum(axis=2)
-            below = ones <= targets
-            high = np.where(below, middle, high)
-            low = np.where(below, low, middle + 1)
-        return low
-
-    def plateau(self, boost, delay, inner, outer):
-        first = self.crossing(boost, delay, inner, 0)
-        second = self.crossing(boost, delay, outer, 7)
-        return (first + second + 1) // 2 - self.zeros
-
-    def seed_mid(self, boost, delay):
-        if self.sequence.mid_seed == "plateau":
-            codes = self.plateau(boost, delay, MID_CROSSINGS[0], MID_CROSSINGS[1])
-        else:
-            codes = self.crossing(boost, delay, HALF, 0) - self.zeros
-        self.charge("density", self.sequence.mid_words)
-        return codes[:, 1]
-
-    def seed_outer(self, boost, delay):
-        inner = np.array([LOWER_CROSSINGS[0], 0, UPPER_CROSSINGS[0]])
-        outer = np.array([LOWER_CROSSINGS[1], 0, UPPER_CROSSINGS[1]])
-        codes = self.plateau(boost, delay, inner, outer)
-        self.charge("density", 2 * BISECTION)
-        return codes[:, [0, 2]]
-
-    def density(self, boost, delay):
-        mid = self.seed_mid(boost, delay)
-        outer = self.seed_outer(boost, delay)
-        return np.stack([outer[:, 0], mid, outer[:, 1]], axis=1)
-
-    # centre
-    def centre(self, boost, mid):
-        codes = np.clip(self.zeros[:, 1] + mid, 0, DAC_CODES - 1)
-        thresholds = self.table[np.arange(BANKS), 1, codes]
-        errors = np.zeros((DELAY_CODES, BANKS), dtype=int)
-        for delay in range(DELAY_CODES):
-            decisions = self.inputs(boost, delay)[:, 1, :] > thresholds[:, None]
-            errors[delay] = [self_sync_errors(decisions[bank]) for bank in range(BANKS)]
-        run = widest_run((errors == 0).all(axis=1))
-        if run is None:
-            self.delay = int(errors.sum(axis=1).argmin())
-        else:
-            self.delay = (run[0] + run[1]) // 2
-        self.charge("centre", CENTRE)
-        return run is not None
-
-    def seed_and_centre(self, boost, delay):
-        """Mid seed and DLY sweep, repeated once at the retry boost when no window opens."""
-        mid = self.seed_mid(boost, delay)
-        if self.centre(boost, mid) or self.sequence.retry_boost in (None, boost):
-            return boost, mid
-        retry = self.sequence.retry_boost
-        mid = self.seed_mid(retry, delay)
-        self.centre(retry, mid)
-        return retry, mid
-
-    # align
-    def align(self, boost, thresholds):
-        decisions = self.inputs(boost, self.delay) > self.threshold(self.dac_codes(thresholds))
-        errors = [int((decisions != expected_decisions(self.reference, rotation)).sum())
-                  for rotation in range(PERIOD)]
-        self.rotation = int(np.argmin(errors))
-        self.alignment_errors = errors[self.rotation]
-        self.expected = expected_decisions(self.reference, self.rotation)
-        self.passes = {}
-        self.charge("align", ALIGN)
-
-    def passing(self, boost, delay):
-        if (boost, delay) not in self.passes:
-            self.passes[boost, delay] = passing_codes(self.inputs(boost, delay), self.expected, self.table)
-        return self.passes[boost, delay]
-
-    # simplex
-    def excess(self, vertex):
-        boost, upper, mid, lower = vertex
-        codes = self.zeros + np.array([lower, mid, upper])[None, :]
-        outside = max(0, -boost) + max(0, boost - (BOOST_CODES - 1))
-        return outside + int(np.maximum(0, -codes).sum() + np.maximum(0, codes - (DAC_CODES - 1)).sum())
-
-    def evaluate(self, vertex):
-        excess = self.excess(vertex)
-        if excess:
-            return Record(excess=excess)
-        boost, upper, mid, lower = vertex
-        codes = self.zeros + np.array([lower, mid, upper])[None, :]
-        passes = self.passing(boost, self.delay)
-        slicers = np.zeros((BANKS, LEVELS), dtype=int)
-        edges = np.stack([codes, codes], axis=2)
-        for bank in range(BANKS):
-            for level in range(LEVELS):
-                code = codes[bank, level]
-                if passes[bank, level, code]:
-                    up = self.failing(passes[bank, level], code, 1)
-                    down = self.failing(passes[bank, level], code, -1)
-                    slicers[bank, level] = min(up, down)
-                    edges[bank, level] = (code + up - 1, code - down + 1)
-                else:
-                    nearest = nearest_passing(passes[bank, level], code)
-                    slicers[bank, level] = NO_PASS if nearest is None else -nearest
-        margins = tuple(int(margin) for margin in slicers.min(axis=0))
-        self.charge("simplex", EVALUATION)
-        self.best = max(self.best, min(margins))
-        self.mask = self.best + 1
-        self.trace.append(TracePoint(self.clock, self.best, tuple(vertex)))
-        return Record(margins, edges)
-
-    def cost(self, record):
-        if record.margins is None:
-            return INFEASIBLE + record.excess
-        total = -sum(w * m for w, m in zip(self.weights, record.margins))
-        return total + self.rho * sum(max(0, self.mask - m) ** 2 for m in record.margins)
-
-    def clamp(self, vertex):
-        low = -self.zeros.min(axis=0)
-        high = DAC_CODES - 1 - self.zeros.max(axis=0)
-        boost = min(max(int(vertex[0]), 0), BOOST_CODES - 1)
-        levels = [min(max(int(vertex[3 - level]), low[level]), high[level]) for level in (2, 1, 0)]
-        return (boost, *(int(value) for value in levels))
-
-    def simplex(self, start, steps, timeout):
-        start = self.clamp(start)
-        signed = []
-        for axis, step in enumerate(steps):
-            vertex = list(start)
-            vertex[axis] += step
-            signed.append(-step if self.excess(vertex) else step)
-        self.best, self.mask = NO_PASS, NO_PASS + 1
-        return minimize(self.evaluate, self.cost, start, signed, timeout)
-
-    # finish
-    def finish(self, boost, thresholds, record):
-        codes = self.dac_codes(thresholds)
-        nearby = range(max(0, self.delay - 4), min(DELAY_CODES - 1, self.delay + 4) + 1)
-        slicers = np.arange(BANKS)[:, None], np.arange(LEVELS)[None, :]
-        if self.sequence.finish_delay == "contour":
-            # each slicer probes at its last passing codes, so a clean DLY code has no eye lower there
-            settings = [record.edges[:, :, 0], record.edges[:, :, 1]]
-        else:
-            settings = [codes]
-        clean = [all(self.passing(boost, delay)[slicers + (setting,)].all() for setting in settings)
-                 for delay in nearby]
-        run = widest_run(clean)
-        if run is not None:
-            self.delay = nearby[0] + (run[0] + run[1]) // 2
-
-        passes = self.passing(boost, self.delay)
-        for bank in range(BANKS):
-            for level in range(LEVELS):
-                code = codes[bank, level]
-                if passes[bank, level, code]:
-                    up = self.failing(passes[bank, level], code, 1)
-                    down = self.failing(passes[bank, level], code, -1)
-                    codes[bank, level] = (2 * code + up - down) // 2
-        self.charge("finish", self.sequence.finish_words)
-        return codes
-
-    def result(self, outcome, codes, density):
-        boost = outcome.vertex[0]
-        passes = self.passing(boost, self.delay)
-        slicers = np.array([[exact_margin(passes[bank, level], codes[bank, level])
-                             for level in range(LEVELS)] for bank in range(BANKS)])
-        margins = slicers.min(axis=0)
-        status = Status(timeout=outcome.timed_out,
-                        margin_low=min(outcome.record.margins) <= 0,
-                        trim_rail=bool(self.rail.any()))
-        return Training(boost=boost, delay=self.delay, dac_codes=codes, thresholds=thresholds_of(outcome.vertex),
-                        zeros=self.zeros.copy(), density=density, margins=margins,
-                        worst_margin=int(margins.min()), word_clocks=self.clock, steps=dict(self.steps),
-                        evaluations=outcome.evaluations, status=status, trace=self.trace,
-                        rotation=self.rotation, alignment_errors=self.alignment_errors)
+def span_margin(low, high, code):
+    """Margin of a code against the passing span [low, high], negative outside it."""
+    if code < low:
+        return code - low
+    if code > high:
+        return high - code
+    return min(high - code + 1, code - low + 1)
 
 
 def level_codes(relative):
@@ -520,43 +315,368 @@ def thresholds_of(vertex):
     return np.array([vertex[3], vertex[2], vertex[1]])
 
 
-def train(link, boost=RESET_BOOST, timeout=640, weights=(1, 1, 1), rho=1024, steps=(2, 4, 4, 4),
-          sequence=Sequence()):
-    """Training from reset: trim, mid seed, centre, outer seeds, align, simplex, finish, density."""
-    trainer = Trainer(link, weights, rho, sequence)
+class Bit:
+    """One DQ bit's tables and its own codes."""
+
+    def __init__(self, link):
+        self.offset, self.trim_input, self.table = check_link(link)
+        self.link = link
+        self.reference = gray_symbols(PERIOD)
+        self.streams = {}
+        self.passes = {}
+        self.rotation = 0
+        self.expected = expected_decisions(self.reference, 0)
+
+    def inputs(self, boost, delay):
+        if (boost, delay) not in self.streams:
+            self.streams[boost, delay] = bank_streams(self.link, boost, delay)
+        return self.streams[boost, delay][:, None, :] + self.offset[:, :, None]
+
+    def threshold(self, codes):
+        return np.take_along_axis(self.table, np.asarray(codes)[:, :, None], axis=2)
+
+    def dac_codes(self, thresholds):
+        return np.clip(self.zeros + np.asarray(thresholds)[None, :], 0, DAC_CODES - 1)
+
+    def passing(self, boost, delay):
+        if (boost, delay) not in self.passes:
+            self.passes[boost, delay] = passing_codes(self.inputs(boost, delay), self.expected, self.table)
+        return self.passes[boost, delay]
+
+    def excess(self, vertex):
+        boost, upper, mid, lower = vertex
+        codes = self.zeros + np.array([lower, mid, upper])[None, :]
+        outside = max(0, -boost) + max(0, boost - (BOOST_CODES - 1))
+        return outside + int(np.maximum(0, -codes).sum() + np.maximum(0, codes - (DAC_CODES - 1)).sum())
+
+    def clamp(self, vertex):
+        low = -self.zeros.min(axis=0)
+        high = DAC_CODES - 1 - self.zeros.max(axis=0)
+        boost = min(max(int(vertex[0]), 0), BOOST_CODES - 1)
+        levels = [min(max(int(vertex[3 - level]), low[level]), high[level]) for level in (2, 1, 0)]
+        return (boost, *(int(value) for value in levels))
+
+    def evaluate(self, vertex, delay):
+        """Margins of a vertex, and the vertex with each level moved to the
+        middle of the span that both banks pass, from the edges its bisections found."""
+        excess = self.excess(vertex)
+        if excess:
+            return tuple(vertex), Record(excess=excess)
+        boost = vertex[0]
+        thresholds = thresholds_of(vertex)
+        passes = self.passing(boost, delay)
+        moved = [int(value) for value in thresholds]
+        margins = []
+        slicers = [[0] * LEVELS for _ in range(BANKS)]
+        spans = [[None] * LEVELS for _ in range(BANKS)]
+        for level in range(LEVELS):
+            for bank in range(BANKS):
+                code = int(self.zeros[bank, level] + thresholds[level])
+                flags = passes[bank, level]
+                if flags[code]:
+                    up = bisect_failing(flags, code, 1)
+                    down = bisect_failing(flags, code, -1)
+                    spans[bank][level] = (code - down + 1, code + up - 1)
+                    slicers[bank][level] = int(min(up, down))
+                else:
+                    nearest = nearest_passing(flags, code)
+                    slicers[bank][level] = NO_PASS if nearest is None else -nearest
+            found = [spans[bank][level] for bank in range(BANKS)]
+            if all(span is not None for span in found):
+                low = max(span[0] - self.zeros[bank, level] for bank, span in enumerate(found))
+                high = min(span[1] - self.zeros[bank, level] for bank, span in enumerate(found))
+                moved[level] = (low + high) // 2
+                margins.append(min(span_margin(span[0], span[1], self.zeros[bank, level] + moved[level])
+                                   for bank, span in enumerate(found)))
+            else:
+                margins.append(min(slicers[bank][level] for bank in range(BANKS)))
+        record = Record(tuple(int(margin) for margin in margins), slicers=tuple(map(tuple, slicers)),
+                        spans=tuple(map(tuple, spans)))
+        return vertex_of(boost, moved), record
+
+    def settle(self, vertex, record):
+        """Each slicer at the middle of its own passing span, as the last step of the finish."""
+        codes = self.dac_codes(thresholds_of(vertex))
+        margins = np.full((BANKS, LEVELS), NO_PASS)
+        for bank in range(BANKS):
+            for level in range(LEVELS):
+                span = record.spans[bank][level] if record.spans is not None else None
+                if span is None:
+                    margins[bank, level] = NO_PASS if record.slicers is None else record.slicers[bank][level]
+                    continue
+                codes[bank, level] = (span[0] + span[1]) // 2
+                margins[bank, level] = span_margin(span[0], span[1], codes[bank, level])
+        return codes, margins.min(axis=0)
+
+
+class Trainer:
+    """The byte's training sequence with the logic's integer arithmetic and word-clock accounting."""
+
+    def __init__(self, links, weights=(1, 1, 1), rho=RHO, wait=WAIT):
+        if len(links) < 1:
+            raise ValueError("at least one bit")
+        self.bits = [Bit(link) for link in links]
+        self.timing = Timing(wait)
+        self.weights = tuple(int(weight) for weight in weights)
+        if len(self.weights) != LEVELS or any(w not in (1, 2, 4) for w in self.weights):
+            raise ValueError("weights must be three of 1, 2 and 4")
+        # margins reach down to NO_PASS, so rho must cover a weighted span of 2 * 128
+        if rho <= 2 * sum(self.weights) * -NO_PASS:
+            raise ValueError("rho must exceed 2 * sum(weights) * 128")
+        self.rho = int(rho)
+        self.clock = 0
+        self.steps = {}
+        self.delay = RESET_DELAY
+
+    def charge(self, step, words):
+        self.clock += words
+        self.steps[step] = self.steps.get(step, 0) + words
+
+    # trim
+    def trim(self):
+        for bit in self.bits:
+            low = np.zeros((BANKS, LEVELS), dtype=int)
+            high = np.full((BANKS, LEVELS), DAC_CODES - 1)
+            seen_one = np.zeros((BANKS, LEVELS), dtype=bool)
+            seen_zero = np.zeros((BANKS, LEVELS), dtype=bool)
+            inputs = (bit.trim_input[:, None] + bit.offset)[:, :, None]
+            for _ in range(7):
+                middle = (low + high) // 2
+                ones = (inputs > bit.threshold(middle))[:, :, 0]
+                high = np.where(ones, high, middle)
+                low = np.where(ones, middle + 1, low)
+                seen_one |= ones
+                seen_zero |= ~ones
+            bit.zeros = low
+            bit.rail = ((low == DAC_CODES - 1) & ~seen_zero) | ((low == 0) & ~seen_one)
+        self.charge("trim", self.timing.trim)
+
+    # density
+    def crossing(self, boosts, delay, targets):
+        """Per bit, the lowest code at which at most the target count of 64 decisions are ones."""
+        targets = np.tile(np.asarray(targets), (BANKS, 1))
+        found = []
+        for bit, boost in zip(self.bits, boosts):
+            inputs = bit.inputs(boost, delay)
+            low = np.zeros((BANKS, LEVELS), dtype=int)
+            high = np.full((BANKS, LEVELS), DAC_CODES - 1)
+            for probe in range(7):
+                start = self.clock + probe * self.timing.probe(DENSITY_WORDS)
+                positions = window(self.timing.first_issued(start), DENSITY_WORDS)
+                middle = (low + high) // 2
+                ones = (inputs[:, :, positions] > bit.threshold(middle)).sum(axis=2)
+                below = ones <= targets
+                high = np.where(below, middle, high)
+                low = np.where(below, low, middle + 1)
+            found.append(low)
+        self.charge("density", self.timing.crossing)
+        return found
+
+    def plateau(self, boosts, delay):
+        first = self.crossing(boosts, delay, INNER)
+        second = self.crossing(boosts, delay, OUTER)
+        return [(a + b + 1) // 2 - bit.zeros for a, b, bit in zip(first, second, self.bits)]
+
+    # centre
+    def centre(self, boosts, mids):
+        """DLY sweep; returns which bits found a clean code of their own. The
+        window is common to those bits, so a bit that cannot be calibrated
+        does not move the others."""
+        thresholds = []
+        for bit, mid in zip(self.bits, mids):
+            codes = np.clip(bit.zeros[:, 1] + mid, 0, DAC_CODES - 1)
+            thresholds.append(bit.table[np.arange(BANKS), 1, codes])
+        errors = np.zeros((len(self.bits), DELAY_CODES), dtype=int)
+        clean = np.ones((len(self.bits), DELAY_CODES), dtype=bool)
+        for delay in range(DELAY_CODES):
+            start = self.timing.first_issued(self.clock) + delay * (GUARD + PROBE_WORDS) + GUARD
+            positions = window(start, PROBE_WORDS)
+            for index, (bit, boost, threshold) in enumerate(zip(self.bits, boosts, thresholds)):
+                decisions = bit.inputs(boost, delay)[:, 1, :] > threshold[:, None]
+                for bank in range(BANKS):
+                    count = self_sync_errors(decisions[bank], positions)
+                    errors[index, delay] += count
+                    clean[index, delay] &= count == 0
+        live = clean.any(axis=1)
+        counted = live if live.any() else np.ones(len(self.bits), dtype=bool)
+        run = widest_run(clean[counted].all(axis=0)) if live.any() else None
+        if run is None:
+            self.delay = int(errors[counted].sum(axis=0).argmin())
+        else:
+            self.delay = (run[0] + run[1]) // 2
+        self.charge("centre", self.timing.centre)
+        return live
+
+    def seed_and_centre(self, boosts, delay):
+        """Mid seeds and DLY sweep. Bits that found no clean code retry once at
+        boost 7 with new mid seeds, and the sweep is repeated for the byte."""
+        boosts = list(boosts)
+        self.delay = delay
+        mids = [codes[:, 1] for codes in self.plateau(boosts, delay)]
+        live = self.centre(boosts, mids)
+        retry = [index for index, boost in enumerate(boosts) if not live[index] and boost != RETRY_BOOST]
+        if not retry:
+            return boosts, mids
+        for index in retry:
+            boosts[index] = RETRY_BOOST
+        self.delay = delay
+        again = self.plateau(boosts, delay)
+        for index in retry:
+            mids[index] = again[index][:, 1]
+        self.centre(boosts, mids)
+        return boosts, mids
+
+    # align
+    def align(self, boosts, starts):
+        """Word rotation from seven bank-0 mid decisions of one word, searched over the 127 phases."""
+        issued = self.timing.first_issued(self.clock)
+        positions = window(issued, 1)[:7]
+        reference = self.bits[0].reference
+        for bit, boost, start in zip(self.bits, boosts, starts):
+            code = bit.dac_codes(thresholds_of(start))[0, 1]
+            captured = bit.inputs(boost, self.delay)[0, 1, positions] > bit.table[0, 1, code]
+            bit.rotation = 0
+            for rotation in range(PERIOD):
+                if ((reference[(2 * positions + rotation) % PERIOD] > 1) == captured).all():
+                    bit.rotation = rotation
+                    break
+            bit.expected = expected_decisions(reference, bit.rotation)
+            bit.passes = {}
+        self.charge("align", self.timing.align)
+
+    # simplex
+    def cost(self, record, mask):
+        if record.margins is None:
+            return INFEASIBLE + record.excess
+        total = -sum(w * m for w, m in zip(self.weights, record.margins))
+        return total + self.rho * sum(max(0, mask - m) ** 2 for m in record.margins)
+
+    def simplex(self, starts, steps, timeout):
+        first = self.clock
+        outcomes = []
+        for bit, start in zip(self.bits, starts):
+            start = bit.clamp(start)
+            signed = []
+            for axis, step in enumerate(steps):
+                vertex = list(start)
+                vertex[axis] += step
+                signed.append(-step if bit.excess(vertex) else step)
+            state = {"best": NO_PASS, "count": 0}
+            bit.trace = []
+
+            def measure(vertex, bit=bit, state=state):
+                vertex, record = bit.evaluate(vertex, self.delay)
+                state["count"] += 1
+                if record.margins is not None:
+                    state["best"] = max(state["best"], min(record.margins))
+                bit.trace.append(TracePoint(first + state["count"] * self.timing.evaluation, state["best"],
+                                            tuple(vertex)))
+                return vertex, record
+
+            cost = lambda record, state=state: self.cost(record, state["best"] + 1)
+            outcome = minimize(measure, cost, start, signed, timeout, accept=lambda record: record.worst > 0)
+            outcomes.append(outcome)
+        self.charge("simplex", max(outcome.evaluations for outcome in outcomes) * self.timing.evaluation)
+        return outcomes
+
+    # finish
+    def finish(self, outcomes, offsets):
+        """DLY within four codes of the centre at the simplex's boost and its
+        offsets, judged by the byte's worst margin over the bits that have an
+        eye, then each bit at its best boost there, each slicer at its own
+        midpoint."""
+        centre = self.delay
+        low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
+        delays = range(low, low + FINISH_DELAYS)
+        worst = np.full((len(self.bits), len(offsets), FINISH_DELAYS), NO_PASS)
+        for column, offset in enumerate(offsets):
+            for row, delay in enumerate(delays):
+                for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
+                    vertex = (outcome.vertex[0] + offset, *outcome.vertex[1:])
+                    worst[index, column, row] = bit.evaluate(vertex, delay)[1].worst
+        counted = [outcome.record.worst > 0 for outcome in outcomes]
+        if not any(counted):
+            counted = [True] * len(outcomes)
+        choice = worst.argmax(axis=1)
+        best = None
+        for row, delay in enumerate(delays):
+            score = min(worst[index, choice[index, row], row] for index in range(len(self.bits)) if counted[index])
+            key = (score, -abs(delay - centre), -delay)
+            if best is None or key > best[0]:
+                best = (key, row)
+        row = best[1]
+        self.delay = delays[row]
+
+        chosen = []
+        for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
+            vertex = (outcome.vertex[0] + offsets[choice[index, row]], *outcome.vertex[1:])
+            vertex, record = bit.evaluate(vertex, self.delay)
+            codes, margins = bit.settle(vertex, record)
+            chosen.append((vertex, codes, margins))
+        self.charge("finish", self.timing.finish(offsets))
+        return chosen
+
+    def density(self, boosts):
+        return self.plateau(boosts, self.delay)
+
+    def result(self, outcomes, chosen, density):
+        results = []
+        for bit, outcome, (vertex, codes, margins), relative in zip(self.bits, outcomes, chosen, density):
+            margins = np.asarray(margins)
+            status = Status(timeout=outcome.timed_out, margin_low=bool(margins.min() <= 0),
+                            trim_rail=bool(bit.rail.any()))
+            results.append(BitResult(boost=int(vertex[0]), delay=self.delay, dac_codes=codes,
+                                     thresholds=thresholds_of(vertex), zeros=bit.zeros.copy(), density=relative,
+                                     margins=margins, worst_margin=int(margins.min()),
+                                     evaluations=outcome.evaluations, status=status, trace=bit.trace,
+                                     rotation=bit.rotation))
+        return ByteResult(results, self.delay, self.clock, dict(self.steps))
+
+
+def as_links(links):
+    return list(links) if isinstance(links, (list, tuple)) else [links]
+
+
+def train(links, timeout=TIMEOUT, weights=(1, 1, 1), rho=RHO, wait=WAIT, steps=START_STEPS):
+    """Training from reset: trim, mid seeds, centre, outer seeds, align, simplex, finish, density."""
+    trainer = Trainer(as_links(links), weights, rho, wait)
+    count = len(trainer.bits)
     trainer.trim()
 
-    boost, mid = trainer.seed_and_centre(boost, RESET_DELAY)
-    outer = trainer.seed_outer(boost, trainer.delay)
-    seeds = np.stack([outer[:, 0], mid, outer[:, 1]], axis=1)
-    start = trainer.clamp(vertex_of(boost, level_codes(seeds)))
-    trainer.align(boost, thresholds_of(start))
+    boosts, mids = trainer.seed_and_centre([RESET_BOOST] * count, RESET_DELAY)
+    outer = trainer.plateau(boosts, trainer.delay)
+    starts = []
+    for bit, boost, mid, codes in zip(trainer.bits, boosts, mids, outer):
+        seeds = np.stack([codes[:, 0], mid, codes[:, 2]], axis=1)
+        starts.append(bit.clamp(vertex_of(boost, level_codes(seeds))))
+    trainer.align(boosts, starts)
 
-    outcome = trainer.simplex(start, steps, timeout)
-    codes = trainer.finish(outcome.vertex[0], thresholds_of(outcome.vertex), outcome.record)
+    outcomes = trainer.simplex(starts, steps, timeout)
+    chosen = trainer.finish(outcomes, FINISH_OFFSETS)
+    density = trainer.density([vertex[0] for vertex, _, _ in chosen])
+    return trainer.result(outcomes, chosen, density)
 
-    density = trainer.density(outcome.vertex[0], trainer.delay)
-    return trainer.result(outcome, codes, density)
 
-
-def retrain(link, state, timeout=120, weights=(1, 1, 1), rho=1024, steps=(1, 2, 2, 2), sequence=Sequence()):
-    """Seeded retrain at idle exit from the codes and density codes of an earlier training."""
-    trainer = Trainer(link, weights, rho, sequence)
+def retrain(links, state, timeout=RETRAIN_TIMEOUT, weights=(1, 1, 1), rho=RHO, wait=WAIT, steps=RETRAIN_STEPS):
+    """Seeded retrain at idle exit from the codes and density codes of an earlier training:
+    bias wait, trim, mid seeds, centre, outer seeds, shifted start, align, simplex, finish, density."""
+    trainer = Trainer(as_links(links), weights, rho, wait)
     trainer.charge("wait", BIAS_WAIT)
     trainer.trim()
 
-    boost, mid = trainer.seed_and_centre(state.boost, state.delay)
-    outer = trainer.seed_outer(boost, trainer.delay)
-    density = np.stack([outer[:, 0], mid, outer[:, 1]], axis=1)
+    boosts, mids = trainer.seed_and_centre([bit.boost for bit in state.bits], state.delay)
+    outer = trainer.plateau(boosts, trainer.delay)
+    starts = []
+    for bit, stored, boost, mid, codes in zip(trainer.bits, state.bits, boosts, mids, outer):
+        measured = np.stack([codes[:, 0], mid, codes[:, 2]], axis=1)
+        shifted = stored.dac_codes - stored.zeros + measured - stored.density
+        starts.append(bit.clamp(vertex_of(boost, level_codes(shifted))))
+    trainer.align(boosts, starts)
 
-    # shift each stored threshold by its density change
-    stored = state.dac_codes - state.zeros
-    start = trainer.clamp(vertex_of(boost, level_codes(stored + density - state.density)))
-    trainer.align(boost, thresholds_of(start))
-
-    outcome = trainer.simplex(start, steps, timeout)
-    codes = trainer.finish(outcome.vertex[0], thresholds_of(outcome.vertex), outcome.record)
-    return trainer.result(outcome, codes, density)
+    outcomes = trainer.simplex(starts, steps, timeout)
+    chosen = trainer.finish(outcomes, RETRAIN_FINISH_OFFSETS)
+    density = trainer.density([vertex[0] for vertex, _, _ in chosen])
+    return trainer.result(outcomes, chosen, density)
 
 
 def exhaustive(link):
@@ -592,17 +712,6 @@ def exhaustive(link):
             worst = int(margins.min(axis=1).min(axis=1).max())
             best = worst if best is None else max(best, worst)
     return best
-
-
-def budget(timeout, retrain=False, sequence=Sequence()):
-    """Word clocks with every step at its count, the centring retry and the time-out included."""
-    centring = sequence.mid_words + CENTRE
-    if sequence.retry_boost is not None:
-        centring *= 2
-    words = TRIM + centring + 2 * BISECTION + ALIGN + timeout * EVALUATION + sequence.finish_words
-    if retrain:
-        return BIAS_WAIT + words
-    return words + sequence.mid_words + 2 * BISECTION
 
 
 def shortfall_pct(exhaustive_margin, trained_margin):

@@ -1,80 +1,15 @@
+import importlib.util
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from links import ClosedLink, KinkedLink, PulseLink, TinyLink
 from model import training
 from model.prbs import PERIOD, gray_symbols, thermometer
 from model.simplex import divide_round, minimize
-
-
-class PulseLink:
-    """Link from a two-pole channel and CTLE pulse response, sampled 40 DLY codes a UI."""
-
-    boost_codes = 8
-    delay_codes = 64
-    dac_codes = 128
-
-    def __init__(self, rotation=5, level_mv=110.0, offsets=((20, -20, 14), (-17, 20, -20)), vref_mv=8.0,
-                 phase_codes=0.0, step_mv=3.7, pole_ui=0.6, rise_ui=0.5, trim_mv=(0.4, -0.3)):
-        reference = gray_symbols(PERIOD)
-        self.rotation = rotation
-        self.symbols = reference[(np.arange(2 * PERIOD) + rotation) % PERIOD].astype(int)
-        self.level_mv = level_mv
-        self.offset_mv = np.array(offsets, dtype=float)
-        self.vref_mv = vref_mv
-        self.phase_codes = phase_codes
-        self.step_mv = step_mv
-        self.pole_ui = pole_ui
-        self.rise_ui = rise_ui
-        self.trim_sample_mv = np.array(trim_mv, dtype=float)
-        self.gain = np.array([[0.01, -0.02, 0.015], [-0.01, 0.02, 0.0]])
-
-    def integral(self, time, boost):
-        zero, pole, peak = 0.11 * boost, self.pole_ui, 0.2
-        time = np.maximum(time, 0.0)
-        return (time - (pole - zero) / (pole - peak) * pole * (1 - np.exp(-time / pole))
-                - (peak - zero) / (peak - pole) * peak * (1 - np.exp(-time / peak)))
-
-    def step_response(self, time, boost):
-        return (self.integral(time, boost) - self.integral(time - self.rise_ui, boost)) / self.rise_ui
-
-    def pulse(self, time, boost):
-        return self.step_response(time, boost) - self.step_response(time - 1, boost)
-
-    def sample(self, boost, delay):
-        instant = 0.9 + (delay - 32 - self.phase_codes) / 40
-        taps = np.arange(-3, 30)
-        weights = self.pulse(instant + taps, boost)
-        levels = (self.symbols - 1.5) * self.level_mv
-        index = np.arange(2 * PERIOD)
-        signal = sum(weight * levels[(index - tap) % (2 * PERIOD)] for weight, tap in zip(weights, taps))
-        return signal + self.vref_mv
-
-    def threshold_mv(self, bank, level, code):
-        return (code - 64) * self.step_mv * (1 + self.gain[bank, level])
-
-
-class ClosedLink(PulseLink):
-    def sample(self, boost, delay):
-        generator = np.random.default_rng(1000 * boost + delay)
-        return generator.uniform(-150.0, 150.0, 2 * PERIOD)
-
-
-class TinyLink(PulseLink):
-    boost_codes = 2
-    delay_codes = 3
-    boosts = (5, 7)
-    delays = (6, 30, 36)
-
-    def sample(self, boost, delay):
-        return super().sample(self.boosts[boost], self.delays[delay])
-
-
-class KinkedLink(TinyLink):
-    def threshold_mv(self, bank, level, code):
-        code = {70: 71, 71: 70}.get(code, code)
-        return super().threshold_mv(bank, level, code)
+from model.tables import TableLink
 
 
 def dac_table(link):
@@ -123,23 +58,44 @@ def brute_exhaustive(link):
     return best
 
 
+def tb_cases():
+    spec = importlib.util.spec_from_file_location("tb_cases", Path(__file__).parents[1] / "tb" / "cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 @pytest.fixture(scope="module")
 def trained():
     link = PulseLink()
     return link, training.train(link), training.exhaustive(link)
 
 
+def stream_positions():
+    return np.arange(PERIOD + 1) % PERIOD
+
+
 def test_self_sync_check_follows_prbs7_in_each_bank():
     reference = gray_symbols(PERIOD)
+    positions = stream_positions()
     for rotation in (0, 1, 64, 126):
         for bank in range(2):
             bits = reference[(bank + 2 * np.arange(PERIOD) + rotation) % PERIOD] > 1
-            assert training.self_sync_errors(bits) == 0
+            assert training.self_sync_errors(bits, positions) == 0
             flipped = bits.copy()
             flipped[40] = ~flipped[40]
-            assert training.self_sync_errors(flipped) > 0
-            assert training.self_sync_errors(~bits) > 0
-    assert training.self_sync_errors(np.zeros(PERIOD, dtype=bool)) == PERIOD
+            # one wrong decision spoils itself and the two predictions that use it
+            assert training.self_sync_errors(flipped, positions) == 3
+            assert training.self_sync_errors(~bits, positions) > 0
+    assert training.self_sync_errors(np.zeros(PERIOD, dtype=bool), positions) == PERIOD + 1
+    with pytest.raises(IndexError):
+        training.self_sync_errors(np.zeros(PERIOD, dtype=bool), [PERIOD + 5])
+
+
+def test_windows_advance_eight_positions_a_word():
+    assert list(training.window(0, 1)) == list(range(8))
+    assert list(training.window(16, 2)[:3]) == [1, 2, 3]
+    assert len(training.window(5, 16)) == 128
 
 
 def test_margin_searches_on_a_known_eye():
@@ -156,16 +112,14 @@ def test_margin_searches_on_a_known_eye():
 
     passes = np.zeros(128, dtype=bool)
     passes[45:61] = True
-    for search in (training.bisect_failing, training.gallop_failing):
-        for code, direction, distance in ((50, 1, 11), (50, -1, 6), (60, 1, 1), (45, -1, 1)):
-            counted = Counted(passes)
-            assert search(counted, code, direction) == distance
-            assert counted.count <= 7
+    for code, direction, distance in ((50, 1, 11), (50, -1, 6), (60, 1, 1), (45, -1, 1)):
+        counted = Counted(passes)
+        assert training.bisect_failing(counted, code, direction) == distance
+        assert counted.count <= 7
     wide = np.zeros(128, dtype=bool)
     wide[20:127] = True
     assert training.bisect_failing(wide, 60, 1) == 67
     assert training.bisect_failing(wide, 60, -1) == 41
-    assert training.gallop_failing(wide, 60, -1) == 33
     edge = np.zeros(128, dtype=bool)
     edge[120:] = True
     assert training.bisect_failing(edge, 125, 1) == 3
@@ -175,6 +129,8 @@ def test_margin_searches_on_a_known_eye():
     assert training.nearest_passing(np.zeros(128, dtype=bool), 44) is None
     assert training.exact_margin(passes, 50) == 6
     assert training.exact_margin(passes, 70) == -10
+    assert training.span_margin(45, 60, 50) == 6 and training.span_margin(45, 60, 58) == 3
+    assert training.span_margin(45, 60, 40) == -5 and training.span_margin(45, 60, 63) == -3
 
 
 def test_integer_simplex_reaches_a_bowl_floor():
@@ -183,56 +139,86 @@ def test_integer_simplex_reaches_a_bowl_floor():
     def cost(record):
         return sum((value - goal) ** 2 for value, goal in zip(record, target))
 
-    outcome = minimize(lambda vertex: vertex, cost, (6, 0, 10, 30), (2, 4, 4, 4), 400)
+    outcome = minimize(lambda vertex: (vertex, vertex), cost, (6, 0, 10, 30), (2, 4, 4, 4), 400)
     assert outcome.converged and not outcome.timed_out
     assert max(abs(value - goal) for value, goal in zip(outcome.vertex, target)) <= 1
-    short = minimize(lambda vertex: vertex, cost, (6, 0, 10, 30), (2, 4, 4, 4), 7)
+    short = minimize(lambda vertex: (vertex, vertex), cost, (6, 0, 10, 30), (2, 4, 4, 4), 7)
     assert short.timed_out and short.evaluations == 7
+    never = minimize(lambda vertex: (vertex, vertex), cost, (6, 0, 10, 30), (2, 4, 4, 4), 400,
+                     accept=lambda record: False)
+    assert never.timed_out and never.evaluations == 400
     assert divide_round(5, 2) == 3 and divide_round(-5, 2) == -2 and divide_round(-7, 4) == -2
+
+
+def test_simplex_keeps_the_vertex_that_the_measurement_moved():
+    target = (3, 20, -7, 41)
+
+    def settle(vertex):
+        # the last three coordinates go straight to their goal, as a level's midpoint does
+        moved = (vertex[0], *target[1:])
+        return moved, moved
+
+    def cost(record):
+        return sum((value - goal) ** 2 for value, goal in zip(record, target))
+
+    outcome = minimize(settle, cost, (6, 0, 10, 30), (2, 4, 4, 4), 400)
+    assert outcome.converged and outcome.vertex == target
 
 
 def test_trim_zeros_cancel_offsets():
     link = PulseLink()
-    trainer = training.Trainer(link)
+    trainer = training.Trainer([link])
     trainer.trim()
-    assert trainer.steps["trim"] == 60
-    assert not trainer.rail.any()
+    bit = trainer.bits[0]
+    assert trainer.steps["trim"] == 7 * (training.WAIT + training.TRIM_WORDS)
+    assert not bit.rail.any()
     for bank in range(2):
         for level in range(3):
-            zero = trainer.zeros[bank, level]
+            zero = bit.zeros[bank, level]
             flip = link.trim_sample_mv[bank] + link.offset_mv[bank, level]
             assert link.threshold_mv(bank, level, zero - 1) < flip <= link.threshold_mv(bank, level, zero)
 
 
-@pytest.mark.parametrize("sequence", [
-    pytest.param(training.Sequence(), id="default"),
-    pytest.param(training.PLAN, id="plan", marks=pytest.mark.xfail(
-        strict=True, reason="a single bisection to half ones ends at an edge of the mid plateau")),
-])
-def test_density_seeds_lie_inside_sub_eyes(sequence):
-    link = PulseLink()
-    trainer = training.Trainer(link, sequence=sequence)
+def seeded(link):
+    trainer = training.Trainer([link])
     trainer.trim()
-    boost, mid = trainer.seed_and_centre(training.RESET_BOOST, training.RESET_DELAY)
+    boosts, mids = trainer.seed_and_centre([training.RESET_BOOST], training.RESET_DELAY)
+    return trainer, boosts[0], mids[0]
+
+
+def test_density_seeds_lie_inside_sub_eyes():
+    link = PulseLink()
+    trainer, boost, mid = seeded(link)
+    bit = trainer.bits[0]
     eyes = truth(link, boost, training.RESET_DELAY)
     for bank in range(2):
         first, last = span(eyes[bank, 1])
-        assert first <= trainer.zeros[bank, 1] + mid[bank] <= last
-
-    outer = trainer.seed_outer(boost, trainer.delay)
+        assert first <= bit.zeros[bank, 1] + mid[bank] <= last
+    outer = trainer.plateau([boost], trainer.delay)[0]
     eyes = truth(link, boost, trainer.delay)
     for bank in range(2):
-        for column, level in enumerate((0, 2)):
+        for level in (0, 2):
             first, last = span(eyes[bank, level])
-            assert first <= trainer.zeros[bank, level] + outer[bank, column] <= last
+            assert first <= bit.zeros[bank, level] + outer[bank, level] <= last
+
+
+@pytest.mark.xfail(strict=True, reason="a single bisection to half ones ends at an edge of the mid plateau")
+def test_plan_half_seed_lies_inside_the_mid_sub_eye():
+    link = PulseLink()
+    trainer = training.Trainer([link])
+    trainer.trim()
+    bit = trainer.bits[0]
+    half = trainer.crossing([training.RESET_BOOST], training.RESET_DELAY, (32, 32, 32))[0]
+    eyes = truth(link, training.RESET_BOOST, training.RESET_DELAY)
+    for bank in range(2):
+        first, last = span(eyes[bank, 1])
+        assert first <= half[bank, 1] <= last
 
 
 def test_centre_lands_inside_the_open_window():
     link = PulseLink()
-    trainer = training.Trainer(link)
-    trainer.trim()
-    boost, _ = trainer.seed_and_centre(training.RESET_BOOST, training.RESET_DELAY)
-    assert trainer.steps["centre"] == 64 * 18 + 4
+    trainer, boost, _ = seeded(link)
+    assert trainer.steps["centre"] == training.WAIT + 64 * 17
     open_codes = [delay for delay in range(64)
                   if all(truth(link, boost, delay)[bank, 1].any() for bank in range(2))]
     assert open_codes
@@ -240,38 +226,45 @@ def test_centre_lands_inside_the_open_window():
     assert all(delay in open_codes for delay in range(trainer.delay - 3, trainer.delay + 4))
 
 
+def test_centre_window_is_common_to_the_byte():
+    early, late = PulseLink(phase_codes=-8.0), PulseLink(phase_codes=8.0)
+    alone = [seeded(link)[0].delay for link in (early, late)]
+    trainer = training.Trainer([early, late])
+    trainer.trim()
+    trainer.seed_and_centre([training.RESET_BOOST] * 2, training.RESET_DELAY)
+    assert alone[0] < trainer.delay < alone[1] or alone[1] < trainer.delay < alone[0]
+
+
 @pytest.mark.parametrize("rotation", [0, 5, 100])
 def test_align_finds_the_word_rotation(rotation):
     link = PulseLink(rotation=rotation)
-    trainer = training.Trainer(link)
-    trainer.trim()
-    boost, mid = trainer.seed_and_centre(training.RESET_BOOST, training.RESET_DELAY)
-    outer = trainer.seed_outer(boost, trainer.delay)
-    seeds = np.stack([outer[:, 0], mid, outer[:, 1]], axis=1)
-    trainer.align(boost, training.level_codes(seeds))
-    assert trainer.rotation == rotation
-    assert trainer.alignment_errors == 0
+    trainer, boost, mid = seeded(link)
+    outer = trainer.plateau([boost], trainer.delay)[0]
+    seeds = np.stack([outer[:, 0], mid, outer[:, 2]], axis=1)
+    trainer.align([boost], [training.vertex_of(boost, training.level_codes(seeds))])
+    assert trainer.bits[0].rotation == rotation
 
 
 def test_training_reaches_exhaustive_margin(trained):
-    link, result, best = trained
+    link, byte, best = trained
+    result = byte.bits[0]
     assert best > 0
     assert training.shortfall_pct(best, result.worst_margin) <= 10.0
-    assert result.word_clocks <= training.budget(640) <= 200_000
-    assert result.word_clocks == sum(result.steps.values())
-    assert result.steps["simplex"] == 300 * len(result.trace)
+    assert byte.word_clocks <= training.Timing().budget(training.TIMEOUT) <= 200_000
+    assert byte.word_clocks == sum(byte.steps.values())
+    assert byte.steps["simplex"] == training.Timing().evaluation * result.evaluations
     assert result.status == training.Status()
     assert [point.word_clock for point in result.trace] == sorted(point.word_clock for point in result.trace)
     rows = json.loads(json.dumps(result.trace_rows()))
-    assert len(rows) == len(result.trace) and rows[-1]["word_clock"] <= result.word_clocks
+    assert len(rows) == len(result.trace) and rows[-1]["word_clock"] <= byte.word_clocks
     assert (result.symbols() == link.symbols[(np.arange(2 * PERIOD) + result.rotation - link.rotation)
                                              % (2 * PERIOD)]).all()
 
-    passes = truth(link, result.boost, result.delay, result.rotation)
+    passes = truth(link, result.boost, byte.delay, result.rotation)
     for level in range(3):
         assert result.margins[level] == min(training.exact_margin(passes[bank, level], result.dac_codes[bank, level])
                                             for bank in range(2))
-    sample = link.sample(result.boost, result.delay)
+    sample = link.sample(result.boost, byte.delay)
     symbols = link.symbols[(np.arange(2 * PERIOD) + result.rotation - link.rotation) % (2 * PERIOD)]
     for bank in range(2):
         for level in range(3):
@@ -284,27 +277,32 @@ def test_retrain_recovers_a_shifted_eye(trained):
     _, state, _ = trained
     moved = PulseLink(level_mv=99.0, offsets=((23, -16, 12), (-19, 22, -17)), vref_mv=3.0, phase_codes=6.0)
     best = training.exhaustive(moved)
-    result = training.retrain(moved, state)
+    byte = training.retrain(moved, state)
     assert best > 0
-    assert training.shortfall_pct(best, result.worst_margin) <= 10.0
-    assert result.word_clocks <= training.budget(120, retrain=True) <= 40_000
-    assert result.steps["wait"] == 64
-    assert not result.status.timeout and not result.status.margin_low
+    assert training.shortfall_pct(best, byte.bits[0].worst_margin) <= 10.0
+    assert byte.word_clocks <= training.Timing().budget(training.RETRAIN_TIMEOUT, retrain=True) <= 40_000
+    assert byte.steps["wait"] == 64
+    assert not byte.bits[0].status.timeout and not byte.bits[0].status.margin_low
 
 
 def test_word_clock_budgets():
-    assert training.budget(640) == 196_120
-    assert training.budget(120, retrain=True) == 39_848
-    assert training.budget(640, sequence=training.PLAN) == 194_466
-    assert training.budget(120, retrain=True, sequence=training.PLAN) == 38_278
+    timing = training.Timing()
+    assert timing.evaluation == 8 + 15 * 40
+    assert timing.budget(training.TIMEOUT) == 199_532
+    assert timing.budget(training.RETRAIN_TIMEOUT, retrain=True) == 39_692
+    assert timing.budget(training.TIMEOUT + 1) > 200_000
+    assert timing.budget(training.RETRAIN_TIMEOUT + 1, retrain=True) > 40_000
+    with pytest.raises(ValueError):
+        training.Timing(2)
 
 
-def test_closed_eye_raises_margin_status():
-    link = ClosedLink()
-    result = training.train(link)
-    assert result.status.margin_low
+def test_closed_eye_raises_margin_and_timeout_status():
+    byte = training.train(ClosedLink())
+    result = byte.bits[0]
+    assert result.status.margin_low and result.status.timeout
+    assert result.evaluations == training.TIMEOUT
     assert result.worst_margin <= 0
-    best = training.exhaustive(link)
+    best = training.exhaustive(ClosedLink())
     assert best <= 0
     with pytest.raises(ValueError):
         training.shortfall_pct(best, result.worst_margin)
@@ -312,25 +310,34 @@ def test_closed_eye_raises_margin_status():
 
 def test_trim_beyond_the_dac_raises_rail_status():
     link = PulseLink(offsets=((300, -20, 14), (-17, 20, -300)))
-    trainer = training.Trainer(link)
+    trainer = training.Trainer([link])
     trainer.trim()
     expected = np.zeros((2, 3), dtype=bool)
     expected[0, 0] = expected[1, 2] = True
-    assert (trainer.rail == expected).all()
-    assert trainer.zeros[0, 0] == 127 and trainer.zeros[1, 2] == 0
-    assert training.train(link).status.trim_rail
-    assert not training.train(PulseLink(offsets=((30, -30, 30), (-30, 30, -30)))).status.trim_rail
+    assert (trainer.bits[0].rail == expected).all()
+    assert trainer.bits[0].zeros[0, 0] == 127 and trainer.bits[0].zeros[1, 2] == 0
+    assert training.train(link).bits[0].status.trim_rail
+    assert not training.train(PulseLink(offsets=((30, -30, 30), (-30, 30, -30)))).bits[0].status.trim_rail
 
 
 @pytest.mark.parametrize("vref_mv", [25.0, -25.0])
 def test_failing_codes_stay_inside_the_dac(vref_mv):
     link = PulseLink(offsets=((30, -30, 30), (-30, 30, -30)), vref_mv=vref_mv)
-    result = training.train(link)
+    result = training.train(link).bits[0]
     passes = truth(link, result.boost, result.delay, result.rotation)
     for bank in range(2):
         for level in range(3):
             first, last = span(passes[bank, level])
             assert 0 <= first - 1 and last + 1 <= 127
+
+
+def test_best_boost_below_the_reset_boost_is_found():
+    cases = tb_cases()
+    link = cases.synthetic(cases.low_boost_heights(), [28] * 8)
+    best = training.exhaustive(link)
+    result = training.train(link).bits[0]
+    assert result.boost == 2
+    assert training.shortfall_pct(best, result.worst_margin) <= 10.0
 
 
 class ClosingLink(TinyLink):
@@ -381,6 +388,30 @@ def test_bad_settings_raise():
     with pytest.raises(ValueError):
         training.train(PulseLink(), rho=768)
     with pytest.raises(ValueError):
-        training.Sequence(mid_seed="quarter")
-    with pytest.raises(ValueError):
         training.train(PulseLink(), timeout=0)
+    with pytest.raises(ValueError):
+        training.train(PulseLink(), wait=64)
+    with pytest.raises(ValueError):
+        training.train([])
+
+
+def test_a_bit_without_an_eye_leaves_the_others_trained():
+    links = [PulseLink(rotation=5 + bit, phase_codes=bit - 4) for bit in range(8)]
+    healthy = training.train(links)
+    links[5] = ClosedLink()
+    byte = training.train(links)
+    assert byte.delay == healthy.delay
+    for bit in range(8):
+        if bit != 5:
+            assert byte.bits[bit].worst_margin == healthy.bits[bit].worst_margin
+    assert byte.bits[5].status.timeout and byte.bits[5].status.margin_low
+
+
+def test_each_slicer_ends_at_its_own_midpoint(trained):
+    link, byte, _ = trained
+    result = byte.bits[0]
+    passes = truth(link, result.boost, byte.delay, result.rotation)
+    for bank in range(2):
+        for level in range(3):
+            first, last = span(passes[bank, level])
+            assert result.dac_codes[bank, level] == (first + last) // 2
