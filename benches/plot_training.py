@@ -17,7 +17,7 @@ axes.step([row["word_clock"] for row in trace], [row["best_worst_margin"] for ro
 axes.axhline(codes["exhaustive"], color="black", linestyle="--", linewidth=0.8, label="exhaustive search")
 axes.set_xlabel("word clocks from reset")
 axes.set_ylabel("best worst margin (DAC codes)")
-axes.set_title("training from reset on the model at tt", fontsize=9)
+axes.set_title("training from reset on the model at tt (reference, bit 0)", fontsize=9)
 axes.legend(fontsize=8)
 axes.grid(alpha=0.3)
 figure.tight_layout()

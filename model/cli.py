@@ -130,7 +130,11 @@ def check(arguments):
     np.savetxt(work / "eye_scan.txt", scan, header="shift_ui height0_mv height1_mv height2_mv")
 
     say("energy_pj_per_bit", float(np.mean(energy)))
-    say("model_error_pct", lane_check.model_error_pct(codes["model_heights_mv"], heights))
+    # a closed transistor sub-eye leaves the agreement undefined, and its row unmeasured
+    try:
+        say("model_error_pct", lane_check.model_error_pct(codes["model_heights_mv"], heights))
+    except lane_check.MeasurementError as error:
+        print(f"model_error_pct not printed: {error}", file=sys.stderr)
 
 
 def main(argv=None):

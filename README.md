@@ -4,47 +4,20 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ```
  DRAM end                channel                     receiver (one DQ bit)
- pod_driver x3 --- coupled RLGC ladder (3 lines) --- pad_rx -- ctle ==+== slicer_bank 0 -- demux x3 --> Q0x[3:0]
-  (victim and                                             ^         |     ^ 3 x dac
-   2 neighbours)                                    rx_bias (vref)  +== slicer_bank 1 -- demux x3 --> Q1x[3:0]
+ pod_driver x3 --- coupled RLGC ladder (3 lines) --- pad_rx -- ctle ==+== slicer_bank 0 -- demux x3 --+
+  (victim and                                             ^         |     ^ 3 x dac             |
+   2 neighbours)                                    rx_bias (vref)  +== slicer_bank 1 -- demux x3 --+--> hydas_byte (RTL)
  pod_driver x2 --- 2 single lines -------- pad_rx x2 -- strobe_rx -- strobe_dly -- clk_buf -- clk_div --> CK250
+
+ hydas_byte, one per byte of eight DQ bits and one strobe
+   per bit:  2:1 stage -- PRBS7 checkers -- trim, margin and simplex engines --> BST, six DAC codes, TRIM
+   per byte: sequencer (trim, seeds, DLY centring, align, simplex, finish, density, retrain) --> DLY, HS, EN
+             registers on clk, read data through a four-entry Gray-pointer FIFO into clk
 ```
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/hydas.toml` by .ci/run on a clean clone of commit fd7bee6 on an 8-core machine: the `lane` bench at tt and ff and the `dac` deck at every corner. Its verdict was SIGNOFF OPEN, with 6 of 25 rows met and every other row in signoff/pending.
-
-| figure | tt | ff | limit | source |
-|---|---|---|---|---|
-| PRBS7 symbol errors, 127 trained symbols compared | 0 | 0 | 0 | transistors, schematic |
-| worst sub-eye height at the slicer inputs (lower, mid, upper) | 92.8 mV (92.8, 105.9, 107.6) | 124.9 mV | 30 mV at ss after extraction | transistors, schematic |
-| worst sub-eye width at the slicer inputs | 0.50 UI | 0.57 UI | 0.30 UI at ss after extraction | transistors, schematic |
-| receiver energy, termination excluded | 1.76 pJ/bit | 1.97 pJ/bit | 4 pJ/bit at tt | transistors, schematic |
-| model against transistor sub-eye heights | 34.5 % | 23.6 % | 20 % | model and transistors |
-| trained worst margin against the exhaustive search | 16 and 19 codes (15.8 % short) | 5.3 % short | 10 % (for the RTL) | model |
-| word clocks from reset to trained | 28,896 | 33,996 | 200,000 (for the RTL) | model |
-
-| block figure (lane bench, tt) | value |
-|---|---|
-| POD swing | 604 mV |
-| pad capacitance at the mid level | 54.8 fF |
-| channel S21 at 1 GHz, bare line | −7.00 dB |
-| channel pulse against the inverse FFT of S21 | 0.010 % of the peak |
-| peak crosstalk at the victim's pad, victim quiet | 1.85 mV |
-| end capacitance at the receiver, pad and model | 199.8 fF |
-| CTLE DC gain, peaking at 1 GHz for codes 0 and 7 | 0.79, 0.25 dB and 7.34 dB |
-| strobe_rx duty-cycle error | 0.56 ps |
-| strobe_dly range, largest step, non-monotonic steps | 829 ps, 15.5 ps, 0 |
-| clk_buf skew between CLK0 and CLK1 | 0.09 ps |
-| slicer decision time for 5 mV, offset of the mid slicer | 280 ps, −0.21 mV |
-| DAC half-span, largest step (dac deck, worst corner) | 220.9 mV at ss, 3.89 mV at ff |
-| demux setup margin of bank 0, hold margin of bank 1 | 71 ps, 66 ps |
-
-At ss the lane bench stopped in the strobe_dly block bench, whose 1 GBd (HS) measurement fell outside its window, so no lane figure was printed at ss in that run. The trained codes at tt were boost 3, DLY 37 and threshold codes from the model's training.
-
-"Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet. A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient.
-
-The codes that the transistor lane uses come from the Python training sequence in model/training.py, run on the model built from that corner's block benches. The SystemVerilog logic that will run the same sequence is not built yet, so these codes do not come from RTL.
+RESULTS_PLACEHOLDER
 
 ## Blocks
 
@@ -64,19 +37,25 @@ The codes that the transistor lane uses come from the Python training sequence i
 
 The leaf blocks are xschem schematics in cells/, the lane above them is SPICE in lane/ (channel model, DRAM end and receiver hierarchy), and the benches are ngspice decks in benches/, driven by Tcl scripts. The model and the measurement code are Python in model/, with their tests in tests/.
 
+## Logic
+
+hydas_byte (rtl/) trains the eight bits of a byte at once: it trims each slicer's offset through its DAC, seeds the thresholds from decision densities, centres the strobe delay on a window common to both banks and every bit, aligns the words, runs one integer Nelder-Mead simplex per bit over the boost and three thresholds with an adaptive mask, and finishes by searching the delay and boost around the result with every slicer at the middle of its own passing span. At idle exit it retrains from the stored codes. The Python reference of the same sequence is model/training.py, with the same integer arithmetic and word-clock accounting. The registers are listed in doc/registers.rst.
+
+The logic testbench (benches/logic.tcl) runs hydas_byte in Verilator against a stand-in that answers its codes with slicer decisions from the model's tables, applying the threshold DAC's measured settling, and compares every code, margin, status bit and word-clock count with the reference. Its cases are written by tb/cases.py.
+
 ## Running
 
-Two commands do all the work on a fresh machine, from the project's root:
+Two commands do all the work on a fresh machine, from the project's root. Each first installs what it uses (Debian and Python packages) and checks for the tools that the machine must have.
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the netlists from the schematics and runs the whole lane at the typical corner: every block bench, the step responses, the model's training, then the transistor lane with the trained codes |
-| `make test` | builds the netlists, runs the unit tests, then `signoff run` on each configuration in signoff/ |
+| `make lane` | builds the netlists from the schematics and runs the whole lane at the typical corner: every block bench, the step responses, the model, the RTL trained on the model, then the transistor lane with the RTL's codes |
+| `make test` | builds the netlists, synthesises the logic (`make rtl`), runs the unit tests and the logic shell tests, then `signoff run` on each configuration in signoff/ |
 
-Both need the tools that .ci/run installs or expects: ngspice, xschem, Tcl, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. The sign-off command `signoff` is a tool that the project needs and does not contain; only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which .ci/run prints.
+The machine must have ngspice, xschem, Yosys with read_slang, Icarus Verilog, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff`. The sign-off command `signoff` is a tool that the project needs and does not contain; only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which .ci/run prints.
 
-A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`.
+A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`).
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and the tests that cover each finding, doc/failures.rst the design failures met on the way, and doc/*.png the plots (channel loss, eye at the slicer inputs, training trace).
+doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, eye at the slicer inputs, training trace).
