@@ -1,4 +1,4 @@
-"""Generates doc/eye_tt.png from a lane bench folder (default build/lane/tt)."""
+"""Generates doc/eye_CORNER.png from a lane bench folder named after its corner (default build/lane/tt)."""
 import json
 import sys
 from pathlib import Path
@@ -35,7 +35,7 @@ for time, wave, instants, _ in runs:
 axes.axvline(0, color="black", linewidth=0.8, linestyle="--")
 axes.set_xlabel("time from sampling instant (UI)")
 axes.set_ylabel("slicer input, differential (mV)")
-axes.set_title(f"slicer input at tt, transistors, {count} sampling instants: "
+axes.set_title(f"slicer input at {work.name}, transistors, {count} sampling instants: "
                f"worst sub-eye {heights.min():.0f} mV, {widths.min():.2f} UI", fontsize=9)
 axes.grid(alpha=0.3)
 figure.tight_layout()

@@ -17,7 +17,47 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The training figures below come from one run of .ci/run on a clean clone of commit 5904533 on an 8-core machine (`signoff run signoff/hydas.toml`: the `model` bench and the `dac` deck at tt, ss and ff, the `logic` and `reset` benches once, and the logic fault, which was caught). In that run the `lane` bench was stopped by its 60-minute limit at every corner, so its verdict was SIGNOFF FAIL on the lane's rows alone. The limit is now 100 minutes, and the lane figures come from the runs named under "Lane on transistors".
+
+### Training on the RTL
+
+The `model` bench builds the model from the corner's block benches, trains the Python reference and then hydas_byte (eight bits on the same tables) on it, and compares the two.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| trained worst margin, exhaustive search | 19, 19 codes | 16, 16 codes | 19, 19 codes | | model, RTL |
+| shortfall against the exhaustive search | 0 % | 0 % | 0 % | 10 % | model, RTL |
+| word clocks from reset to trained | 46,580 | 45,972 | 41,108 | 200,000 | RTL |
+| trained boost and DLY codes | 2, 32 | 2, 36 | 2, 27 | | RTL |
+| RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
+
+The `logic` bench runs twelve cases (landed_tt, landed_ff, vref_swing_high, vref_swing_low, boost_trade, low_boost, idle_exit, half_speed, impossible, trim_rail, timeout, reset_mid) and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000), and the measured ones 199,532 (the impossible case, which runs to its time-out) and 29,012 (idle_exit). The `reset` bench found 0 unknown outputs after reset in Icarus. `make rtl` synthesises hydas_byte to 497,016 generic cells with no latch.
+
+### Lane on transistors
+
+These figures come from `signoff sim signoff/hydas.toml lane --corner tt` and `--corner ss` on commit 7d25814, whose lane and logic are those of the run above. The lane at ff was not run on its own in this change.
+
+| figure | tt | ss | limit | source |
+|---|---|---|---|---|
+| PRBS7 symbol errors, 127 trained symbols compared | 0 | 31 | 0 | transistors, schematic, RTL's codes |
+| worst sub-eye height at the slicer inputs (lower, mid, upper) | 80.5 mV (97.6, 99.3, 80.5) | -141.4 mV (46.4, -43.1, -141.4) | 30 mV at ss after extraction | transistors, schematic |
+| worst sub-eye width at the slicer inputs | 0.56 UI | 0 UI | 0.30 UI at ss after extraction | transistors, schematic |
+| receiver energy, termination excluded | 1.80 pJ/bit | 1.68 pJ/bit | 4 pJ/bit at tt | transistors, schematic |
+| model against transistor sub-eye heights | 68.2 % | not defined (a sub-eye is closed) | 20 % | model and transistors |
+
+At ss the trained phase samples the transitions. The lane's eye scan there peaks 0.36 UI before the bank clock's edge, where the model believes it samples the centre, and at that phase the upper sub-eye is only 12.7 mV because the CTLE compresses the top level (doc/eye_ss.png). Both causes are listed in signoff/pending.
+
+| block figure (model bench of the CI run above) | tt | ss | ff |
+|---|---|---|---|
+| strobe_dly range, largest step | 746 ps, 13.2 ps | 876 ps, 15.4 ps | 549 ps, 9.6 ps |
+| strobe_dly delay at code 0, power at code 63 | 1399 ps, 2.16 mW | 1702 ps, 1.89 mW | 1110 ps, 2.45 mW |
+| DAC settling to half a step after a full-scale change | 128 ns | 161 ns | 92 ns |
+| slicer decision time for 5 mV | 280 ps | 390 ps | 197 ps |
+
+The dac deck of the CI run gave a smallest half-span of 220.9 mV (ss) and a largest step of 3.89 mV (ff), with no step that does not rise.
+
+"Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet. A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches.
+
 
 ## Blocks
 
@@ -58,4 +98,4 @@ A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, eye at the slicer inputs, training trace).
+doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, the eyes at the slicer inputs at tt and ss from the lane runs named above, and the training trace of the reference at tt), written by benches/plot_*.py.
