@@ -51,8 +51,7 @@ def train(arguments):
     say("ref_train_word_clocks", byte.word_clocks)
     say("ref_train_evaluations", result.evaluations)
     say("ref_train_shortfall_pct", training.shortfall_pct(best, result.worst_margin))
-    settings = {"wait": training.WAIT, "timeout_reset": training.TIMEOUT,
-                "timeout_retrain": training.RETRAIN_TIMEOUT, "weights_log2": (0, 0, 0), "reset_at": 0}
+    settings = dict(training.REGISTER_DEFAULTS, reset_at=0)
     tables.write_case(work / "logic" / "cases", "model", settings, [("reset", links)], [byte])
     (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
 

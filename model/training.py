@@ -35,6 +35,8 @@ RETRAIN_FINISH_OFFSETS = (0,)
 TIMEOUT = 293
 RETRAIN_TIMEOUT = 48
 START_STEPS = (2, 4, 4, 4)
+REGISTER_DEFAULTS = {"wait": WAIT, "timeout_reset": TIMEOUT, "timeout_retrain": RETRAIN_TIMEOUT,
+                     "weights_log2": (0, 0, 0)}
 RETRAIN_STEPS = (1, 2, 2, 2)
 
 # density targets out of 64 decisions

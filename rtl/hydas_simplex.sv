@@ -122,6 +122,13 @@ module hydas_simplex (
     return 12'(value >>> shift);
   endfunction
 
+  // shrink: half way to the best vertex, the half rounded toward it
+  function automatic logic signed [11:0] halfway(input logic signed [11:0] best, input logic signed [11:0] other);
+    logic signed [11:0] difference;
+    difference = other - best;
+    return best + (difference < 0 ? -((-difference) >>> 1) : difference >>> 1);
+  endfunction
+
   logic signed [11:0] high [4], low [4];
 
   always_comb begin
@@ -221,7 +228,6 @@ module hydas_simplex (
   logic [2:0] act_slot, act_index;
   phase_t act_phase;
   logic signed [11:0] point [4];
-  logic signed [11:0] difference;
 
   always_comb begin
     act_issue = 1'b0;
@@ -236,7 +242,6 @@ module hydas_simplex (
     act_index = '0;
     act_phase = phase;
     for (int k = 0; k < 4; k++) point[k] = reflected[k];
-    difference = '0;
     if (state == DECIDE)
       case (phase)
         INITIAL, RESTART, SHRINK: begin
@@ -246,13 +251,12 @@ module hydas_simplex (
           if (index == 3'd4) act_sort = 1'b1;
           else act_issue = 1'b1;
           for (int k = 0; k < 4; k++) begin
-            difference = vertex[index + 3'd1][k] - vertex[0][k];
             if (phase == INITIAL)
               point[k] = origin[k] + (3'(k) == index ? 12'(step[k]) : 12'sd0);
             else if (phase == RESTART)
               point[k] = anchor[k] + (3'(k) == index ? (sign ? -12'(step[k]) : 12'(step[k])) : 12'sd0);
             else
-              point[k] = vertex[0][k] + (difference < 0 ? -((-difference) >>> 1) : difference >>> 1);
+              point[k] = halfway(vertex[0][k], vertex[index + 3'd1][k]);
           end
         end
 
@@ -274,10 +278,7 @@ module hydas_simplex (
             act_issue = 1'b1;
             act_phase = SHRINK;
             act_index = 3'd1;
-            for (int k = 0; k < 4; k++) begin
-              difference = vertex[1][k] - vertex[0][k];
-              point[k] = vertex[0][k] + (difference < 0 ? -((-difference) >>> 1) : difference >>> 1);
-            end
+            for (int k = 0; k < 4; k++) point[k] = halfway(vertex[0][k], vertex[1][k]);
           end
 
         EXPAND: begin
@@ -296,10 +297,7 @@ module hydas_simplex (
             act_issue = 1'b1;
             act_phase = SHRINK;
             act_index = 3'd1;
-            for (int k = 0; k < 4; k++) begin
-              difference = vertex[1][k] - vertex[0][k];
-              point[k] = vertex[0][k] + (difference < 0 ? -((-difference) >>> 1) : difference >>> 1);
-            end
+            for (int k = 0; k < 4; k++) point[k] = halfway(vertex[0][k], vertex[1][k]);
           end
 
         default: act_stop = 1'b1;

@@ -139,8 +139,7 @@ def cases():
     }
 
 
-SETTINGS = {"wait": training.WAIT, "timeout_reset": training.TIMEOUT, "timeout_retrain": training.RETRAIN_TIMEOUT,
-            "weights_log2": (0, 0, 0), "reset_at": 0}
+SETTINGS = dict(training.REGISTER_DEFAULTS, reset_at=0)
 
 
 def reference(settings, phases):
