@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := make tcl patch python3-pip
 TOOLS := ngspice xschem yosys iverilog verilator signoff
 
-.PHONY: all setup netlists lane test unit signoff clean rtl
+.PHONY: all setup netlists lane crossed test unit signoff clean rtl
 
 all: netlists
 
@@ -33,6 +33,10 @@ setup:
 
 lane: setup netlists
 	signoff sim signoff/hydas.toml lane --corner tt
+
+# off the locked corners, so test leaves it out
+crossed: setup netlists
+	tclsh benches/crossed.tcl
 
 unit: setup
 	tclsh tb/shell.tcl

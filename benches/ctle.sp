@@ -1,4 +1,4 @@
-ctle: pad levels, dc gain, peaking per boost code, pin load, trim and step settling
+ctle: pad levels, static transfer, dc gain, peaking per boost code, pin load, trim and step settling
 * separate supplies so that the ctle's own power can be read
 vdd_ctle vdd_ctle 0 {vdd}
 vddq_ctle vddq_ctle 0 {vddq}
@@ -27,9 +27,14 @@ vtrim trim 0 0
 
 xctle in_ctle vref bst2 bst1 bst0 trim ibias outp outn vdd_ctle vddq_ctle 0 ctle
 
-* six StrongARM data inputs and the wire to them, per output
-xloadp outp 0 cparasitic c=30f
-xloadn outn 0 cparasitic c=30f
+* both slicer banks as the load, clocks parked low, thresholds at 0.70 vdd
+vdd_load vdd_load 0 {vdd}
+vclk_load clk_load 0 0
+vth_load vth_load 0 {0.7*vdd}
+xbank0 outp outn vth_load vth_load vth_load vth_load vth_load vth_load clk_load q02 q01 q00 vdd_load 0 slicer_bank
+xbank1 outp outn vth_load vth_load vth_load vth_load vth_load vth_load clk_load q12 q11 q10 vdd_load 0 slicer_bank
+xwirep outp 0 cparasitic c=12f
+xwiren outn 0 cparasitic c=12f
 
 .control
 * pad levels of this corner
@@ -79,6 +84,27 @@ echo "level2_mv = $&level2_mv"
 echo "level3_mv = $&level3_mv"
 echo "dc_gain = $&dc_gain"
 echo "linearity = $&linearity"
+
+* static transfer at code 0 for the model
+let k = 0
+while k < 21
+  let pad = $pad3 - 0.7 + 0.035*k
+  set static_pad = "$&pad"
+  set index = "$&k"
+  * a failed meas keeps the old value, so a sentinel marks a point not found
+  let static_out_$index = 1e9
+  meas dc static_out_$index find diff when v(in)=$static_pad
+  if static_out_$index > 1e8
+    echo "Error: static transfer point $index not found"
+    quit 1
+  end
+  let static_pad_mv = (0.035*k - 0.7)*1e3
+  let static_out_mv = static_out_$index*1e3
+  echo "static_pad_mv_$index = $&static_pad_mv"
+  echo "static_out_mv_$index = $&static_out_mv"
+  let k = k + 1
+end
+
 meas dc sweep_level0 find v-sweep when v(in)=$pad0
 meas dc sweep_mid find v-sweep when v(in)=$padmid
 meas dc sweep_top find v-sweep when v(in)=$pad3

@@ -21,7 +21,7 @@ rsource2 drive2 code2 1k
 rsource1 drive1 code1 1k
 rsource0 drive0 code0 1k
 
-xdac code6 code5 code4 code3 code2 code1 code0 vth vmid vdd 0 dac
+xdac code6 code5 code4 code3 code2 code1 code0 vth vmid vlow vhigh vdd 0 dac
 
 * steps of 3.7 mV need node voltages to well under 1 uV
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
@@ -32,6 +32,8 @@ if length(v(vth)) < 128
   echo "Error: dc sweep stopped before code 127"
 end
 let threshold = 1000*(v(vth) - v(vmid))
+let upper = 1000*(v(vth) - v(vlow))
+let lower = 1000*(v(vth) - v(vhigh))
 let supply = -i(vsupply)*v(vdd)*1e6
 
 * spans about the centre code
@@ -42,12 +44,24 @@ if span_high_mv < span_low_mv
   let span_mv = span_high_mv
 end
 
+* outer taps, and the reach below and above them at the end codes
+let tap_low_mv = 1000*(v(vlow)[64] - v(vmid)[64])
+let tap_high_mv = 1000*(v(vhigh)[64] - v(vmid)[64])
+let span_upper_low_mv = -upper[0]
+let span_upper_high_mv = upper[127]
+let span_lower_low_mv = -lower[0]
+let span_lower_high_mv = lower[127]
+
 * steps, segment boundaries every 16 codes
 let max_step_mv = -1e9
 let min_step_mv = 1e9
 let boundary_max_mv = -1e9
 let boundary_min_mv = 1e9
 let nonmonotonic_steps = 0
+let max_step_upper_mv = -1e9
+let nonmonotonic_steps_upper = 0
+let max_step_lower_mv = -1e9
+let nonmonotonic_steps_lower = 0
 let code = 1
 while code < 128
   let step = threshold[code] - threshold[code - 1]
@@ -68,6 +82,20 @@ while code < 128
       let boundary_min_mv = step
     end
   end
+  let step = upper[code] - upper[code - 1]
+  if step > max_step_upper_mv
+    let max_step_upper_mv = step
+  end
+  if step <= 0
+    let nonmonotonic_steps_upper = nonmonotonic_steps_upper + 1
+  end
+  let step = lower[code] - lower[code - 1]
+  if step > max_step_lower_mv
+    let max_step_lower_mv = step
+  end
+  if step <= 0
+    let nonmonotonic_steps_lower = nonmonotonic_steps_lower + 1
+  end
   let code = code + 1
 end
 let vmid_v = v(vmid)[64]
@@ -81,6 +109,16 @@ echo "span_high_mv = $&span_high_mv"
 echo "min_step_mv = $&min_step_mv"
 echo "boundary_max_step_mv = $&boundary_max_mv"
 echo "boundary_min_step_mv = $&boundary_min_mv"
+echo "tap_low_mv = $&tap_low_mv"
+echo "tap_high_mv = $&tap_high_mv"
+echo "span_upper_low_mv = $&span_upper_low_mv"
+echo "span_upper_high_mv = $&span_upper_high_mv"
+echo "max_step_upper_mv = $&max_step_upper_mv"
+echo "nonmonotonic_steps_upper = $&nonmonotonic_steps_upper"
+echo "span_lower_low_mv = $&span_lower_low_mv"
+echo "span_lower_high_mv = $&span_lower_high_mv"
+echo "max_step_lower_mv = $&max_step_lower_mv"
+echo "nonmonotonic_steps_lower = $&nonmonotonic_steps_lower"
 echo "vmid_v = $&vmid_v"
 echo "power_uw = $&power_uw"
 .endc

@@ -1,4 +1,4 @@
-# tclsh benches/lane.tcl ?-blocks-only?
+# tclsh benches/lane.tcl ?-blocks-only? ?-tables-only? ?-workers N?
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
 set root $ngspice::root
@@ -47,6 +47,7 @@ set block_benches {
     clk_buf {benches/clk_buf.sp}
     clk_div {benches/clk_div.sp}
     slicer {benches/slicer.sp}
+    slicer_aperture {benches/slicer_aperture.sp}
     dac {benches/dac.sp}
     dac_settle {benches/dac_settle.sp}
     demux {benches/demux.sp}
@@ -54,39 +55,55 @@ set block_benches {
     channel_pulse {benches/channel_pulse.sp}
     channel_xtalk {benches/channel_xtalk.sp}
 }
-set blocks_only [expr {[lsearch $argv -blocks-only] >= 0}]
+set tables_only [expr {[lsearch $argv -tables-only] >= 0}]
+set blocks_only [expr {$tables_only || [lsearch $argv -blocks-only] >= 0}]
 # the model bench runs only the block benches that the model reads
 if {$blocks_only} {
-    set block_benches [dict filter $block_benches key strobe_dly slicer dac dac_settle]
+    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture dac dac_settle]
+}
+# the channel holds no kit device, so it is simulated at the typical corner alone
+set channel_benches {channel channel_pulse channel_xtalk}
+if {$corner ne "tt"} {
+    set block_benches [dict remove $block_benches {*}$channel_benches]
+}
+set started [clock seconds]
+proc lap {name} {
+    global started
+    say time_${name}_s [expr {[clock seconds] - $started}]
 }
 # two workers: signoff runs the three corners side by side on eight cores
 set workers 2
+set option [lsearch $argv -workers]
+if {$option >= 0} { set workers [lindex $argv [expr {$option + 1}]] }
 set folders {}
 dict for {block deck} $block_benches {
     ngspice::prepare [file join $root $deck] [file join $work blocks $block]
     lappend folders [file join $work blocks $block]
 }
 
-# data path step responses, one run per boost code
-set launches {1e-09 7e-09 13e-09}
+# data path step responses, one run per boost code: the victim's rise, each
+# neighbour's rise and the victim's fall
+set launches {1e-09 7e-09 13e-09 19e-09}
 set step_files {}
 for {set boost 0} {$boost < 8} {incr boost} {
     set folder [file join $work step $boost]
     file mkdir $folder
     python model.cli controls $folder --boost $boost
     set params [dict create tvictim [lindex $launches 0] tleft [lindex $launches 1] \
-        tright [lindex $launches 2] tstop 19e-9]
+        tright [lindex $launches 2] tfall [lindex $launches 3] tstop 25e-9]
     ngspice::prepare [file join $root benches step.sp] $folder $params
     lappend folders $folder
     lappend step_files [file join step $boost step.txt]
 }
 
-# clock path at DLY code 0
+# clock path at a mid-range DLY code, near the trained codes, since the line
+# delays of the strobe_dly bench are taken relative to it
+set strobe_code 32
 set folder [file join $work strobe]
 file mkdir $folder
-python model.cli controls $folder
+python model.cli controls $folder --delay $strobe_code
 set launch 3e-09
-ngspice::prepare [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 12e-9]
+ngspice::prepare [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 18e-9]
 lappend folders $folder
 
 ngspice::execute $folders $workers
@@ -97,8 +114,10 @@ dict for {block deck} $block_benches {
     dict for {name value} $figures { say ${block}_$name $value }
 }
 
+lap blocks
+
 # channel pulse against an inverse FFT of its S21
-if {!$blocks_only} {
+if {[dict exists $block_benches channel]} {
     set here [pwd]
     cd $root
     if {[catch {exec $python benches/channel_check.py [file join $work blocks channel s21.txt] \
@@ -115,8 +134,12 @@ if {!$blocks_only} {
 set slicer [dict get $blocks slicer]
 set dac [dict get $blocks dac]
 set delay [dict get $blocks strobe_dly]
-ngspice::require $slicer {offset_mv_0 offset_mv_1 offset_mv_2 thr_gain} "slicer bench"
+set aperture [dict get $blocks slicer_aperture]
+ngspice::require $slicer {offset_mv_0 offset_mv_1 offset_mv_2 thr_gain thr_gain_neg} "slicer bench"
+ngspice::require $aperture aperture_ps "slicer_aperture bench"
 ngspice::require $dac {span_low_mv span_high_mv} "dac bench"
+set ctle [dict get $blocks ctle]
+ngspice::require $ctle dc_gain "ctle bench"
 set delays {}
 for {set code 0} {$code < 64} {incr code} {
     ngspice::require $delay delay_code_${code}_ps "strobe_dly bench"
@@ -128,11 +151,15 @@ set blocks_json [subst {\{
   "step_files": \["[join $step_files {", "}]"\],
   "strobe_file": "strobe/strobe.txt",
   "strobe_launch": $launch,
+  "strobe_code": $strobe_code,
   "line_delays_ps": \[[join $delays ", "]\],
   "offset_mv": \[\[[join $offsets ", "]\], \[[join $offsets ", "]\]\],
   "dac_span_low_mv": [dict get $dac span_low_mv],
   "dac_span_high_mv": [dict get $dac span_high_mv],
   "threshold_gain": [dict get $slicer thr_gain],
+  "threshold_gain_neg": [dict get $slicer thr_gain_neg],
+  "aperture_ps": [dict get $aperture aperture_ps],
+  "ctle_dc_gain": [dict get $ctle dc_gain],
   "vdd": $vdd,
   "vddq": $vddq
 \}}]
@@ -141,7 +168,9 @@ ngspice::spit [file join $work blocks.json] $blocks_json
 # model: training from reset and the exhaustive reference
 set settle [dict get $blocks dac_settle]
 ngspice::require $settle settle_ns "dac_settle bench"
+if {$tables_only} { exit 0 }
 echo_figures [python model.cli train $work --dac-settle-ns [dict get $settle settle_ns]]
+lap model
 
 # the RTL trained on the same tables; the lane takes its codes
 set here [pwd]
@@ -154,6 +183,7 @@ if {![regexp -line {^failures = (\d+)$} $output -> count]} {
 }
 say rtl_reference_mismatches $count
 echo_figures [python model.cli rtl $work]
+lap rtl
 if {$blocks_only} { exit 0 }
 
 # the corner's whole transistor lane with the trained codes, in two segments
@@ -177,4 +207,5 @@ foreach {first compared} {0 64 64 63} {
 }
 ngspice::execute $folders $workers
 foreach folder $folders { ngspice::figures $folder }
+lap lane
 echo_figures [python model.cli check $work]

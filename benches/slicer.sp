@@ -1,5 +1,9 @@
 slicer bank offset, hysteresis, threshold gain, decision time, power and kickback
-.param vcm={0.70*vdd} vmid={0.70*vdd} rdata=1k
+.param vmid={0.70*vdd} rdata=1k
+
+* the ctle's output common mode at each corner's supply (ctle bench, out_cm_v),
+* until the lane bench hands over its own figure
+.param vcm={vdd < 1.17 ? 0.76 : vdd > 1.23 ? 0.93 : 0.86}
 
 * supplies, clock driver kept apart from the bank
 vsupply vdd 0 {vdd}
@@ -229,6 +233,7 @@ while cycle lt ncycle
 end
 alter @vdiff[pwl] = pwl
 tran 1p 12.5n 0 5p
+let datacm = (v(inp)[0] + v(inn)[0]) / 2
 let half = v(vdd)[0] / 2
 let low20 = 0.2 * v(vdd)[0]
 let high80 = 0.8 * v(vdd)[0]
@@ -277,6 +282,7 @@ let decision = worstdelay * 1e12
 let clockrise = (clock80 - clock20) * 1e12
 if failures eq 0
   echo "decision_ps = $&decision"
+  echo "data_cm_v = $&datacm"
   echo "output_glitches = $&glitches"
   echo "clock_rise_ps = $&clockrise"
 else

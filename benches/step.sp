@@ -1,4 +1,4 @@
-Hydas data path step responses: victim, then each neighbour, clocks stopped
+Hydas data path step responses: victim, each neighbour, then the victim falling, clocks stopped
 .include lane/channel.spice
 .include lane/dram_end.spice
 .include lane/receiver.spice
@@ -12,15 +12,28 @@ ven en 0 {vdd}
 vtrim trim 0 0
 vhs hs 0 0
 
-* symbol 0 to 3: all three segments turn off at each launch
-vvictim victim_source 0 pwl(0 {vdd} {tvictim} {vdd} {tvictim+40p} 0)
-rvictim victim_source victim 100
-vleft left_source 0 pwl(0 {vdd} {tleft} {vdd} {tleft+40p} 0)
-rleft left_source left 100
-vright right_source 0 pwl(0 {vdd} {tright} {vdd} {tright+40p} 0)
-rright right_source right 100
+* symbol 0 to 3 at each launch and the victim back to 0 at tfall, every
+* segment from its own source as in the lane, since a shared source slows the edges
+vv2 v2_source 0 pwl(0 {vdd} {tvictim} {vdd} {tvictim+40p} 0 {tfall} 0 {tfall+40p} {vdd})
+rv2 v2_source v2 100
+vv1 v1_source 0 pwl(0 {vdd} {tvictim} {vdd} {tvictim+40p} 0 {tfall} 0 {tfall+40p} {vdd})
+rv1 v1_source v1 100
+vv0 v0_source 0 pwl(0 {vdd} {tvictim} {vdd} {tvictim+40p} 0 {tfall} 0 {tfall+40p} {vdd})
+rv0 v0_source v0 100
+va2 a2_source 0 pwl(0 {vdd} {tleft} {vdd} {tleft+40p} 0)
+ra2 a2_source a2 100
+va1 a1_source 0 pwl(0 {vdd} {tleft} {vdd} {tleft+40p} 0)
+ra1 a1_source a1 100
+va0 a0_source 0 pwl(0 {vdd} {tleft} {vdd} {tleft+40p} 0)
+ra0 a0_source a0 100
+vb2 b2_source 0 pwl(0 {vdd} {tright} {vdd} {tright+40p} 0)
+rb2 b2_source b2 100
+vb1 b1_source 0 pwl(0 {vdd} {tright} {vdd} {tright+40p} 0)
+rb1 b1_source b1 100
+vb0 b0_source 0 pwl(0 {vdd} {tright} {vdd} {tright+40p} 0)
+rb0 b0_source b0 100
 
-xdram victim victim victim left left left right right right dq vddq_tx 0 hydas_dram_dq
+xdram v2 v1 v0 a2 a1 a0 b2 b1 b0 dq vddq_tx 0 hydas_dram_dq
 xbias en ibias_ctle ibias_stb vref vdd vddq_rx 0 rx_bias
 xpad dq vtt vddq_rx 0 pad_rx
 xctle dq vref bst2 bst1 bst0 trim ibias_ctle outp outn vdd vddq_rx 0 ctle

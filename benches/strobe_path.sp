@@ -14,11 +14,12 @@ vhs hs 0 0
 vrstb rstb_source 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rrstb rstb_source rstb 1k
 
-* data parked at symbol 0, strobe toggling every UI from tlaunch
+* data parked at symbol 0, strobe toggling every UI from tlaunch, SP
+* starting to fall at tlaunch as in the lane
 vdata data 0 {vdd}
-vsp sp_source 0 pulse(0 {vdd} {tlaunch} 40p 40p 460p 1n)
+vsp sp_source 0 pulse({vdd} 0 {tlaunch} 40p 40p 460p 1n)
 rsp sp_source sp 100
-vsn sn_source 0 pulse({vdd} 0 {tlaunch} 40p 40p 460p 1n)
+vsn sn_source 0 pulse(0 {vdd} {tlaunch} 40p 40p 460p 1n)
 rsn sn_source sn 100
 
 xdram data data data data data data data data data sp sn dq stbp stbn vddq_tx 0 hydas_dram_end

@@ -74,11 +74,11 @@ C {lab_pin.sym} 500 600 0 0 {name=l34 lab=TRIM}
 C {lab_pin.sym} 540 630 0 1 {name=l35 lab=VREF}
 C {lab_pin.sym} 540 600 0 1 {name=l36 lab=VSS}
 T {input pair} 1000 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1040 -400 0 0 {name=Rloadsignal w=1e-6 l=1.896e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 -400 0 0 {name=Rloadsignal w=1e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -430 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1040 -370 0 1 {name=l38 lab=MIDN}
-T {low drop keeps Msignal saturated at VDDQ} 1150 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=Rloadreference w=1e-6 l=1.896e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {low drop leaves room for Msignal at VDDQ and for the second stage below} 1150 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=Rloadreference w=1e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -230 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1040 -170 0 1 {name=l40 lab=MIDP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=Msignal l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -96,13 +96,13 @@ C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=Rdegeneration w=1e-6 l=3.405e-6 model=
 C {lab_pin.sym} 1040 370 0 1 {name=l49 lab=SN}
 C {lab_pin.sym} 1040 430 0 1 {name=l50 lab=SP}
 T {gm*R/2 near 3 sets the boost ceiling} 1150 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Mtailsignal l=0.5u w=16u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Mtailsignal l=0.5u w=16u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l51 lab=SN}
 C {lab_pin.sym} 1020 600 0 0 {name=l52 lab=IBIAS}
 C {lab_pin.sym} 1060 630 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1060 600 0 1 {name=l54 lab=VSS}
-T {10 units, 0.55 mA} 1150 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=Mtailreference l=0.5u w=16u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+T {9 units, 0.5 mA, keeps the load drop low at ss} 1150 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=Mtailreference l=0.5u w=16u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l55 lab=SP}
 C {lab_pin.sym} 1020 800 0 0 {name=l56 lab=IBIAS}
 C {lab_pin.sym} 1060 830 0 1 {name=l57 lab=VSS}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 1580 1770 0 1 {name=l95 lab=BANKP2}
 C {lab_pin.sym} 1540 1800 0 0 {name=l96 lab=BST2}
 C {lab_pin.sym} 1580 1830 0 1 {name=l97 lab=SN}
 C {lab_pin.sym} 1580 1800 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1560 2000 0 0 {name=Cflat model=cap_cmim w=4.082e-6 l=4.082e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 2000 0 0 {name=Cflat model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1970 0 1 {name=l99 lab=SN}
 C {lab_pin.sym} 1560 2030 0 1 {name=l100 lab=SP}
-T {cancels the MIDN, MIDP pole at code 0} 1670 1980 0 0 0.25 0.25 {}
+T {cancels the MIDN, MIDP pole at code 0, cut with the lighter loads to hold the step overshoot under 5 % at tt} 1670 1980 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 2200 0 0 {name=Cwiresn model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1560 2170 0 1 {name=l101 lab=SN}
 C {lab_pin.sym} 1560 2230 0 1 {name=l102 lab=VSS}
@@ -176,11 +176,11 @@ C {sg13g2_pr/cap_cpara.sym} 1560 2400 0 0 {name=Cwiresp model=cparasitic C=5f sp
 C {lab_pin.sym} 1560 2370 0 1 {name=l103 lab=SP}
 C {lab_pin.sym} 1560 2430 0 1 {name=l104 lab=VSS}
 T {gain stage} 2040 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2080 -400 0 0 {name=Routp w=1e-6 l=1.935e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 -400 0 0 {name=Routp w=1e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 -430 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 2080 -370 0 1 {name=l106 lab=OUTP}
-T {sets the output common mode} 2190 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 -200 0 0 {name=Routn w=1e-6 l=1.935e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sets the output common mode, 0.77 V at ss to 0.94 V at ff} 2190 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 -200 0 0 {name=Routn w=1e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 -230 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2080 -170 0 1 {name=l108 lab=OUTN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mgainp l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -194,10 +194,10 @@ C {lab_pin.sym} 2100 170 0 1 {name=l113 lab=OUTN}
 C {lab_pin.sym} 2060 200 0 0 {name=l114 lab=MIDP}
 C {lab_pin.sym} 2100 230 0 1 {name=l115 lab=SP2}
 C {lab_pin.sym} 2100 200 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=2.816e-6 model=rppd body=VSS spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 2080 370 0 1 {name=l117 lab=SN2}
 C {lab_pin.sym} 2080 430 0 1 {name=l118 lab=SP2}
-T {sets G near 0.82, so the boosted outer levels stay inside the DAC span} 2190 380 0 0 0.25 0.25 {}
+T {light, so G stays near 0.8 from the pad with the first stage at 0.7} 2190 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=Mtailgainp l=0.5u w=16u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 1 {name=l119 lab=SN2}
 C {lab_pin.sym} 2060 600 0 0 {name=l120 lab=IBIAS}
@@ -223,4 +223,4 @@ C {lab_pin.sym} 2620 -370 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 2620 -400 0 1 {name=l134 lab=VSS}
 T {one unit takes the 50 uA, wide for low tail vdsat} 2710 -420 0 0 0.25 0.25 {}
 T {the input pair alone cannot give this gain and 6 dB of boost while it stays saturated
-with its gate at VDDQ, so it runs at a gain near 1 and this stage adds the rest} 2000 -640 0 0 0.3 0.3 {}
+with its gate at VDDQ, so it runs at a gain near 0.7 and this stage adds the rest} 2000 -640 0 0 0.3 0.3 {}

@@ -33,6 +33,12 @@ T {VTH} 125 -64 0 1 0.2 0.2 {}
 B 5 147.5 -42.5 152.5 -37.5 {name=VMID dir=out}
 L 4 130 -40 150 -40 {}
 T {VMID} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VLOW dir=out}
+L 4 130 -20 150 -20 {}
+T {VLOW} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=VHIGH dir=out}
+L 4 130 0 150 0 {}
+T {VHIGH} 125 -4 0 1 0.2 0.2 {}
 B 5 147.5 17.5 152.5 22.5 {name=VDD dir=inout}
 L 7 130 20 150 20 {}
 T {VDD} 125 16 0 1 0.2 0.2 {}

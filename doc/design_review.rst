@@ -161,19 +161,25 @@ worked through on that run's blocks and model.
        and the lower slicers' threshold gain, no code of the lower slicer
        passes.
      - blocks prbs_corners and training_margin in that case
-     - Not built yet: the outer slicers' DAC ranges are to be centred on
-       their sub-eyes, and the case kept in the model bench.
-     - not built yet (listed in signoff/pending)
+     - Not fixed. The case is the model bench's row dac_reach at ss. Taps
+       48 codes either side of the centre were added to the DAC and tried
+       as the outer slicers' references, but the outer threshold pairs then
+       work 90 to 180 mV from the data pair's common mode, with a threshold
+       gain near 0.54 and offsets up to 165 mV under mismatch, so the lane
+       keeps the centre references.
+     - model bench (dac_reach at ss, listed)
    * - C2
      - The model applies the slicers' threshold gain above the centre (0.99
        to 1.03) to both signs, while below it the gain is 0.89 to 0.95, and
        the slicer bench drives its data pair at another common mode than
        the CTLE's.
      - costs margin at ss, can block prbs_corners
-     - Not built yet: a code-to-threshold table per slicer at the CTLE's
-       output common mode. The logic bench's tables already carry one
-       table per slicer, so the stand-in takes it as it comes.
-     - not built yet (listed)
+     - The slicer bench drives its data pair at the CTLE's output common
+       mode of the corner, and the model takes the threshold gain of each
+       sign. A code-to-threshold table over the whole DAC range
+       (benches/slicer_table.sp) costs about 40 minutes a corner and has
+       not run to its end.
+     - slicer bench in the lane and model benches; table listed
    * - C3
      - The DAC settles in 92 to 161 ns after a full-scale change, while each
        probe waited 32 ns, so a good code probed after a failing one was
@@ -182,10 +188,11 @@ worked through on that run's blocks and model.
      - Logic side: the probe wait is a register (24 words by default), and
        a probe counts only decisions sliced 22 words (176 ns) after its
        codes change. The time-outs are set so that both budgets hold with
-       that wait. The faster DAC is not built yet.
-     - logic bench, whose stand-in applies the settling measured at ss
-       (161 ns) to every slicer; ``dac_settle`` in the lane and model
-       benches at every corner
+       that wait. Circuit side: every string resistor is six units in
+       parallel, so the DAC settles in 56 to 73 ns with the slicers
+       clocking, and its kickback ripple is under 0.5 mV.
+     - logic bench, whose stand-in applies the measured settling; row
+       dac_settling of the dac_settle bench at tt, ss and ff
    * - C4
      - Training on the tt model stopped at boost 3 with 16 codes against
        19 from the exhaustive search, because a vertex at a new boost was
@@ -216,8 +223,10 @@ worked through on that run's blocks and model.
      - The CTLE's saturation margin is 10.6 mV at ss, and its top level is
        compressed.
      - costs margin at ss
-     - Not built yet.
-     - not built yet (listed)
+     - The first stage carries less load drop and gain and the second
+       stage more, which gives 118, 82 and 115 mV of margin at tt, ss and
+       ff with the top level no longer compressed.
+     - row ctle_headroom of the lane bench at every corner
    * - C8
      - strobe_dly has about 3 UI of fixed delay ahead of its range and draws
        a fifth of the receiver's power.
@@ -229,8 +238,12 @@ worked through on that run's blocks and model.
        the bank clock's edge, where the model believes it samples the
        centre.
      - blocks model_agreement
-     - Not built yet.
-     - not built yet (listed)
+     - The strobe path is timed from its source edge at DLY code 32 after
+       it settles, the slicer's aperture is measured and used by the model
+       and the lane's eye scan alike, the step bench drives each driver
+       segment from its own source and measures a falling step, and the
+       POD driver's rise and fall are balanced.
+     - lane bench at every corner (model_agreement)
 
 Reading of the training as the logic runs it
 --------------------------------------------
@@ -331,3 +344,14 @@ outside the design stand in signoff/pending until they have one.
        window, restarts the simplex around its best vertex until a restart
        each way finds nothing better, and finishes as in T1 to T3. Read as
        above (T1 to T5).
+   * - Threshold DAC with outer taps
+     - The DAC has two more outputs, VLOW and VHIGH, the coarse nodes 48
+       codes below and above the centre, meant as the outer slicers'
+       references for C1. One reading outside the design found the logic
+       and the wiring sound, since every code the logic carries is relative
+       to a slicer's zero, and the C1 combinations inside the DAC on the tt
+       and ff tables. It also found that the slicer bench judged the outer
+       slicers at the centre tap's common mode: at the taps' it fails its
+       own bracket check. The trim bench showed the same at tt (threshold
+       gain near 0.54, offsets up to 165 mV under mismatch), so the lane
+       keeps the centre references and the taps stay unused.

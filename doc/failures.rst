@@ -244,3 +244,108 @@ Logic and training
        trip of about five cycles is longer than four entries.
      - The writer never stalls, and an overrun is detected on the read side
        (STATE.OVERFLOW).
+
+Corners and model agreement
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The CTLE's saturation margin was 10.6 mV at ss, and its top level was
+       compressed (+213.6 mV against -242.7 mV).
+     - The second stage's source sits a Vgs below the first stage's output,
+       and its tails need about 0.185 V at 125 °C. The first stage's load
+       drop left too little of 1.14 V for them.
+     - The first-stage loads and tails carry less drop and gain, and the
+       second stage's degeneration is smaller so that it supplies the
+       difference. The margin is 82 mV at ss (ctle bench).
+   * - Lighter first-stage loads overshot a step by 6.1 % at tt, and the
+       settling time doubled.
+     - The compensation capacitor across the first-stage degeneration was
+       sized for the old, lower pole.
+     - The capacitor is 3.2 µm square instead of 4.08 µm (4.1 % overshoot).
+   * - Smaller loads alone reached 51 mV of margin at ss, and wider tails
+       none.
+     - Smaller loads cost 12 % of the gain, and a tail's vdsat at 125 °C
+       hardly falls with width.
+     - Gain was moved into the second stage instead.
+   * - The model sampled 25 ps earlier than the transistor lane.
+     - The clock delay was measured from the strobe's 50 % crossing, while
+       the data steps are timed from their source edge's start.
+     - Both are referred to the source edge's start.
+   * - The POD driver's falling edges came 58 ps (tt) to 79 ps (ss) before
+       its rising ones, and at ss a one-UI high symbol was cut to about
+       260 ps at the driver.
+     - The output side's interlock NOR took D directly while the dummy side
+       waited for an inverter, and each side let go of its gate only after
+       a sense inverter saw the other gate rise.
+     - The output side's NOR is fed through a pass gate matched to that
+       inverter, and the two NORs are cross-coupled without sense
+       inverters. Skew is within 1 ps and one-UI pulses are 489 to 500 ps
+       wide at every corner (pod_driver bench).
+   * - The model's eye sat 0.12 to 0.36 UI away from the transistor eye.
+     - Besides the strobe reference above, the strobe path was timed at DLY
+       code 0 before the line settled, the slicer's decision instant (17 ps
+       after CLK at tt, 27 ps at ss) was left out, one source drove all
+       three driver segments in the step bench, and a falling step was
+       taken as the mirror of the rising one.
+     - The strobe path is timed at DLY code 32 after ten periods, a slicer
+       aperture bench supplies the decision instant for the model and the
+       lane's eye scan, each segment has its own source, and the step bench
+       measures the victim's fall too. The model's waveform came within 6
+       to 7 mV rms of the saved tt lane run.
+   * - The threshold DAC settled in 92 to 161 ns after a full-scale change.
+     - Its string of single rhigh units had a time constant near 33 ns
+       against the taps' decoupling.
+     - Every string resistor is six units in parallel and the switches are
+       wider, so the DAC settles in 56 to 73 ns with the slicers clocking
+       (dac_settle bench), inside the logic's 176 ns probe wait.
+   * - Six times the string current gave 61 to 66 ns, not the 30 ns aimed
+       at.
+     - The coarse switches were widened with the string to keep the loading
+       compensation, so the fine-string buses carry several hundred fF of
+       junctions. Each segment change pulls the decoupled taps down by about
+       95 mV, and they recover in about 10 ns.
+     - Not fixed. Narrower coarse switches with the compensation worked out
+       again would cut it further; the DAC already fits the probe wait.
+   * - With the thresholds taken against the centre tap, the lower slicer
+       has no passing code at ss with the swing 15 % high, VREF 25 mV off
+       and 30 mV of offset (dac_reach, model bench).
+     - The outer sub-eyes lie 160 to 260 mV from the mid level in that case,
+       beyond the DAC's 221 mV reach.
+     - Not fixed. Taps 48 codes below and above the centre (VLOW, VHIGH)
+       were added to the DAC and tried as the outer slicers' references,
+       which reach 390 mV towards their sub-eyes. An outer slicer's
+       threshold pair then sits 90 to 180 mV from the data pair's common
+       mode, so its threshold gain fell to about 0.54 near its zero and its
+       offset under mismatch rose to 70 to 165 mV (trim bench, ten samples
+       at tt). The lane keeps the centre references and leaves the taps
+       unused until the threshold pair is fixed.
+   * - The slicer decided in 390 ps at ss for 5 mV, against 350 ps, and
+       measured at 0.70 VDD rather than at the CTLE's output common mode.
+     - At ss and 125 °C both outputs hang near 0.53 V, where the latch NMOS
+       has about 60 mV of overdrive, so regeneration has a time constant
+       near 50 ps whatever the size.
+     - The bench drives the data pair at the CTLE's common mode of the
+       corner. Wider input pairs and switches and an output buffer whose
+       threshold sits just below the hang level give 346 ps at 0.76 V.
+   * - Extra capacitance on the StrongARM's internal nodes seemed to cut the
+       decision to 250 ps at ss.
+     - The precharge could not restore that capacitance within the reset
+       half period, and the previous decision's residue favoured the
+       opposite next decision that the test applies.
+     - Dropped. The internal and output nodes must be equal before every
+       clock edge whenever their loads change.
+   * - strobe_dly stopped at code 58 at ss and -40 °C (steps up to 39.5 ps)
+       and spanned 461 ps at ff and 125 °C.
+     - Its taps are rhigh, whose temperature coefficient (about -2300
+       ppm/K) adds to its process corner at these crossings.
+     - Not fixed (crossed corners, listed).
+   * - The trim bench missed offsets of the lower slicer with a window of
+       ±64 mV, then ±128 mV.
+     - Those offsets were measured with the outer slicers on the DAC's taps.
+     - The raw window spans the outer pad levels.

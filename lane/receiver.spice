@@ -11,12 +11,14 @@
 + CLK0 CLK1 D02 D01 D00 D12 D11 D10 OUTP OUTN VDD VDDQ VSS
 xpad DQ VTT VDDQ VSS pad_rx
 xctle DQ VREF BST2 BST1 BST0 TRIM IBIAS OUTP OUTN VDD VDDQ VSS ctle
-xdac00 C00_6 C00_5 C00_4 C00_3 C00_2 C00_1 C00_0 vth00 vmid00 VDD VSS dac
-xdac01 C01_6 C01_5 C01_4 C01_3 C01_2 C01_1 C01_0 vth01 vmid01 VDD VSS dac
-xdac02 C02_6 C02_5 C02_4 C02_3 C02_2 C02_1 C02_0 vth02 vmid02 VDD VSS dac
-xdac10 C10_6 C10_5 C10_4 C10_3 C10_2 C10_1 C10_0 vth10 vmid10 VDD VSS dac
-xdac11 C11_6 C11_5 C11_4 C11_3 C11_2 C11_1 C11_0 vth11 vmid11 VDD VSS dac
-xdac12 C12_6 C12_5 C12_4 C12_3 C12_2 C12_1 C12_0 vth12 vmid12 VDD VSS dac
+* VLOW and VHIGH stay unused: an outer slicer's threshold pair away from the
+* data pair's common mode loses threshold gain and gains offset
+xdac00 C00_6 C00_5 C00_4 C00_3 C00_2 C00_1 C00_0 vth00 vmid00 vlow00 vhigh00 VDD VSS dac
+xdac01 C01_6 C01_5 C01_4 C01_3 C01_2 C01_1 C01_0 vth01 vmid01 vlow01 vhigh01 VDD VSS dac
+xdac02 C02_6 C02_5 C02_4 C02_3 C02_2 C02_1 C02_0 vth02 vmid02 vlow02 vhigh02 VDD VSS dac
+xdac10 C10_6 C10_5 C10_4 C10_3 C10_2 C10_1 C10_0 vth10 vmid10 vlow10 vhigh10 VDD VSS dac
+xdac11 C11_6 C11_5 C11_4 C11_3 C11_2 C11_1 C11_0 vth11 vmid11 vlow11 vhigh11 VDD VSS dac
+xdac12 C12_6 C12_5 C12_4 C12_3 C12_2 C12_1 C12_0 vth12 vmid12 vlow12 vhigh12 VDD VSS dac
 xbank0 OUTP OUTN vth02 vth01 vth00 vmid02 vmid01 vmid00 CLK0 D02 D01 D00 VDD VSS slicer_bank
 xbank1 OUTP OUTN vth12 vth11 vth10 vmid12 vmid11 vmid10 CLK1 D12 D11 D10 VDD VSS slicer_bank
 

@@ -16,6 +16,16 @@ def say(name, value):
     print(f"{name} = {value}")
 
 
+def shortfall(name, best, trained):
+    """A closed eye leaves the shortfall undefined: it is left unprinted, so
+    that its row is unmeasured, and the bench's other figures still print."""
+    from model import training
+    try:
+        say(name, training.shortfall_pct(best, trained))
+    except ValueError as error:
+        print(f"{name} not printed: {error}", file=sys.stderr)
+
+
 def controls(arguments):
     if arguments.codes:
         codes = json.loads(Path(arguments.codes).read_text())
@@ -50,10 +60,34 @@ def train(arguments):
     say("ref_train_worst_margin_codes", result.worst_margin)
     say("ref_train_word_clocks", byte.word_clocks)
     say("ref_train_evaluations", result.evaluations)
-    say("ref_train_shortfall_pct", training.shortfall_pct(best, result.worst_margin))
+    shortfall("ref_train_shortfall_pct", best, result.worst_margin)
     settings = dict(training.REGISTER_DEFAULTS, reset_at=0)
     tables.write_case(work / "logic" / "cases", "model", settings, [("reset", links)], [byte])
+    # the CTLE's gain from the pad, doubled by the attenuator
+    blocks = json.loads((work / "blocks.json").read_text())
+    reach(table, gate_gain=2.0 * blocks["ctle_dc_gain"])
     (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
+
+
+def reach(table, gate_gain, vref_error_mv=25.0, swing=0.15, offset_mv=30.0):
+    """Failing codes that leave the DAC with the swing off, VREF off at the CTLE's
+    gate and every slicer offset one way, in every combination of signs. The
+    gate sees half of the pad's 200 mV level steps."""
+    from model import training
+    from model.tables import UNIT_MV
+    say("r1_gate_gain", gate_gain)
+    outside = 0
+    for gain in (1 - swing, 1 + swing):
+        for vref in (-vref_error_mv, vref_error_mv):
+            for offset in (-offset_mv, offset_mv):
+                varied = table.varied(gain=gain, shift_mv=vref * gate_gain,
+                                      offsets_mv=table.offsets * UNIT_MV + offset)
+                count = training.failing_codes_outside(varied)
+                if count:
+                    print(f"r1: {count} failing codes outside the DAC at swing x{gain:.2f}, "
+                          f"VREF {vref:+.0f} mV, offsets {offset:+.0f} mV", file=sys.stderr)
+                outside += count
+    say("r1_failing_codes_outside", outside)
 
 
 def rtl(arguments):
@@ -73,7 +107,7 @@ def rtl(arguments):
     say("train_word_clocks", phase["word_clocks"])
     say("train_evaluations", max(bit["evaluations"] for bit in bits))
     say("train_status", max(bit["status"] for bit in bits))
-    say("train_shortfall_pct", training.shortfall_pct(best, worst))
+    shortfall("train_shortfall_pct", best, worst)
 
     heights = subeye_heights(link.sample(bits[0]["boost"], phase["delay"]), link.symbols)
     for level in range(3):
@@ -83,6 +117,57 @@ def rtl(arguments):
              "model_heights_mv": heights.tolist(), "worst_margin": worst, "exhaustive": int(best),
              "source": "RTL (hydas_byte) trained on this corner's model"}
     (work / "codes.json").write_text(json.dumps(codes, indent=1))
+
+
+def retrain(arguments):
+    """The Python reference trained on the idle-entry condition's tables and
+    retrained at idle exit on the exit condition's, and the logic testbench's
+    case with both phases. The slower DAC settling of the two serves both."""
+    from model import tables, training
+    out = Path(arguments.out)
+    links = {}
+    for name, folder in (("entry", arguments.entry), ("exit", arguments.exit)):
+        link = LinkModel.from_folder(Path(folder))
+        links[name] = tables.TableLink.from_model(link, arguments.dac_settle_ns)
+        links[name].save(out / f"link_{name}.npz")
+        say(f"{name}_clock_delay_code0_ps", link.clock_delay_s[0] * 1e12)
+
+    phases = [("reset", [links["entry"]] * training.BITS), ("retrain", [links["exit"]] * training.BITS)]
+    trained = training.train(phases[0][1])
+    retrained = training.retrain(phases[1][1], trained)
+    best = training.exhaustive(links["exit"])
+    say("entry_exhaustive_worst_margin_codes", training.exhaustive(links["entry"]))
+    say("exhaustive_worst_margin_codes", best)
+    say("ref_entry_delay", trained.delay)
+    say("ref_entry_boost", trained.bits[0].boost)
+    say("ref_delay", retrained.delay)
+    say("ref_boost", retrained.bits[0].boost)
+    say("ref_worst_margin_codes", retrained.bits[0].worst_margin)
+    say("ref_word_clocks", retrained.word_clocks)
+    shortfall("ref_shortfall_pct", best, retrained.bits[0].worst_margin)
+    settings = dict(training.REGISTER_DEFAULTS, reset_at=0)
+    tables.write_case(out / "logic" / "cases", "retrain", settings, phases, [trained, retrained])
+
+
+def rtl_retrain(arguments):
+    """Figures of the RTL's retrain at idle exit: the second phase of the case."""
+    from model import tables, training
+    out = Path(arguments.out)
+    exit_link = tables.TableLink.load(out / "link_exit.npz")
+    phases = tables.read_results(out / "logic" / "cases" / "retrain" / "results.txt")
+    if len(phases) != 2:
+        raise tables.TableError(f"the retrain case has {len(phases)} phases, not 2")
+    best = training.exhaustive(exit_link)
+    for name, phase in zip(("entry", "exit"), phases):
+        say(f"{name}_delay", phase["delay"])
+        say(f"{name}_boost", phase["bits"][0]["boost"])
+    bits = phases[1]["bits"]
+    worst = min(int(np.min(bit["margins"])) for bit in bits)
+    say("worst_margin_codes", worst)
+    say("evaluations", max(bit["evaluations"] for bit in bits))
+    say("status", max(bit["status"] for bit in bits))
+    say("word_clocks", phases[1]["word_clocks"])
+    shortfall("shortfall_pct", best, worst)
 
 
 def check(arguments):
@@ -114,7 +199,7 @@ def check(arguments):
         bubbles += result[3]
         symbols += segment["compared"]
         runs.append(lane_check.eye_samples(table, vdd, window_start, window_stop,
-                                           blocks.get("aperture_ps", 0.0) * 1e-12))
+                                           blocks["aperture_ps"] * 1e-12))
         energy.append(lane_check.lane_energy(table, vdd, vddq, window_start, window_stop))
     say("symbol_errors", errors)
     say("symbols", symbols)
@@ -163,6 +248,17 @@ def main(argv=None):
     command = commands.add_parser("rtl")
     command.add_argument("work")
     command.set_defaults(run=rtl)
+
+    command = commands.add_parser("retrain")
+    command.add_argument("entry")
+    command.add_argument("exit")
+    command.add_argument("out")
+    command.add_argument("--dac-settle-ns", type=float, required=True)
+    command.set_defaults(run=retrain)
+
+    command = commands.add_parser("rtl-retrain")
+    command.add_argument("out")
+    command.set_defaults(run=rtl_retrain)
 
     command = commands.add_parser("check")
     command.add_argument("work")

@@ -39,30 +39,47 @@ def read_table(path):
 
 @dataclass
 class StepResponse:
-    """Differential slicer-input step responses of one boost code, in mV,
-    for a full-swing rise (symbol 0 to 3) launched at t = 0 by the victim and
-    by each neighbour."""
+    """Differential slicer-input step responses of one boost code, in mV:
+    the victim's full-swing rise (symbol 0 to 3) and fall (3 to 0), and the
+    rise of each neighbour, each launched at t = 0."""
     time: np.ndarray
     victim: np.ndarray
+    victim_fall: np.ndarray
     neighbours: list
     base_mv: float
 
     @classmethod
-    def from_bench(cls, path, launches, settle=0.2e-9):
+    def from_bench(cls, path, launches, settle=0.2e-9, join=3e-9):
         table = read_table(path)
         time, wave = table["time"], table["vdiff"] * 1e3
-        victim, first, second = launches
-        if not (time[0] < victim < first < second < time[-1]):
-            raise LinkDataError(f"{path}: launch times {launches} outside the run")
+        if len(launches) != 4:
+            raise LinkDataError(f"{path}: {len(launches)} launch times, not victim, neighbours and fall")
+        victim, first, second, fall = launches
+        if not (time[0] < victim < first < second < fall < time[-1]):
+            raise LinkDataError(f"{path}: launch times {launches} outside the run or out of order")
         base = np.interp(victim - settle, time, wave)
-        span = min(first - victim, second - first, time[-1] - second)
+        span = min(first - victim, second - first, fall - second, time[-1] - fall)
         grid = np.arange(0.0, span, 1e-12)
 
         def response(start):
             before = np.interp(start - settle, time, wave)
             return np.interp(start + grid, time, wave) - before
 
-        return cls(grid, response(victim), [response(first), response(second)], base)
+        rise = response(victim)
+        drop = response(fall)
+        early = grid < join
+        if span <= join or rise[early][-1] <= 0 or drop[early][-1] >= 0:
+            raise LinkDataError(f"{path}: the victim's rise reaches {rise[early][-1]:.1f} mV "
+                                f"and its fall {drop[early][-1]:.1f} mV {join * 1e9:.1f} ns after launch")
+
+        # the fall keeps its own shape up to join and then follows the rise mirrored, scaled to meet
+        # it, so that the levels do not drift; its slower tail of a few mV depends on the level
+        # held, not on the edge, and would pile up over a run of falls
+        ratio = -rise[early][-1] / drop[early][-1]
+        if not (0.8 < ratio < 1.25):
+            raise LinkDataError(f"{path}: the victim's fall is {1 / ratio:.2f} times its rise at {join * 1e9:.1f} ns")
+        victim_fall = np.where(early, drop * ratio, -rise)
+        return cls(grid, rise, victim_fall, [response(first), response(second)], base)
 
     def at(self, wave, delay):
         """The response delay seconds after launch, holding its last value."""
@@ -92,6 +109,7 @@ class LinkModel:
     offset_mv: np.ndarray
     dac_step_mv: float
     threshold_gain: float = 1.0
+    threshold_gain_neg: float = 1.0
     aperture_s: float = 0.0
     trim_sample_mv: np.ndarray = field(default_factory=lambda: np.zeros(2))
     boost_codes: int = 8
@@ -99,6 +117,8 @@ class LinkModel:
     neighbour_seeds: tuple = (0x35, 0x5A)
 
     def __post_init__(self):
+        if not (np.isfinite(self.aperture_s) and abs(self.aperture_s) < UI / 4):
+            raise LinkDataError(f"slicer aperture {self.aperture_s * 1e12:.1f} ps is implausible")
         if len(self.steps) != self.boost_codes:
             raise LinkDataError(f"{len(self.steps)} step responses for {self.boost_codes} boost codes")
         self.clock_delay_s = np.asarray(self.clock_delay_s, dtype=float)
@@ -109,6 +129,9 @@ class LinkModel:
             raise LinkDataError("slicer offsets must be a finite 2 x 3 array")
         if not (0 < self.dac_step_mv < 10):
             raise LinkDataError(f"DAC step {self.dac_step_mv} mV is implausible")
+        for gain in (self.threshold_gain, self.threshold_gain_neg):
+            if not 0.5 < gain < 1.5:
+                raise LinkDataError(f"slicer threshold gain {gain} is implausible")
         self.delay_codes = self.clock_delay_s.size
         self.trim_sample_mv = np.asarray(self.trim_sample_mv, dtype=float)
         self._cache = {}
@@ -152,21 +175,23 @@ class LinkModel:
         time = np.arange(start, stop, resolution)
         total = np.full(time.size, step.base_mv)
         samples_per_ui = int(round(UI / resolution))
-        sequences = [(self.victim_symbols, step.victim)]
-        sequences += list(zip(self.neighbour_symbols, step.neighbours))
-        for symbols, response in sequences:
-            settled = response[-1]
+        # the victim's falls take its own fall response, the neighbours' the rise mirrored
+        sequences = [(self.victim_symbols, step.victim, step.victim_fall)]
+        sequences += [(symbols, rise, -rise) for symbols, rise in zip(self.neighbour_symbols, step.neighbours)]
+        for symbols, rise, fall in sequences:
             change = np.diff(np.concatenate([[0], symbols])) / 3.0
             for launch in np.nonzero(change)[0]:
                 offset = launch * samples_per_ui - int(round(start / resolution))
                 if offset >= time.size:
                     break
+                response = rise if change[launch] > 0 else fall
+                size = abs(change[launch])
                 first = max(offset, 0)
                 last = min(offset + response.size, time.size)
                 if last > first:
-                    total[first:last] += change[launch] * response[first - offset:last - offset]
+                    total[first:last] += size * response[first - offset:last - offset]
                 if last < time.size:
-                    total[max(last, 0):] += change[launch] * settled
+                    total[max(last, 0):] += size * response[-1]
         self._cache[("fine", boost)] = (time, total)
         return time, total
 
@@ -181,7 +206,9 @@ class LinkModel:
         return self._cache[key]
 
     def threshold_mv(self, bank, level, code):
-        return (code - 64) * self.dac_step_mv * self.threshold_gain
+        # the threshold pair's gain differs on either side of the centre
+        difference = (code - 64) * self.dac_step_mv
+        return difference * (self.threshold_gain if difference >= 0 else self.threshold_gain_neg)
 
     @classmethod
     def from_folder(cls, folder):
@@ -195,36 +222,58 @@ class LinkModel:
             steps = [StepResponse.from_bench(folder / name, blocks["launches"]) for name in blocks["step_files"]]
             path_delay = clock_path_delay(folder / blocks["strobe_file"], blocks["strobe_launch"], blocks["vdd"])
             line = np.asarray(blocks["line_delays_ps"], dtype=float) * 1e-12
+            code = blocks["strobe_code"]
+            if not (isinstance(code, int) and 0 <= code < line.size):
+                raise LinkDataError(f"{path}: strobe path code {code} is not a DLY code")
             dac_step = (blocks["dac_span_low_mv"] + blocks["dac_span_high_mv"]) / 127
+
+            # code 0 referred to the strobe path's code, folded into one clock period
+            code_zero = (path_delay - (line[code] - line[0])) % (2 * UI)
             return cls(steps=steps,
-                       clock_delay_s=path_delay + line - line[0],
+                       clock_delay_s=code_zero + line - line[0],
                        offset_mv=np.asarray(blocks["offset_mv"]),
                        dac_step_mv=dac_step,
                        threshold_gain=float(blocks["threshold_gain"]),
-                       aperture_s=float(blocks.get("aperture_ps", 0.0)) * 1e-12)
+                       threshold_gain_neg=float(blocks["threshold_gain_neg"]),
+                       aperture_s=float(blocks["aperture_ps"]) * 1e-12)
         except KeyError as missing:
             raise LinkDataError(f"{path}: no entry {missing}") from None
 
 
-def clock_path_delay(path, launch, vdd, period=2 * UI):
-    """Delay from a strobe launch (STBP rising at the DRAM end, SP falling)
-    to the CLK0 edge it makes, at DLY code 0, as the median over the cycles
-    from five periods after the launch, folded into one clock period."""
+def clock_path_delay(path, launch, vdd, period=2 * UI, settle_periods=10, spread=2e-12, lag=40e-12):
+    """Delay from a strobe launch to the CLK0 edge it makes, folded into one
+    clock period. The SP source starts to fall at launch + k * period (STBP
+    rising at the DRAM end), and the delay is taken from that start, as the
+    data steps are timed from their source edges. Only the clock edges from
+    settle_periods after the launch count, and the last three must agree
+    within spread."""
     from model.measure import rising_edges
     table = read_table(path)
+    for name in ("v(clk0)", "v(sp)"):
+        if name not in table:
+            raise LinkDataError(f"{path}: no column {name}")
     time = table["time"]
+
+    # SP must fall where its source says, else the launch time is wrong
+    expected = launch + period * np.arange(int((time[-1] - launch) // period) + 1)
+    expected = expected[expected + lag < time[-1]]
+    if expected.size < settle_periods:
+        raise LinkDataError(f"{path}: the run ends {expected.size} strobe periods after the launch")
+    crossings = rising_edges(time, -table["v(sp)"], -vdd / 2)
+    crossings = crossings[(crossings > launch - lag) & (crossings < expected[-1] + lag)]
+    if crossings.size != expected.size:
+        raise LinkDataError(f"{path}: {crossings.size} SP falls for {expected.size} strobe launches")
+    worst = np.max(np.abs(crossings - expected))
+    if worst > lag:
+        raise LinkDataError(f"{path}: SP crosses half the supply {worst * 1e12:.0f} ps off its source edge")
+
     clock = rising_edges(time, table["v(clk0)"], vdd / 2)
-    strobe = rising_edges(time, -table["v(sp)"], -vdd / 2)
-    # the delay line's start-up takes up to about 3 ns at ss, so the first edges are left out
-    settled = clock[clock > launch + 5 * period]
-    if settled.size < 3 or strobe.size < 3:
-        raise LinkDataError(f"{path}: too few clock or strobe edges")
-    delays = []
-    for edge in settled:
-        earlier = strobe[strobe < edge]
-        if earlier.size:
-            delays.append(edge - earlier[-1])
-    delay = float(np.median(delays))
-    if np.ptp(delays) > 0.1 * period:
-        raise LinkDataError(f"{path}: clock delay varies by {np.ptp(delays) * 1e12:.0f} ps between cycles")
-    return delay % period
+    settled = clock[clock > launch + settle_periods * period]
+    if settled.size < 3:
+        raise LinkDataError(f"{path}: {settled.size} clock edges after the delay line settles, 3 needed")
+    delays = (settled - launch) % period
+    last = delays[-3:]
+    last = last[-1] + (last - last[-1] + period / 2) % period - period / 2
+    if np.ptp(last) > spread:
+        raise LinkDataError(f"{path}: clock delay still moves by {np.ptp(last) * 1e12:.1f} ps at the end")
+    return float(np.median(last)) % period

@@ -716,6 +716,48 @@ def exhaustive(link):
     return best
 
 
+def sub_eye_codes(link):
+    """Passing code range (first, last) of every slicer, (bank, level, 2), at
+    the boost, delay and rotation of the exhaustive best worst margin; -1 and
+    -1 where a slicer has no passing code there. The thresholds must rise with
+    the code, as the DAC bench requires."""
+    offset, _, table = check_link(link, counts=None)
+    if not (np.diff(table, axis=2) >= 0).all():
+        raise ValueError("thresholds do not rise with the code")
+    symbols = check_symbols(link)
+    expected = np.stack([expected_decisions(symbols, rotation) for rotation in range(PERIOD)])
+    best, found = None, None
+    for boost in range(link.boost_codes):
+        for delay in range(link.delay_codes):
+            inputs = bank_streams(link, boost, delay)[:, None, :] + offset[:, :, None]
+            ones = np.where(expected, inputs, np.inf).min(axis=3)
+            zeros = np.where(expected, -np.inf, inputs).max(axis=3)
+            first = np.empty(ones.shape, dtype=int)
+            last = np.empty(ones.shape, dtype=int)
+            for bank in range(BANKS):
+                for level in range(LEVELS):
+                    first[:, bank, level] = np.searchsorted(table[bank, level], zeros[:, bank, level], side="left")
+                    last[:, bank, level] = np.searchsorted(table[bank, level], ones[:, bank, level], side="left") - 1
+            margins = np.where(last >= first, (last - first + 2) // 2, NO_PASS)
+            worst = margins.min(axis=(1, 2))
+            rotation = int(np.argmax(worst))
+            if best is None or worst[rotation] > best:
+                best = int(worst[rotation])
+                found = np.stack([first[rotation], last[rotation]], axis=-1)
+                found[last[rotation] < first[rotation]] = -1
+    return found
+
+
+def failing_codes_outside(link):
+    """Failing codes of the sub-eyes that lie outside the DAC: two for a slicer
+    with no passing code, one for each end of a passing range on a rail."""
+    ranges = sub_eye_codes(link)
+    closed = ranges[..., 0] < 0
+    low = (ranges[..., 0] == 0) & ~closed
+    high = (ranges[..., 1] == link.dac_codes - 1) & ~closed
+    return int(2 * closed.sum() + low.sum() + high.sum())
+
+
 def shortfall_pct(exhaustive_margin, trained_margin):
     if exhaustive_margin <= 0:
         raise ValueError("exhaustive margin is not above zero, so the shortfall is undefined")

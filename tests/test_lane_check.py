@@ -88,3 +88,18 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time vdiff\n0 0\n1e-12 0\n2e-12 0\n")
     with pytest.raises(MeasurementError):
         lane_check.read_lane(path)
+
+
+def test_aperture_moves_the_lane_samples_later():
+    time = np.arange(0, 40e-9, 2e-12)
+    phase = time % 1e-9
+    table = {"time": time,
+             "v(clk0)": np.where((phase >= 0.3e-9) & (phase < 0.8e-9), VDD, 0.0),
+             "v(clk1)": np.where((phase >= 0.8e-9) | (phase < 0.3e-9), VDD, 0.0),
+             "vdiff": np.sin(2 * np.pi * time / 7e-9) * 0.1}
+    plain = lane_check.sampling_instants(table, VDD, 5e-9, 35e-9, 0.0)
+    later = lane_check.sampling_instants(table, VDD, 5e-9, 35e-9, 17.6e-12)
+    assert np.diff(plain) == pytest.approx(UI, abs=3e-12)
+    assert later == pytest.approx(plain + 17.6e-12, abs=1e-15)
+    _, _, instants, _ = lane_check.eye_samples(table, VDD, 5e-9, 35e-9, 17.6e-12)
+    assert instants == pytest.approx(later, abs=1e-15)

@@ -1,24 +1,29 @@
+import json
+
 import numpy as np
 import pytest
 
 from model.link import LinkModel, LinkDataError, StepResponse, UI, clock_path_delay
+from model.prbs import PERIOD
 
 
-def ideal_step(delay, swing_mv, crosstalk_mv=0.0):
-    """A full-swing step that rises in 20 ps after delay, neighbours adding
-    crosstalk_mv for one UI."""
+def ideal_step(delay, swing_mv, crosstalk_mv=0.0, fall_lag=0.0):
+    """A full-swing step that rises in 20 ps after delay and falls fall_lag
+    later, neighbours adding crosstalk_mv for one UI."""
     time = np.arange(0.0, 8e-9, 1e-12)
     victim = swing_mv * np.clip((time - delay) / 20e-12, 0, 1)
+    fall = -swing_mv * np.clip((time - delay - fall_lag) / 20e-12, 0, 1)
     bump = crosstalk_mv * ((time > delay) & (time < delay + UI))
-    return StepResponse(time, victim, [bump, bump.copy()], -150.0)
+    return StepResponse(time, victim, fall, [bump, bump.copy()], -150.0)
 
 
-def link_with(step, delays=None, offsets=None):
+def link_with(step, delays=None, offsets=None, aperture=0.0):
     if delays is None:
         delays = np.linspace(100e-12, 700e-12, 64)
     if offsets is None:
         offsets = np.zeros((2, 3))
-    return LinkModel(steps=[step] * 8, clock_delay_s=delays, offset_mv=offsets, dac_step_mv=3.7)
+    return LinkModel(steps=[step] * 8, clock_delay_s=delays, offset_mv=offsets, dac_step_mv=3.7,
+                     aperture_s=aperture)
 
 
 def test_ideal_step_samples_are_the_levels():
@@ -47,6 +52,29 @@ def test_later_clock_samples_later_symbol():
     assert link.sampling_offset(63) - link.sampling_offset(0) == pytest.approx(600e-12)
 
 
+def test_falls_take_the_fall_response():
+    link = link_with(ideal_step(300e-12, 300.0, fall_lag=30e-12))
+    symbols = link.victim_symbols
+    launches = link.first_instant + np.arange(PERIOD)
+    rises = [j for j in launches if symbols[j] > symbols[j - 1]]
+    falls = [j for j in launches if symbols[j] < symbols[j - 1]]
+    assert rises and falls
+
+    # halfway through each transition 10 ps into the rise's ramp, 40 ps into the fall's
+    for launches, lag in ((rises, 310e-12), (falls, 340e-12)):
+        launches = np.array(launches)
+        middle = -150.0 + 50.0 * (symbols[launches] + symbols[launches - 1])
+        assert link.waveform(0, launches * UI + lag) == pytest.approx(middle, abs=1e-6)
+
+
+def test_aperture_delays_the_sampling_instant():
+    step = ideal_step(300e-12, 300.0)
+    assert (link_with(step, aperture=17.6e-12).sampling_offset(5)
+            - link_with(step).sampling_offset(5)) == pytest.approx(17.6e-12)
+    with pytest.raises(LinkDataError):
+        link_with(step, aperture=17.6)
+
+
 def test_garbled_inputs_fail():
     step = ideal_step(300e-12, 300.0)
     with pytest.raises(LinkDataError):
@@ -61,15 +89,152 @@ def test_garbled_inputs_fail():
         link.sample(8, 0)
 
 
-def test_clock_path_delay(tmp_path):
-    time = np.arange(0, 12e-9, 2e-12)
-    strobe = np.where(((time - 3e-9) % 1e-9) < 0.5e-9, 1.2, 0.0)
-    strobe[time < 3e-9] = 0.0
-    clock = np.where(((time - 3e-9 - 0.5e-9 - 0.37e-9) % 1e-9) < 0.5e-9, 1.2, 0.0)
-    path = tmp_path / "strobe.txt"
-    rows = "\n".join(f"{t:.6e} {c:.3f} {s:.3f}" for t, c, s in zip(time, clock, strobe))
+def strobe_table(path, launch, clock_delay, sp_lag=25e-12, early_delay=None, drift=0.0):
+    """SP and CLK0 of the strobe path: SP's source starts to fall at launch +
+    k ns, its 40 ps edge reaching the pin sp_lag later at half swing, and
+    CLK0 rising clock_delay after each source edge start (early_delay before
+    the line settles, drift ps more at each late edge)."""
+    time = np.arange(0, 18e-9, 2e-12)
+    edges = launch + np.arange(15) * 1e-9
+    corners = [(0.0, 1.2)]
+    for edge in edges + sp_lag - 20e-12:
+        corners += [(edge, 1.2), (edge + 40e-12, 0.0), (edge + 0.5e-9, 0.0), (edge + 0.54e-9, 1.2)]
+    sp = np.interp(time, *zip(*corners))
+    delays = np.full(edges.size, clock_delay) + drift * np.maximum(np.arange(edges.size) - 10, 0)
+    if early_delay is not None:
+        delays[:10] = early_delay
+    clock = np.zeros(time.size)
+    for edge, delay in zip(edges, delays):
+        clock[(time >= edge + delay) & (time < edge + delay + 0.5e-9)] = 1.2
+    rows = "\n".join(f"{t:.6e} {c:.3f} {s:.4f}" for t, c, s in zip(time, clock, sp))
     path.write_text("time v(clk0) v(sp)\n" + rows + "\n")
-    assert clock_path_delay(path, 3e-9, 1.2) == pytest.approx(0.37e-9, abs=3e-12)
+    return path
+
+
+def test_clock_path_delay_from_the_source_edge(tmp_path):
+    path = strobe_table(tmp_path / "strobe.txt", 3e-9, 0.37e-9, early_delay=0.45e-9)
+    assert clock_path_delay(path, 3e-9, 1.2) == pytest.approx(0.37e-9, abs=2e-12)
+    path = strobe_table(tmp_path / "strobe.txt", 3e-9, 0.97e-9)
+    assert clock_path_delay(path, 3e-9, 1.2) == pytest.approx(0.97e-9, abs=2e-12)
+
+
+def test_clock_path_delay_fails_on_a_bad_strobe(tmp_path):
+    # SP late on its source, a launch time that is not the bench's, the line still moving
+    path = strobe_table(tmp_path / "strobe.txt", 3e-9, 0.37e-9, sp_lag=60e-12)
+    with pytest.raises(LinkDataError):
+        clock_path_delay(path, 3e-9, 1.2)
+    path = strobe_table(tmp_path / "strobe.txt", 3e-9, 0.37e-9)
+    with pytest.raises(LinkDataError):
+        clock_path_delay(path, 3.5e-9, 1.2)
+    path = strobe_table(tmp_path / "strobe.txt", 3e-9, 0.37e-9, drift=3e-12)
+    with pytest.raises(LinkDataError):
+        clock_path_delay(path, 3e-9, 1.2)
     path.write_text("time v(clk0) v(sp)\n0 0 0\n1e-12 0 0\n2e-12 0 0\n")
     with pytest.raises(LinkDataError):
         clock_path_delay(path, 3e-9, 1.2)
+    path.write_text("time v(clk0)\n0 0\n1e-12 0\n2e-12 0\n")
+    with pytest.raises(LinkDataError):
+        clock_path_delay(path, 3e-9, 1.2)
+
+
+def step_table(path, fall_lag=25e-12, fall_mv=-290.0, fall_tail_mv=0.0, launches=(1e-9, 7e-9, 13e-9, 19e-9)):
+    """A step bench output: the victim rises 300 mV at the first launch, the
+    neighbours add 10 and 20 mV, and the victim falls fall_mv, fall_lag late,
+    drifting fall_tail_mv more from 2 to 4 ns after."""
+    time = np.arange(0, 25e-9, 5e-12)
+    victim, left, right, fall = launches
+
+    def ramp(start, size):
+        return size * np.clip((time - start) / 20e-12, 0, 1)
+
+    wave = -150.0 + ramp(victim, 300.0) + ramp(left, 10.0) + ramp(right, 20.0) + ramp(fall + fall_lag, fall_mv)
+    wave += fall_tail_mv * np.clip((time - fall - 2e-9) / 2e-9, 0, 1)
+    rows = "\n".join(f"{t:.6e} {v * 1e-3:.6f} 0" for t, v in zip(time, wave))
+    path.write_text("time vdiff v(dq)\n" + rows + "\n")
+    return path
+
+
+def test_step_keeps_the_fall_at_the_rise_swing(tmp_path):
+    path = step_table(tmp_path / "step.txt")
+    step = StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9, 19e-9])
+    assert step.victim[-1] == pytest.approx(300.0, abs=0.1)
+    assert step.victim_fall[-1] == pytest.approx(-300.0, abs=0.1)
+    assert step.neighbours[0][-1] == pytest.approx(10.0, abs=0.1)
+    assert step.neighbours[1][-1] == pytest.approx(20.0, abs=0.1)
+    rise = step.time[np.argmax(step.victim >= 150.0)]
+    fall = step.time[np.argmax(step.victim_fall <= -150.0)]
+    assert rise == pytest.approx(10e-12, abs=1.5e-12)
+    assert fall == pytest.approx(35e-12, abs=1.5e-12)
+
+
+def test_fall_tail_follows_the_rise(tmp_path):
+    path = step_table(tmp_path / "step.txt", fall_mv=-300.0, fall_tail_mv=-8.0)
+    step = StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9, 19e-9])
+    late = step.time > 3e-9
+    assert step.victim_fall[late] == pytest.approx(-step.victim[late])
+    assert step.victim_fall[step.time < 2e-9][-1] == pytest.approx(-300.0 * 300.0 / 304.0, abs=0.2)
+
+
+def test_step_fails_without_its_fall(tmp_path):
+    path = step_table(tmp_path / "step.txt")
+    with pytest.raises(LinkDataError):
+        StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9])
+    with pytest.raises(LinkDataError):
+        StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9, 26e-9])
+    path = step_table(tmp_path / "step.txt", fall_mv=290.0)
+    with pytest.raises(LinkDataError):
+        StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9, 19e-9])
+    path = step_table(tmp_path / "step.txt", fall_mv=-150.0)
+    with pytest.raises(LinkDataError):
+        StepResponse.from_bench(path, [1e-9, 7e-9, 13e-9, 19e-9])
+
+
+def blocks_folder(folder, **changes):
+    step_table(folder / "step.txt")
+    strobe_table(folder / "strobe.txt", 3e-9, 0.37e-9)
+    blocks = {"launches": [1e-9, 7e-9, 13e-9, 19e-9], "step_files": ["step.txt"] * 8,
+              "strobe_file": "strobe.txt", "strobe_launch": 3e-9, "strobe_code": 32,
+              "line_delays_ps": [100.0 + 10.0 * code for code in range(64)],
+              "offset_mv": [[0, 0, 0], [0, 0, 0]], "dac_span_low_mv": 235.0, "dac_span_high_mv": 235.0,
+              "threshold_gain": 1.0, "threshold_gain_neg": 1.0, "aperture_ps": 17.6, "vdd": 1.2, "vddq": 1.2}
+    blocks.update(changes)
+    for name in [name for name, value in blocks.items() if value is None]:
+        del blocks[name]
+    (folder / "blocks.json").write_text(json.dumps(blocks))
+    return folder
+
+
+def test_clock_delay_is_referred_to_the_strobe_code(tmp_path):
+    link = LinkModel.from_folder(blocks_folder(tmp_path))
+    assert link.clock_delay_s[32] == pytest.approx(0.37e-9, abs=2e-12)
+    assert link.clock_delay_s[0] == pytest.approx(0.05e-9, abs=2e-12)
+    assert link.aperture_s == pytest.approx(17.6e-12)
+
+    # code 0 is folded into the first clock period
+    link = LinkModel.from_folder(blocks_folder(tmp_path, line_delays_ps=[20.0 * code for code in range(64)]))
+    assert link.clock_delay_s[0] == pytest.approx(0.73e-9, abs=2e-12)
+    assert link.clock_delay_s[32] == pytest.approx(1.37e-9, abs=2e-12)
+
+
+def test_from_folder_fails_on_missing_entries(tmp_path):
+    for name in ("aperture_ps", "strobe_code", "threshold_gain_neg"):
+        with pytest.raises(LinkDataError):
+            LinkModel.from_folder(blocks_folder(tmp_path, **{name: None}))
+    with pytest.raises(LinkDataError):
+        LinkModel.from_folder(blocks_folder(tmp_path, strobe_code=64))
+
+
+def test_thresholds_take_the_gain_of_their_sign(tmp_path):
+    link = LinkModel.from_folder(blocks_folder(tmp_path, threshold_gain=1.02, threshold_gain_neg=0.9))
+    step = 470.0 / 127
+    assert link.threshold_mv(0, 1, 64) == 0.0
+    assert link.threshold_mv(1, 1, 74) == pytest.approx(10 * step * 1.02)
+    assert link.threshold_mv(1, 1, 54) == pytest.approx(-10 * step * 0.9)
+    assert link.threshold_mv(0, 2, 0) == pytest.approx(-64 * step * 0.9)
+    assert link.threshold_mv(1, 0, 127) == pytest.approx(63 * step * 1.02)
+
+
+def test_implausible_threshold_gains_fail(tmp_path):
+    for changes in ({"threshold_gain_neg": 0.0}, {"threshold_gain": float("nan")}, {"threshold_gain": 2.0}):
+        with pytest.raises(LinkDataError):
+            LinkModel.from_folder(blocks_folder(tmp_path, **changes))

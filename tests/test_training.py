@@ -415,3 +415,50 @@ def test_each_slicer_ends_at_its_own_midpoint(trained):
         for level in range(3):
             first, last = span(passes[bank, level])
             assert result.dac_codes[bank, level] == (first + last) // 2
+
+
+def brute_sub_eyes(link):
+    best, spans = None, None
+    for boost in range(link.boost_codes):
+        for delay in range(link.delay_codes):
+            for rotation in range(PERIOD):
+                passes = truth(link, boost, delay, rotation)
+                worst = min(brute_margin(passes[bank, level]) for bank in range(2) for level in range(3))
+                if best is None or worst > best:
+                    best = worst
+                    spans = [[span(passes[bank, level]) for level in range(3)] for bank in range(2)]
+    return spans
+
+
+class ReversedClosingLink(TinyLink):
+    delays = (8, 6, 4)
+
+
+@pytest.mark.parametrize("link", [TinyLink(), TinyLink(vref_mv=120.0), TinyLink(vref_mv=-140.0),
+                                  ClosingLink(), ReversedClosingLink(), TinyLink(vref_mv=400.0)])
+def test_sub_eye_codes_match_the_decisions(link):
+    found = training.sub_eye_codes(link)
+    outside = 0
+    for bank, row in enumerate(brute_sub_eyes(link)):
+        for level, expected in enumerate(row):
+            assert tuple(found[bank, level]) == (expected if expected else (-1, -1))
+            if expected is None:
+                outside += 2
+            else:
+                outside += int(expected[0] == 0) + int(expected[1] == 127)
+    assert training.failing_codes_outside(link) == outside
+
+
+def test_failing_codes_on_the_rails_are_counted():
+    assert training.failing_codes_outside(TinyLink()) == 0
+    assert training.failing_codes_outside(TinyLink(vref_mv=120.0)) == 2
+    assert training.failing_codes_outside(TinyLink(vref_mv=400.0)) == 12
+
+
+def test_sub_eye_codes_refuse_a_falling_dac():
+    with pytest.raises(ValueError):
+        training.sub_eye_codes(KinkedLink())
+    dac = PulseLink()
+    dac.threshold_mv = lambda bank, level, code: np.nan if code == 90 else code
+    with pytest.raises(ValueError):
+        training.sub_eye_codes(dac)

@@ -7,6 +7,11 @@ namespace eval ngspice {
         tt {mos tt res typ cap typ hbt typ dio tt temp 25 vdd 1.2 vddq 1.2}
         ss {mos ss res wcs cap wcs hbt wcs dio ss temp 125 vdd 1.14 vddq 1.14}
         ff {mos ff res bcs cap bcs hbt bcs dio ff temp -40 vdd 1.26 vddq 1.26}
+        ss_cold_low {mos ss res wcs cap wcs hbt wcs dio ss temp -40 vdd 1.14 vddq 1.14}
+        ss_cold_high {mos ss res wcs cap wcs hbt wcs dio ss temp -40 vdd 1.26 vddq 1.26}
+        ff_hot_low {mos ff res bcs cap bcs hbt bcs dio ff temp 125 vdd 1.14 vddq 1.14}
+        ff_wcs {mos ff res wcs cap wcs hbt wcs dio ff temp -40 vdd 1.26 vddq 1.26}
+        ss_bcs {mos ss res bcs cap bcs hbt bcs dio ss temp 125 vdd 1.14 vddq 1.14}
     }
 }
 
@@ -125,7 +130,8 @@ proc ngspice::execute {folders {workers 1}} {
 proc ngspice::figures {folder} {
     set deck [slurp $folder/deck.name]
     set log [slurp $folder/run.log]
-    foreach pattern {{^\s*Error\M} {could not find a valid modelname} {simulation\(s\) aborted} {measure .* failed} {Unknown model} {[Tt]imestep too small}} {
+    # a failed operating point falls back to a transient one from the sources' values at time zero
+    foreach pattern {{^\s*Error\M} {could not find a valid modelname} {simulation\(s\) aborted} {measure .* failed} {Unknown model} {[Tt]imestep too small} {source stepping failed}} {
         if {[regexp -line -- $pattern $log match]} {
             error "ngspice reported '$match' on $deck in $folder"
         }

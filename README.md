@@ -72,7 +72,7 @@ The dac deck of the CI run gave a smallest half-span of 220.9 mV (ss) and a larg
 | clk_buf | CKP_IN CKN_IN EN CLK0 CLK1 CKD VDD VSS | bank clocks and divider clock, gated by EN |
 | clk_div | CKD RSTB CK500 CK250 VDD VSS | divide by 2 and 4 |
 | slicer_bank | INP INN VTH2..0 VMID2..0 CLK Q2..0 VDD VSS | three StrongARM slicers with SR latches |
-| dac | CODE6..CODE0 VTH VMID VDD VSS | two-stage segmented rhigh threshold DAC |
+| dac | CODE6..CODE0 VTH VMID VLOW VHIGH VDD VSS | two-stage segmented rhigh threshold DAC; VLOW and VHIGH are the taps 48 codes either side of VMID, unused in the lane |
 | demux | D RCK CK500 CK250 Q3..Q0 VDD VSS | retiming flip-flop on CLK1 and 1:4 demux |
 
 The leaf blocks are xschem schematics in cells/, the lane above them is SPICE in lane/ (channel model, DRAM end and receiver hierarchy), and the benches are ngspice decks in benches/, driven by Tcl scripts. The model and the measurement code are Python in model/, with their tests in tests/.
@@ -94,7 +94,7 @@ Two commands do all the work on a fresh machine, from the project's root. Each f
 
 The machine must have ngspice, xschem, Yosys with read_slang, Icarus Verilog, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff`. The sign-off command `signoff` is a tool that the project needs and does not contain; only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which .ci/run prints.
 
-A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`).
+A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`). `make crossed` runs every block's bench at the corners that the specification's ranges allow beyond the locked ones (doc/crossed_corners.rst); it is not part of `make test`.
 
 ## Documents
 
