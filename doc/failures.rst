@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first lane was built at the typical
-corner, with its cause and the fix that the design now carries.
+Each failure below was met while the lane was built at the typical corner
+and then taken to its other corners, with its cause and the fix that the
+design now carries, or a plain note where it has none yet.
 
 DRAM end and channel
 --------------------

@@ -17,47 +17,45 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-The training figures below come from one run of .ci/run on a clean clone of commit 5904533 on an 8-core machine (`signoff run signoff/hydas.toml`: the `model` bench and the `dac` deck at tt, ss and ff, the `logic` and `reset` benches once, and the logic fault, which was caught). In that run the `lane` bench was stopped by its 60-minute limit at every corner, so its verdict was SIGNOFF FAIL on the lane's rows alone. The limit is now 100 minutes, and the lane figures come from the runs named under "Lane on transistors".
-
-### Training on the RTL
-
-The `model` bench builds the model from the corner's block benches, trains the Python reference and then hydas_byte (eight bits on the same tables) on it, and compares the two.
-
-| figure | tt | ss | ff | limit | source |
-|---|---|---|---|---|---|
-| trained worst margin, exhaustive search | 19, 19 codes | 16, 16 codes | 19, 19 codes | | model, RTL |
-| shortfall against the exhaustive search | 0 % | 0 % | 0 % | 10 % | model, RTL |
-| word clocks from reset to trained | 46,580 | 45,972 | 41,108 | 200,000 | RTL |
-| trained boost and DLY codes | 2, 32 | 2, 36 | 2, 27 | | RTL |
-| RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
-
-The `logic` bench runs twelve cases (landed_tt, landed_ff, vref_swing_high, vref_swing_low, boost_trade, low_boost, idle_exit, half_speed, impossible, trim_rail, timeout, reset_mid) and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000), and the measured ones 199,532 (the impossible case, which runs to its time-out) and 29,012 (idle_exit). The `reset` bench found 0 unknown outputs after reset in Icarus. `make rtl` synthesises hydas_byte to 497,016 generic cells with no latch.
+Every figure below comes from one run of .ci/run on a clean clone of commit a712813 on an 8-core machine with an empty HOME, which ended SIGNOFF OPEN in 92 minutes (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and both faults, which were caught). "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
-These figures come from `signoff sim signoff/hydas.toml lane --corner tt` and `--corner ss` on commit 7d25814, whose lane and logic are those of the run above. The lane at ff was not run on its own in this change.
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors, 127 trained symbols compared | 0 | 0 | 0 | 0 | transistors, RTL's codes |
+| worst sub-eye height at the slicer inputs (lower, mid, upper) | 131.8 mV (131.8, 142.0, 141.8) | 104.4 mV (104.4, 114.9, 122.7) | 131.5 mV (131.5, 149.8, 147.2) | 30 mV at ss | transistors |
+| worst sub-eye width at the slicer inputs | 0.61 UI | 0.56 UI | 0.64 UI | 0.30 UI at ss | transistors |
+| receiver energy, termination excluded | 1.89 pJ/bit | 1.76 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
+| model against transistor sub-eye heights | 8.6 % | 8.8 % | 9.6 % | 20 % | model and transistors |
+| trained boost and DLY codes | 2, 22 | 2, 24 | 2, 17 | | RTL |
 
-| figure | tt | ss | limit | source |
-|---|---|---|---|---|
-| PRBS7 symbol errors, 127 trained symbols compared | 0 | 31 | 0 | transistors, schematic, RTL's codes |
-| worst sub-eye height at the slicer inputs (lower, mid, upper) | 80.5 mV (97.6, 99.3, 80.5) | -141.4 mV (46.4, -43.1, -141.4) | 30 mV at ss after extraction | transistors, schematic |
-| worst sub-eye width at the slicer inputs | 0.56 UI | 0 UI | 0.30 UI at ss after extraction | transistors, schematic |
-| receiver energy, termination excluded | 1.80 pJ/bit | 1.68 pJ/bit | 4 pJ/bit at tt | transistors, schematic |
-| model against transistor sub-eye heights | 68.2 % | not defined (a sub-eye is closed) | 20 % | model and transistors |
+A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant.
 
-At ss the trained phase samples the transitions. The lane's eye scan there peaks 0.36 UI before the bank clock's edge, where the model believes it samples the centre, and at that phase the upper sub-eye is only 12.7 mV because the CTLE compresses the top level (doc/eye_ss.png). Both causes are listed in signoff/pending.
+### Training on the RTL
 
-| block figure (model bench of the CI run above) | tt | ss | ff |
-|---|---|---|---|
-| strobe_dly range, largest step | 746 ps, 13.2 ps | 876 ps, 15.4 ps | 549 ps, 9.6 ps |
-| strobe_dly delay at code 0, power at code 63 | 1399 ps, 2.16 mW | 1702 ps, 1.89 mW | 1110 ps, 2.45 mW |
-| DAC settling to half a step after a full-scale change | 128 ns | 161 ns | 92 ns |
-| slicer decision time for 5 mV | 280 ps | 390 ps | 197 ps |
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| shortfall against the exhaustive search | 0 % | 0 % | 0 % | 10 % | model, RTL |
+| word clocks from reset to trained | 46,580 | 41,716 | 41,108 | 200,000 | RTL |
+| RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
+| failing codes outside the DAC, swing ±15 %, VREF ±25 mV, offsets ±30 mV | 14 | 8 | 16 | 0 at ss | model |
 
-The dac deck of the CI run gave a smallest half-span of 220.9 mV (ss) and a largest step of 3.89 mV (ff), with no step that does not rise.
+The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench, which trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss, did not finish within its 60 minutes in this run, so the retrain rows are not measured.
 
-"Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet. A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches.
+### Block figures
 
+| figure | tt | ss | ff | limit or budget | bench |
+|---|---|---|---|---|---|
+| residual offset after trim, worst of ten samples (raw offset beside it) | 3.75 mV (63.5 mV) | | | 12 mV | trim |
+| DAC half-span, largest step, steps that do not rise | | 220.9 mV at ss, 3.89 mV at ff, 0 | | 180 mV, 4 mV, 0 | dac |
+| DAC settling to half a step with the slicers clocking | 61.5 ns | 67.5 ns | 49.5 ns | 176 ns (probe wait) | dac_settle |
+| CTLE saturation margin | 117.7 mV | 82.0 mV | 114.9 mV | 50 mV | ctle (lane) |
+| slicer decision for 5 mV at the CTLE's output common mode | 250.1 ps | 345.7 ps | 173.5 ps | 350 ps | slicer (lane) |
+| slicer aperture after the clock's 50 % crossing | 15.8 ps | 24.3 ps | 9.8 ps | | slicer_aperture (lane) |
+| POD driver rise-fall skew | -0.3 ps | 1.1 ps | -0.6 ps | | pod_driver (lane) |
+
+Over the ten mismatch samples the raw offsets of the whole path (CTLE and slicer) reach 35 to 116 mV, and the trim leaves 1.7 to 3.7 mV. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
 
 ## Blocks
 
@@ -98,4 +96,4 @@ A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, the eyes at the slicer inputs at tt and ss from the lane runs named above, and the training trace of the reference at tt), written by benches/plot_*.py.
+doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, the eyes at the slicer inputs at tt and ss and the margin scan at ss from the CI run named above, and the training trace of the reference at tt), written by benches/plot_*.py.
