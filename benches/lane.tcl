@@ -1,7 +1,6 @@
 # tclsh benches/lane.tcl ?-blocks-only? ?-tables-only? ?-workers N?
-source [file join [file dirname [info script]] lib ngspice.tcl]
+source [file join [file dirname [info script]] lib script.tcl]
 
-set root $ngspice::root
 set corner [ngspice::corner]
 if {[info exists ::env(SIGNOFF_DIR)]} {
     set work $::env(SIGNOFF_DIR)
@@ -9,32 +8,8 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set work [file join $root build lane $corner]
 }
 file mkdir $work
-set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 set vdd [ngspice::param vdd]
 set vddq [ngspice::param vddq]
-set ::env(PYTHONPATH) $root
-
-proc say {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
-proc python {args} {
-    global python root
-    set here [pwd]
-    cd $root
-    set failed [catch {exec $python -m {*}$args 2>@ stderr} output]
-    cd $here
-    if {$failed} { error "python -m [lindex $args 0] failed: $output" }
-    return $output
-}
-
-proc echo_figures {text} {
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s+=\s+\S+\s*$} $line]} { puts $line }
-    }
-    flush stdout
-}
 
 # block benches, each printing its own figures under the block's prefix
 set block_benches {
@@ -173,15 +148,7 @@ echo_figures [python model.cli train $work --dac-settle-ns [dict get $settle set
 lap model
 
 # the RTL trained on the same tables; the lane takes its codes
-set here [pwd]
-cd $root
-set failed [catch {exec tclsh benches/logic.tcl -cases [file join $work logic cases] model 2>@ stderr} output]
-cd $here
-if {$failed} { error "logic testbench on the model failed: $output" }
-if {![regexp -line {^failures = (\d+)$} $output -> count]} {
-    error "logic testbench on the model printed no failure count"
-}
-say rtl_reference_mismatches $count
+logic_on_case [file join $work logic cases] model
 echo_figures [python model.cli rtl $work]
 lap rtl
 if {$blocks_only} { exit 0 }

@@ -1,41 +1,15 @@
 # tclsh benches/retrain.tcl
-source [file join [file dirname [info script]] lib ngspice.tcl]
+source [file join [file dirname [info script]] lib script.tcl]
 
-set root $ngspice::root
 if {[info exists ::env(SIGNOFF_DIR)]} {
     set work $::env(SIGNOFF_DIR)
 } else {
     set work [file join $root build retrain [ngspice::corner]]
 }
 file mkdir $work
-set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-set ::env(PYTHONPATH) $root
 
 # idle is entered at this process, 1.26 V and -40 C, and left at the corner itself
 set entry {vdd 1.26 vddq 1.26 temp -40}
-
-proc say {name value} {
-    puts "$name = $value"
-    flush stdout
-}
-
-proc echo_figures {text {prefix ""}} {
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            say $prefix$name $value
-        }
-    }
-}
-
-proc python {args} {
-    global python root
-    set here [pwd]
-    cd $root
-    set failed [catch {exec $python -m {*}$args 2>@ stderr} output]
-    cd $here
-    if {$failed} { error "python -m [lindex $args 0] failed: $output" }
-    return $output
-}
 
 # the corner's header with the entry condition's supply and temperature
 proc entry_header {text} {
@@ -101,13 +75,5 @@ echo_figures [python model.cli retrain [file join $work entry] [file join $work 
     --dac-settle-ns $settle]
 
 # the RTL on the same tables, reset then idle exit
-set here [pwd]
-cd $root
-set failed [catch {exec tclsh benches/logic.tcl -cases [file join $work logic cases] retrain 2>@ stderr} output]
-cd $here
-if {$failed} { error "logic testbench on the retrain case failed: $output" }
-if {![regexp -line {^failures = (\d+)$} $output -> count]} {
-    error "logic testbench on the retrain case printed no failure count"
-}
-say rtl_reference_mismatches $count
+logic_on_case [file join $work logic cases] retrain
 echo_figures [python model.cli rtl-retrain $work]

@@ -26,6 +26,19 @@ def shortfall(name, best, trained):
         print(f"{name} not printed: {error}", file=sys.stderr)
 
 
+def phase_figures(prefix, phase, best):
+    """The byte's worst margin, word clocks, evaluations, status and shortfall
+    of one phase of the RTL's results; returns the worst margin."""
+    bits = phase["bits"]
+    worst = min(int(np.min(bit["margins"])) for bit in bits)
+    say(f"{prefix}worst_margin_codes", worst)
+    say(f"{prefix}word_clocks", phase["word_clocks"])
+    say(f"{prefix}evaluations", max(bit["evaluations"] for bit in bits))
+    say(f"{prefix}status", max(bit["status"] for bit in bits))
+    shortfall(f"{prefix}shortfall_pct", best, worst)
+    return worst
+
+
 def controls(arguments):
     if arguments.codes:
         codes = json.loads(Path(arguments.codes).read_text())
@@ -100,14 +113,9 @@ def rtl(arguments):
     phase = tables.read_results(work / "logic" / "cases" / "model" / "results.txt")[0]
     bits = phase["bits"]
     best = training.exhaustive(table)
-    worst = min(int(np.min(bit["margins"])) for bit in bits)
     say("train_boost", bits[0]["boost"])
     say("train_delay", phase["delay"])
-    say("train_worst_margin_codes", worst)
-    say("train_word_clocks", phase["word_clocks"])
-    say("train_evaluations", max(bit["evaluations"] for bit in bits))
-    say("train_status", max(bit["status"] for bit in bits))
-    shortfall("train_shortfall_pct", best, worst)
+    worst = phase_figures("train_", phase, best)
 
     heights = subeye_heights(link.sample(bits[0]["boost"], phase["delay"]), link.symbols)
     for level in range(3):
@@ -161,13 +169,7 @@ def rtl_retrain(arguments):
     for name, phase in zip(("entry", "exit"), phases):
         say(f"{name}_delay", phase["delay"])
         say(f"{name}_boost", phase["bits"][0]["boost"])
-    bits = phases[1]["bits"]
-    worst = min(int(np.min(bit["margins"])) for bit in bits)
-    say("worst_margin_codes", worst)
-    say("evaluations", max(bit["evaluations"] for bit in bits))
-    say("status", max(bit["status"] for bit in bits))
-    say("word_clocks", phases[1]["word_clocks"])
-    shortfall("shortfall_pct", best, worst)
+    phase_figures("", phases[1], best)
 
 
 def check(arguments):

@@ -681,38 +681,59 @@ def retrain(links, state, timeout=RETRAIN_TIMEOUT, weights=(1, 1, 1), rho=RHO, w
     return trainer.result(outcomes, chosen, density)
 
 
+def decision_bounds(link):
+    """The link's DAC table, and per boost and delay code (in that order) the
+    lowest input that each slicer must call one and the highest that it must
+    call zero, each (rotation, bank, level)."""
+    offset, _, table = check_link(link, counts=None)
+    symbols = check_symbols(link)
+    expected = np.stack([expected_decisions(symbols, rotation) for rotation in range(PERIOD)])
+
+    def bounds():
+        for boost in range(link.boost_codes):
+            for delay in range(link.delay_codes):
+                inputs = bank_streams(link, boost, delay)[:, None, :] + offset[:, :, None]
+                yield np.where(expected, inputs, np.inf).min(axis=3), np.where(expected, -np.inf, inputs).max(axis=3)
+
+    return table, bounds()
+
+
+def passing_spans(table, ones, zeros):
+    """First and last passing code of every slicer for thresholds that rise with the code."""
+    first = np.empty(ones.shape, dtype=int)
+    last = np.empty(ones.shape, dtype=int)
+    for bank in range(BANKS):
+        for level in range(LEVELS):
+            first[:, bank, level] = np.searchsorted(table[bank, level], zeros[:, bank, level], side="left")
+            last[:, bank, level] = np.searchsorted(table[bank, level], ones[:, bank, level], side="left") - 1
+    return first, last
+
+
 def exhaustive(link):
     """Best worst margin over boost, delay and word rotation, each slicer at its own best code.
 
     The logic finds the banks and the word boundary itself, so every rotation
     of the symbols sent counts, and so does an eye one UI away.
     """
-    offset, _, table = check_link(link, counts=None)
-    symbols = check_symbols(link)
-    expected = np.stack([expected_decisions(symbols, rotation) for rotation in range(PERIOD)])
+    table, bounds = decision_bounds(link)
     ascending = bool((np.diff(table, axis=2) >= 0).all())
     best = None
-    for boost in range(link.boost_codes):
-        for delay in range(link.delay_codes):
-            inputs = bank_streams(link, boost, delay)[:, None, :] + offset[:, :, None]
-            ones = np.where(expected, inputs, np.inf).min(axis=3)
-            zeros = np.where(expected, -np.inf, inputs).max(axis=3)
+    for ones, zeros in bounds:
+        if ascending:
+            first, last = passing_spans(table, ones, zeros)
+            margins = np.where(last >= first, (last - first + 2) // 2, NO_PASS)
+        else:
             margins = np.empty(ones.shape, dtype=int)
             for bank in range(BANKS):
                 for level in range(LEVELS):
                     thresholds = table[bank, level]
-                    if ascending:
-                        first = np.searchsorted(thresholds, zeros[:, bank, level], side="left")
-                        last = np.searchsorted(thresholds, ones[:, bank, level], side="left") - 1
-                        margins[:, bank, level] = np.where(last >= first, (last - first + 2) // 2, NO_PASS)
-                        continue
                     for rotation in range(PERIOD):
                         passes = ((thresholds >= zeros[rotation, bank, level])
                                   & (thresholds < ones[rotation, bank, level]))
                         margins[rotation, bank, level] = max(exact_margin(passes, code)
                                                              for code in range(len(thresholds)))
-            worst = int(margins.min(axis=1).min(axis=1).max())
-            best = worst if best is None else max(best, worst)
+        worst = int(margins.min(axis=1).min(axis=1).max())
+        best = worst if best is None else max(best, worst)
     return best
 
 
@@ -721,30 +742,18 @@ def sub_eye_codes(link):
     the boost, delay and rotation of the exhaustive best worst margin; -1 and
     -1 where a slicer has no passing code there. The thresholds must rise with
     the code, as the DAC bench requires."""
-    offset, _, table = check_link(link, counts=None)
+    table, bounds = decision_bounds(link)
     if not (np.diff(table, axis=2) >= 0).all():
         raise ValueError("thresholds do not rise with the code")
-    symbols = check_symbols(link)
-    expected = np.stack([expected_decisions(symbols, rotation) for rotation in range(PERIOD)])
     best, found = None, None
-    for boost in range(link.boost_codes):
-        for delay in range(link.delay_codes):
-            inputs = bank_streams(link, boost, delay)[:, None, :] + offset[:, :, None]
-            ones = np.where(expected, inputs, np.inf).min(axis=3)
-            zeros = np.where(expected, -np.inf, inputs).max(axis=3)
-            first = np.empty(ones.shape, dtype=int)
-            last = np.empty(ones.shape, dtype=int)
-            for bank in range(BANKS):
-                for level in range(LEVELS):
-                    first[:, bank, level] = np.searchsorted(table[bank, level], zeros[:, bank, level], side="left")
-                    last[:, bank, level] = np.searchsorted(table[bank, level], ones[:, bank, level], side="left") - 1
-            margins = np.where(last >= first, (last - first + 2) // 2, NO_PASS)
-            worst = margins.min(axis=(1, 2))
-            rotation = int(np.argmax(worst))
-            if best is None or worst[rotation] > best:
-                best = int(worst[rotation])
-                found = np.stack([first[rotation], last[rotation]], axis=-1)
-                found[last[rotation] < first[rotation]] = -1
+    for ones, zeros in bounds:
+        first, last = passing_spans(table, ones, zeros)
+        worst = np.where(last >= first, (last - first + 2) // 2, NO_PASS).min(axis=(1, 2))
+        rotation = int(np.argmax(worst))
+        if best is None or worst[rotation] > best:
+            best = int(worst[rotation])
+            found = np.stack([first[rotation], last[rotation]], axis=-1)
+            found[last[rotation] < first[rotation]] = -1
     return found
 
 
