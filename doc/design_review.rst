@@ -189,7 +189,7 @@ worked through on that run's blocks and model.
        a probe counts only decisions sliced 22 words (176 ns) after its
        codes change. The time-outs are set so that both budgets hold with
        that wait. Circuit side: every string resistor is six units in
-       parallel, so the DAC settles in 56 to 73 ns with the slicers
+       parallel, so the DAC settles in 49 to 68 ns with the slicers
        clocking, and its kickback ripple is under 0.5 mV.
      - logic bench, whose stand-in applies the measured settling; row
        dac_settling of the dac_settle bench at tt, ss and ff

@@ -263,7 +263,8 @@ Corners and model agreement
        drop left too little of 1.14 V for them.
      - The first-stage loads and tails carry less drop and gain, and the
        second stage's degeneration is smaller so that it supplies the
-       difference. The margin is 82 mV at ss (ctle bench).
+       difference. The margin is 82 mV at ss (lane bench, CI run of commit
+       a712813).
    * - Lighter first-stage loads overshot a step by 6.1 % at tt, and the
        settling time doubled.
      - The compensation capacitor across the first-stage degeneration was
@@ -286,8 +287,9 @@ Corners and model agreement
        a sense inverter saw the other gate rise.
      - The output side's NOR is fed through a pass gate matched to that
        inverter, and the two NORs are cross-coupled without sense
-       inverters. Skew is within 1 ps and one-UI pulses are 489 to 500 ps
-       wide at every corner (pod_driver bench).
+       inverters. Skew is within 1.1 ps (lane bench, CI run of commit a712813)
+       and one-UI pulses are 489 to 500 ps
+       wide at every corner (pod_driver bench outside CI).
    * - The model's eye sat 0.12 to 0.36 UI away from the transistor eye.
      - Besides the strobe reference above, the strobe path was timed at DLY
        code 0 before the line settled, the slicer's decision instant (17 ps
@@ -298,13 +300,15 @@ Corners and model agreement
        aperture bench supplies the decision instant for the model and the
        lane's eye scan, each segment has its own source, and the step bench
        measures the victim's fall too. The model's waveform came within 6
-       to 7 mV rms of the saved tt lane run.
+       to 7 mV rms of the tt lane run of commit 7d25814, and the lane of
+       the CI run of commit a712813 agrees within 9.6 % at every corner.
    * - The threshold DAC settled in 92 to 161 ns after a full-scale change.
      - Its string of single rhigh units had a time constant near 33 ns
        against the taps' decoupling.
      - Every string resistor is six units in parallel and the switches are
-       wider, so the DAC settles in 56 to 73 ns with the slicers clocking
-       (dac_settle bench), inside the logic's 176 ns probe wait.
+       wider, so the DAC settles in 49 to 68 ns with the slicers clocking
+       (dac_settle bench, CI run of commit a712813), inside the logic's 176 ns
+       probe wait.
    * - Six times the string current gave 61 to 66 ns, not the 30 ns aimed
        at.
      - The coarse switches were widened with the string to keep the loading
@@ -323,9 +327,10 @@ Corners and model agreement
        which reach 390 mV towards their sub-eyes. An outer slicer's
        threshold pair then sits 90 to 180 mV from the data pair's common
        mode, so its threshold gain fell to about 0.54 near its zero and its
-       offset under mismatch rose to 70 to 165 mV (trim bench, ten samples
-       at tt). The lane keeps the centre references and leaves the taps
-       unused until the threshold pair is fixed.
+       offset under mismatch rose to 70 to 165 mV (a trim bench run of ten
+       samples at tt with the taps, outside CI). The lane keeps the centre
+       references and leaves the taps unused until the threshold pair is
+       fixed.
    * - The slicer decided in 390 ps at ss for 5 mV, against 350 ps, and
        measured at 0.70 VDD rather than at the CTLE's output common mode.
      - At ss and 125 °C both outputs hang near 0.53 V, where the latch NMOS
@@ -333,7 +338,8 @@ Corners and model agreement
        near 50 ps whatever the size.
      - The bench drives the data pair at the CTLE's common mode of the
        corner. Wider input pairs and switches and an output buffer whose
-       threshold sits just below the hang level give 346 ps at 0.76 V.
+       threshold sits just below the hang level give 346 ps at 0.76 V (lane
+       bench, CI run of commit a712813).
    * - Extra capacitance on the StrongARM's internal nodes seemed to cut the
        decision to 250 ps at ss.
      - The precharge could not restore that capacitance within the reset
