@@ -23,6 +23,7 @@ set block_benches {
     clk_div {benches/clk_div.sp}
     slicer {benches/slicer.sp}
     slicer_aperture {benches/slicer_aperture.sp}
+    slicer_table {benches/slicer_table.sp}
     dac {benches/dac.sp}
     dac_settle {benches/dac_settle.sp}
     demux {benches/demux.sp}
@@ -34,7 +35,7 @@ set tables_only [expr {[lsearch $argv -tables-only] >= 0}]
 set blocks_only [expr {$tables_only || [lsearch $argv -blocks-only] >= 0}]
 # the model bench runs only the block benches that the model reads
 if {$blocks_only} {
-    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture dac dac_settle]
+    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture slicer_table dac dac_settle]
 }
 # the channel holds no kit device, so it is simulated at the typical corner alone
 set channel_benches {channel channel_pulse channel_xtalk}
@@ -107,12 +108,28 @@ if {[dict exists $block_benches channel]} {
 
 # block results for the model
 set slicer [dict get $blocks slicer]
-set dac [dict get $blocks dac]
 set delay [dict get $blocks strobe_dly]
 set aperture [dict get $blocks slicer_aperture]
-ngspice::require $slicer {offset_mv_0 offset_mv_1 offset_mv_2 thr_gain thr_gain_neg} "slicer bench"
+set table [dict get $blocks slicer_table]
+ngspice::require $slicer {offset_mv_0 offset_mv_1 offset_mv_2} "slicer bench"
 ngspice::require $aperture aperture_ps "slicer_aperture bench"
-ngspice::require $dac {span_low_mv span_high_mv} "dac bench"
+
+# code-to-threshold table, at the codes that the lower slicer's figures name
+set threshold_codes [lsort -integer [lmap name [dict keys $table] {
+    if {![regexp {^thr_mv_0_(\d+)$} $name -> code]} continue
+    set code
+}]]
+if {[llength $threshold_codes] < 2} {
+    error "slicer_table bench printed [llength $threshold_codes] codes of the lower slicer"
+}
+set rows {}
+set centres {}
+for {set level 0} {$level < 3} {incr level} {
+    set names [lmap code $threshold_codes { string cat thr_mv_${level}_ $code }]
+    ngspice::require $table [list {*}$names thr_centre_mv_$level] "slicer_table bench"
+    lappend rows "\[[join [lmap name $names { dict get $table $name }] ", "]\]"
+    lappend centres [dict get $table thr_centre_mv_$level]
+}
 set ctle [dict get $blocks ctle]
 ngspice::require $ctle dc_gain "ctle bench"
 set delays {}
@@ -129,10 +146,9 @@ set blocks_json [subst {\{
   "strobe_code": $strobe_code,
   "line_delays_ps": \[[join $delays ", "]\],
   "offset_mv": \[\[[join $offsets ", "]\], \[[join $offsets ", "]\]\],
-  "dac_span_low_mv": [dict get $dac span_low_mv],
-  "dac_span_high_mv": [dict get $dac span_high_mv],
-  "threshold_gain": [dict get $slicer thr_gain],
-  "threshold_gain_neg": [dict get $slicer thr_gain_neg],
+  "threshold_codes": \[[join $threshold_codes ", "]\],
+  "threshold_table_mv": \[[join $rows ", "]\],
+  "threshold_centre_mv": \[[join $centres ", "]\],
   "aperture_ps": [dict get $aperture aperture_ps],
   "ctle_dc_gain": [dict get $ctle dc_gain],
   "vdd": $vdd,

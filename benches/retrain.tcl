@@ -24,7 +24,9 @@ proc entry_header {text} {
     return $text
 }
 
-# block benches and step responses at both conditions, side by side
+# block benches and step responses at both conditions, side by side; the exit
+# condition's runs are the model and lane benches' own at this corner, so the
+# bench library hands over whichever of them finished first
 set changed {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD SIGNOFF_VDDQ SIGNOFF_TEMP}
 set saved [dict create]
 foreach name $changed {
@@ -42,7 +44,7 @@ foreach condition {entry exit} {
         dict for {name value} $entry { set ::env(SIGNOFF_[string toupper $name]) $value }
     }
     set log [file join $work $condition.log]
-    set channel [open "|tclsh [list [file join $root benches lane.tcl]] -tables-only -workers 1 >& [list $log]" w]
+    set channel [open "|tclsh [list [file join $root benches lane.tcl]] -tables-only -workers 2 >& [list $log]" w]
     dict set conditions $condition [list $channel $log]
     foreach name $changed {
         if {[dict exists $saved $name]} {

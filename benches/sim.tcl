@@ -19,6 +19,9 @@ foreach {option value} [lrange $argv 1 end] {
         default { puts stderr "unknown option $option"; exit 2 }
     }
 }
+if {$folder eq "" && [info exists ::env(SIGNOFF_DIR)]} {
+    set folder [file join $::env(SIGNOFF_DIR) [file rootname [file tail $deck]]]
+}
 if {$folder eq ""} {
     set folder [file join $ngspice::root build sim [file rootname [file tail $deck]] [ngspice::corner]]
 }

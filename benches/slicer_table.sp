@@ -75,21 +75,22 @@ xload0 q0 0 cparasitic C=5f
 let period = 1n
 let shift = 0.1n
 let ramp = 50p
+let preset = 60m
 let resolution = 0.5m
-let maxpasses = 12
+let maxpasses = 5
 let failures = 0
-let codes = vector(17) * 8
-let codes[16] = 127
+let unresolved = 0
+let codes = vector(9) * 16
+let codes[8] = 127
 let weights = vector(7)
-let flips = vector(51)
-let dacs = vector(51)
+let flips = vector(27)
+let dacs = vector(27)
 let low = vector(3)
 let high = vector(3)
 let start = vector(3)
 let stop = vector(3)
-let probe = vector(3)
-let levels = vector(4)
-let pwl = vector(14)
+let levels = vector(6)
+let pwl = vector(22)
 let bit = 0
 while bit lt 7
   let weights[bit] = 2 ^ bit
@@ -97,9 +98,16 @@ while bit lt 7
 end
 let half = supply / 2
 
-* one code at a time, all three slicers searched in the same runs
-let k = 0
-while k lt 17
+* codes from the centre (index 4) up to 127, then down to 0, so that every
+* bracket can lean on the codes already found on its own side
+let step = 0
+while step lt 9
+  let k = 8 - step
+  let side = -1
+  if step lt 5
+    let k = 4 + step
+    let side = 1
+  end
   let code = codes[k]
   let bit = 0
   while bit lt 7
@@ -120,16 +128,26 @@ while k lt 17
   end
   destroy all
 
-  * the first code's brackets allow a threshold gain 15 % off unity, later
-  * ones follow the last code's error, which moves little over 8 codes
+  * brackets
+  * the centre code's bracket allows a gain 15 % off unity. The others follow
+  * the slope of the two codes before them (unity next to the centre) and
+  * allow it to change by 0.3, because the gain falls off fast towards code 0
   let slicer = 0
   while slicer lt 3
-    let expected = dacs[3 * k + slicer]
-    let margin = 10m + 0.15 * abs(expected)
-    if k gt 0
-      let previous = dacs[3 * (k - 1) + slicer]
-      let expected = expected + flips[3 * (k - 1) + slicer] - previous
-      let margin = 4m + 0.1 * abs(dacs[3 * k + slicer] - previous)
+    let dac = dacs[3 * k + slicer]
+    let expected = dac
+    let margin = 10m + 0.15 * abs(dac)
+    if k ne 4
+      let near = k - side
+      let nearflip = flips[3 * near + slicer]
+      let neardac = dacs[3 * near + slicer]
+      let expected = nearflip + dac - neardac
+      let margin = 8m + 0.3 * abs(dac - neardac)
+      if near ne 4
+        let far = near - side
+        let slope = (nearflip - flips[3 * far + slicer]) / (neardac - dacs[3 * far + slicer])
+        let expected = nearflip + slope * (dac - neardac)
+      end
     end
     let start[slicer] = expected - margin
     let stop[slicer] = expected + margin
@@ -138,18 +156,24 @@ while k lt 17
     let slicer = slicer + 1
   end
 
-  * bisection, one probe cycle per slicer after a warm-up cycle
+  * search on the quarters of the brackets' span, three probes a transient,
+  * each read on every slicer
+  * every probe follows a forced 0, because the decision before a probe
+  * moves the flip by the slicer's hysteresis
   let pass = 0
   while (vecmax(high - low) gt resolution) and (pass lt maxpasses)
-    let probe = (low + high) / 2
-    let levels[0] = probe[2]
-    let levels[1] = probe[0]
-    let levels[2] = probe[1]
-    let levels[3] = probe[2]
+    let bottom = vecmin(low)
+    let top = vecmax(high)
+    let test = 0
+    while test lt 3
+      let levels[2 * test] = bottom - preset
+      let levels[2 * test + 1] = bottom + (test + 1) * (top - bottom) / 4
+      let test = test + 1
+    end
     let pwl[0] = 0
     let pwl[1] = levels[0]
     let cycle = 1
-    while cycle lt 4
+    while cycle lt 6
       let pwl[4 * cycle - 2] = cycle * period + shift - ramp / 2
       let pwl[4 * cycle - 1] = levels[cycle - 1]
       let pwl[4 * cycle] = cycle * period + shift + ramp / 2
@@ -157,22 +181,42 @@ while k lt 17
       let cycle = cycle + 1
     end
     alter @vdiff[pwl] = pwl
-    tran 1p 4.5n 0 5p
-    let slicer = 0
-    while slicer lt 3
-      set name = q$&slicer
-      let instant = (slicer + 2) * period + 0.4n
-      meas tran answer find v($name) at=$&instant > /dev/null
-      if abs(answer - half) lt 0.25 * supply
-        let failures = failures + 1
-        echo "search: slicer $&slicer at code $&code left Q at $&answer V"
+
+    * a 20 ps step limit gave the same flips as 5 ps at codes 0 and 127 (ss)
+    tran 20p 6.5n 0 20p
+    let test = 0
+    while test lt 3
+      let probe = levels[2 * test + 1]
+      let slicer = 0
+      while slicer lt 3
+        set name = q$&slicer
+        let forced = half
+        let answer = half
+        let instant = (2 * test + 1) * period + 0.4n
+        meas tran forced find v($name) at=$&instant > /dev/null
+        let instant = (2 * test + 2) * period + 0.4n
+        meas tran answer find v($name) at=$&instant > /dev/null
+        if forced gt 0.25 * supply
+          let failures = failures + 1
+          echo "search: slicer $&slicer at code $&code left Q at $&forced V on a forced 0"
+        end
+
+        * a probe within a fraction of a millivolt of the flip can leave the
+        * output latch unresolved at the read; it tells neither side, so it is
+        * left out and the bracket must converge without it
+        if abs(answer - half) lt 0.25 * supply
+          let unresolved = unresolved + 1
+          echo "search: slicer $&slicer at code $&code left Q at $&answer V, probe left out"
+        else
+          if answer gt half
+            let high[slicer] = min(high[slicer], probe)
+          else
+            let low[slicer] = max(low[slicer], probe)
+          end
+        end
+        let slicer = slicer + 1
       end
-      if answer gt half
-        let high[slicer] = probe[slicer]
-      else
-        let low[slicer] = probe[slicer]
-      end
-      let slicer = slicer + 1
+      let test = test + 1
     end
     destroy all
     let pass = pass + 1
@@ -182,6 +226,10 @@ while k lt 17
   let slicer = 0
   while slicer lt 3
     let flip = (low[slicer] + high[slicer]) / 2
+    if high[slicer] lt low[slicer]
+      let failures = failures + 1
+      echo "search: slicer $&slicer at code $&code decided 0 above a probe that gave 1"
+    end
     if high[slicer] - low[slicer] gt resolution
       let failures = failures + 1
       echo "search: slicer $&slicer at code $&code did not converge"
@@ -193,19 +241,21 @@ while k lt 17
     let flips[3 * k + slicer] = flip
     let slicer = slicer + 1
   end
-  let k = k + 1
+  let step = step + 1
 end
 
 if failures gt 0
   echo "Error: $&failures threshold searches failed or missed their brackets"
 else
+  echo "unresolved_probes = $&unresolved"
   let k = 0
-  while k lt 17
+  while k lt 9
     let code = codes[k]
+    set suffix = _$&code
     let slicer = 0
     while slicer lt 3
       let value = 1000 * flips[3 * k + slicer]
-      echo "thr_mv_$&slicer_$&code = $&value"
+      echo "thr_mv_$&slicer$suffix = $&value"
       let slicer = slicer + 1
     end
     let k = k + 1
@@ -223,7 +273,7 @@ while slicer lt 3
   let centre = 0
   let found = 0
   let k = 1
-  while k lt 17
+  while k lt 9
     let before = dacs[3 * (k - 1) + slicer]
     let after = dacs[3 * k + slicer]
     if (found eq 0) and (before le 0) and (after gt 0)
@@ -241,7 +291,7 @@ while slicer lt 3
     let positivesquare = 0
     let negativesquare = 0
     let k = 0
-    while k lt 17
+    while k lt 9
       let dac = dacs[3 * k + slicer]
       let shifted = flips[3 * k + slicer] - centre
       if dac gt 0

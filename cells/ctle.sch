@@ -183,21 +183,21 @@ T {sets the output common mode, 0.77 V at ss to 0.94 V at ff} 2190 -420 0 0 0.25
 C {sg13g2_pr/rppd.sym} 2080 -200 0 0 {name=Routn w=1e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 -230 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2080 -170 0 1 {name=l108 lab=OUTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mgainp l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=Mgainp l=0.13u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l109 lab=OUTP}
 C {lab_pin.sym} 2060 0 0 0 {name=l110 lab=MIDN}
 C {lab_pin.sym} 2100 30 0 1 {name=l111 lab=SN2}
 C {lab_pin.sym} 2100 0 0 1 {name=l112 lab=VSS}
-T {narrow to keep the MIDN, MIDP pole high} 2190 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=Mgainn l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so that at the lower gain its Miller load on MIDN, MIDP still matches Cflat and SN2 sits higher for the tails} 2190 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=Mgainn l=0.13u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l113 lab=OUTN}
 C {lab_pin.sym} 2060 200 0 0 {name=l114 lab=MIDP}
 C {lab_pin.sym} 2100 230 0 1 {name=l115 lab=SP2}
 C {lab_pin.sym} 2100 200 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=3.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 370 0 1 {name=l117 lab=SN2}
 C {lab_pin.sym} 2080 430 0 1 {name=l118 lab=SP2}
-T {light, so G stays near 0.8 from the pad with the first stage at 0.7} 2190 380 0 0 0.25 0.25 {}
+T {470 ohm, sets G near 0.45 from the pad so that every trained threshold and its offset stay inside the DAC} 2190 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=Mtailgainp l=0.5u w=16u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 1 {name=l119 lab=SN2}
 C {lab_pin.sym} 2060 600 0 0 {name=l120 lab=IBIAS}
@@ -224,3 +224,67 @@ C {lab_pin.sym} 2620 -400 0 1 {name=l134 lab=VSS}
 T {one unit takes the 50 uA, wide for low tail vdsat} 2710 -420 0 0 0.25 0.25 {}
 T {the input pair alone cannot give this gain and 6 dB of boost while it stays saturated
 with its gate at VDDQ, so it runs at a gain near 0.7 and this stage adds the rest} 2000 -640 0 0 0.3 0.3 {}
+T {bank clear} 1520 2600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2720 0 0 {name=Mbstinvp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2750 0 1 {name=l135 lab=BSTB0}
+C {lab_pin.sym} 1540 2720 0 0 {name=l136 lab=BST0}
+C {lab_pin.sym} 1580 2690 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 1580 2720 0 1 {name=l138 lab=VDD}
+T {bank select inverted} 1670 2700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2920 0 0 {name=Mbstinvn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2890 0 1 {name=l139 lab=BSTB0}
+C {lab_pin.sym} 1540 2920 0 0 {name=l140 lab=BST0}
+C {lab_pin.sym} 1580 2950 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 1580 2920 0 1 {name=l142 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3120 0 0 {name=Mbstinvp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3150 0 1 {name=l143 lab=BSTB1}
+C {lab_pin.sym} 1540 3120 0 0 {name=l144 lab=BST1}
+C {lab_pin.sym} 1580 3090 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 1580 3120 0 1 {name=l146 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3320 0 0 {name=Mbstinvn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3290 0 1 {name=l147 lab=BSTB1}
+C {lab_pin.sym} 1540 3320 0 0 {name=l148 lab=BST1}
+C {lab_pin.sym} 1580 3350 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1580 3320 0 1 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 3520 0 0 {name=Mbstinvp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 3550 0 1 {name=l151 lab=BSTB2}
+C {lab_pin.sym} 1540 3520 0 0 {name=l152 lab=BST2}
+C {lab_pin.sym} 1580 3490 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 1580 3520 0 1 {name=l154 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3720 0 0 {name=Mbstinvn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3690 0 1 {name=l155 lab=BSTB2}
+C {lab_pin.sym} 1540 3720 0 0 {name=l156 lab=BST2}
+C {lab_pin.sym} 1580 3750 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 1580 3720 0 1 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3920 0 0 {name=Mclear0n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3890 0 1 {name=l159 lab=BANKN0}
+C {lab_pin.sym} 1540 3920 0 0 {name=l160 lab=BSTB0}
+C {lab_pin.sym} 1580 3950 0 1 {name=l161 lab=SN}
+C {lab_pin.sym} 1580 3920 0 1 {name=l162 lab=VSS}
+T {holds the plate of an off bank at its own source, because the off switch leaves it with no dc path and no operating point at ss -40 C} 1670 3900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4120 0 0 {name=Mclear0p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum size, carries no signal} 1670 4100 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1580 4090 0 1 {name=l163 lab=BANKP0}
+C {lab_pin.sym} 1540 4120 0 0 {name=l164 lab=BSTB0}
+C {lab_pin.sym} 1580 4150 0 1 {name=l165 lab=SP}
+C {lab_pin.sym} 1580 4120 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4320 0 0 {name=Mclear1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4290 0 1 {name=l167 lab=BANKN1}
+C {lab_pin.sym} 1540 4320 0 0 {name=l168 lab=BSTB1}
+C {lab_pin.sym} 1580 4350 0 1 {name=l169 lab=SN}
+C {lab_pin.sym} 1580 4320 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4520 0 0 {name=Mclear1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4490 0 1 {name=l171 lab=BANKP1}
+C {lab_pin.sym} 1540 4520 0 0 {name=l172 lab=BSTB1}
+C {lab_pin.sym} 1580 4550 0 1 {name=l173 lab=SP}
+C {lab_pin.sym} 1580 4520 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4720 0 0 {name=Mclear2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4690 0 1 {name=l175 lab=BANKN2}
+C {lab_pin.sym} 1540 4720 0 0 {name=l176 lab=BSTB2}
+C {lab_pin.sym} 1580 4750 0 1 {name=l177 lab=SN}
+C {lab_pin.sym} 1580 4720 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4920 0 0 {name=Mclear2p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4890 0 1 {name=l179 lab=BANKP2}
+C {lab_pin.sym} 1540 4920 0 0 {name=l180 lab=BSTB2}
+C {lab_pin.sym} 1580 4950 0 1 {name=l181 lab=SP}
+C {lab_pin.sym} 1580 4920 0 1 {name=l182 lab=VSS}

@@ -796,3 +796,132 @@ kit devices and does not move.
 The crossings that were not run are still open. ff_wcs and ss_cold_high hold
 wcs rhigh at −40 °C like ss_cold_low, and ss_bcs holds bcs rhigh at 125 °C
 like ff_hot_low, so strobe_dly is likely to fail there in the same ways.
+
+Second pass
+-----------
+
+The cells changed after the first pass were run again at the crossings on
+the working tree of 2026-12-20 that followed commit 6afef75, one bench at a
+time with ``tclsh benches/sim.tcl DECK -corner CORNER`` or ``make crossed``,
+outside CI. Every run below gets ``option rshunt=1e12`` from the bench
+library, and the CTLE's boost plates have their clear switches.
+
+.. list-table:: ctle (new gain)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ss_cold_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_wcs
+     - ss_bcs
+   * - dc_gain
+     - 0.455
+     - 0.437
+     - 0.480
+     - 0.427
+     - 0.458
+     - 0.432
+     - 0.475
+     - 0.438
+   * - out_cm_v
+     - 0.862
+     - 0.759
+     - 0.929
+     - 0.916
+     - 1.000
+     - 0.674
+     - 0.940
+     - 0.749
+   * - sat_margin_mv
+     - 151.0
+     - 82.0
+     - 150.8
+     - 133.2
+     - 225.7
+     - −48.5
+     - 154.0
+     - 56.3
+   * - peaking_db_7
+     - 7.41
+     - 7.81
+     - 7.00
+     - 7.14
+     - 7.63
+     - 7.06
+     - 7.78
+     - 6.97
+
+.. list-table:: slicer_bank (slicer bench) and dac (dac bench)
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_wcs
+     - ss_bcs
+   * - decision_ps
+     - 445.7 (485.2 at 0.916 V)
+     - 317.3
+     - 262.7 (185.3 at 0.674 V)
+     - 174.4
+     - 343.8
+   * - thr_gain, thr_gain_neg
+     - 1.23, 0.86 (0.94, 0.67 at 0.916 V)
+     - 0.99, 0.84
+     - 0.97, 0.98 (1.01, 1.02 at 0.674 V)
+     - 1.00, 0.98
+     - 1.07, 0.94
+   * - kickback_mv
+     - 22.5
+     - 21.0
+     - 24.8
+     - 25.6
+     - 18.1
+   * - dac max_step_mv (before the fix)
+     - 3.63 (4.32)
+     - 3.90 (3.97)
+     - 3.55 (3.73)
+     - 3.91 (3.90)
+     - 3.79 (4.15)
+   * - dac nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The slicer bench picks its data pair's common mode by the supply alone
+(0.76 V at 1.14 V, 0.93 V at 1.26 V), so at ss_cold_low and ff_hot_low it
+was run again by hand at the CTLE's own common mode there, given in
+parentheses. The dac row gives the DAC after its switches were widened, and
+the first pass's figure in parentheses.
+
+What failed at the crossings in this pass:
+
+- **The CTLE and DAC benches found no operating point at ss and −40 °C**
+  before the boost plates got their clear switches and every run its
+  teraohm to ground. Both now converge at both supplies.
+- **The DAC's boundary steps exceeded 4 mV** at ss_cold_low (4.32 mV) and
+  ss_bcs (4.15 mV). Wider coarse switches mend it, with every step at most
+  3.91 mV at all eight corners. At ss_cold_low the DAC takes about 158 ns to
+  settle from code 127 to 0 (a quiet single-DAC run), inside the logic's
+  176 ns probe wait, but the dac_settle bench's 100 ns windows are too short
+  there, so that bench fails at ss_cold_low (listed). At ss_cold_high it
+  settles in 80.5 ns.
+- **The CTLE's saturation margin is −48.5 mV at ff_hot_low** and its output
+  common mode 0.674 V there and 1.000 V at ss_cold_high, outside the plan's
+  0.75 to 0.95 V, before and after the change of gain. Both follow rx_bias's
+  current (77 µA and 32 µA), listed with it.
+- **The slicer decides in 445.7 ps at ss_cold_low** (485.2 ps at the CTLE's
+  common mode there), against 350 ps at the locked ss, and its threshold
+  gain below the centre falls to 0.67. Not mended, listed.
+- **strobe_dly** still stops at ss_cold_low with the committed cell. Taps of
+  rppd, tried outside the tree, ran every code at every crossing with at
+  least 524 ps of range, but left steps of up to 18.8 ps at ss_cold_low and
+  an HS half that fails there (doc/failures.rst), so the cell was restored
+  and the crossing stays listed.

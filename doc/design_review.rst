@@ -161,13 +161,16 @@ worked through on that run's blocks and model.
        and the lower slicers' threshold gain, no code of the lower slicer
        passes.
      - blocks prbs_corners and training_margin in that case
-     - Not fixed. The case is the model bench's row dac_reach at ss. Taps
-       48 codes either side of the centre were added to the DAC and tried
-       as the outer slicers' references, but the outer threshold pairs then
-       work 90 to 180 mV from the data pair's common mode, with a threshold
-       gain near 0.54 and offsets up to 165 mV under mismatch, so the lane
-       keeps the centre references.
-     - model bench (dac_reach at ss, listed)
+     - The plan's rule for G, judged with the gain from the pad. The CTLE's
+       second stage has more degeneration, so G is 0.44 to 0.48 from the
+       pad (0.57 of the landed gain at every corner). A model scan that
+       scales the landed tables found the case inside the DAC at ss for
+       factors up to 0.58 with the code-to-threshold table (C2). Taps 48
+       codes either side of the centre, tried first as the outer slicers'
+       references, left their threshold pairs 90 to 180 mV from the data
+       pair's common mode (threshold gain near 0.54) and stay unused.
+     - model bench (dac_reach at ss); the fault
+       tests/faults/ctle_degeneration.patch must fail it
    * - C2
      - The model applies the slicers' threshold gain above the centre (0.99
        to 1.03) to both signs, while below it the gain is 0.89 to 0.95, and
@@ -175,11 +178,12 @@ worked through on that run's blocks and model.
        the CTLE's.
      - costs margin at ss, can block prbs_corners
      - The slicer bench drives its data pair at the CTLE's output common
-       mode of the corner, and the model takes the threshold gain of each
-       sign. A code-to-threshold table over the whole DAC range
-       (benches/slicer_table.sp) costs about 40 minutes a corner and has
-       not run to its end.
-     - slicer bench in the lane and model benches; table listed
+       mode of the corner. benches/slicer_table.sp finds each slicer's flip
+       at nine codes from 0 to 127, with one bank and its three DACs on
+       transistors, and the model interpolates that table for every code
+       (about 6 minutes a corner on one thread).
+     - slicer_table bench in the lane, model and retrain benches; the
+       model's table tests
    * - C3
      - The DAC settles in 92 to 161 ns after a full-scale change, while each
        probe waited 32 ns, so a good code probed after a failing one was
@@ -330,7 +334,10 @@ outside the design stand in signoff/pending until they have one.
        1 with the boost bank, and a lightly degenerated stage supplies the
        rest. Its gain was then lowered to 0.79 (from 1.08), because the
        boosted outer levels at the slicers sat beyond the DAC's span. Read in
-       the second review (C1).
+       the second review (C1). For C1 the second stage's degeneration rose
+       from about 95 to 470 Ω and its pair widened from 45 to 70 µm, so G is
+       0.44 to 0.48 from the pad (0.57 of 0.79) with the same peaking. Read
+       once more outside the design (below).
    * - StrongARM slicers with clocked switches above always-on input devices
      - A clocked tail gave a threshold gain of 1.5 to 2.5 between the data
        and threshold pairs. With the input devices' sources on VSS the gain is
@@ -355,3 +362,50 @@ outside the design stand in signoff/pending until they have one.
        own bracket check. The trim bench showed the same at tt (threshold
        gain near 0.54, offsets up to 165 mV under mismatch), so the lane
        keeps the centre references and the taps stay unused.
+
+Reading of the CTLE's lower gain
+--------------------------------
+
+One reader outside the design read the specification, the plan, the changed
+CTLE schematic, its bench figures at tt, ss, ff and the five crossed corners,
+the scan that chose the factor and the fault, and ran the scan with more
+factors, every per-slicer sign combination and the trim bench's measured
+offsets on the landed tables. No ngspice run was part of the reading. Its
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Finding
+     - Disposition
+   * - The rule's 30 mV of slicer offset is well below the offsets that the
+       trim bench measures under mismatch (up to 116.5 mV raw at tt, 42 mV
+       rms for the slicer). With those offsets, samples 1, 3 and 6 put a
+       sub-eye on a rail at tt and samples 1 and 3 at ss, and only a factor
+       near 0.45 would bring them back.
+     - Listed (dac_reach_mismatch). Lowering G further cannot absorb a
+       3-sigma slicer. The cure lies in the slicer's offset or in a
+       threshold pair whose common mode stays put.
+   * - The case is gated at ss alone, while tt and ff have fewer codes to
+       spare, and the count jumps as the gain moves.
+     - The model bench prints the case at tt and ff too. With the
+       code-to-threshold table, the scan at the new factor leaves 2 failing
+       codes at tt, which is listed (dac_reach_tt_ff).
+   * - Nothing checks the case at the idle-entry condition.
+     - The retrain bench prints it at both of its conditions
+       (entry_r1_failing_codes_outside, exit_r1_failing_codes_outside).
+   * - The reach rested on a threshold gain extrapolated from ±110 mV.
+     - The model now reads the code-to-threshold table (C2), whose gain
+       below the centre falls to about 0.6 near code 0. The factor was
+       checked again with it.
+   * - The 10 % training row leaves less room in codes (10 at ss).
+     - Judged by the model and retrain benches as before.
+   * - Saturation margin and output common mode miss at ff, 125 °C,
+       1.14 V (−48.5 mV, 0.674 V) and the common mode at ss, −40 °C, 1.26 V
+       (1.000 V), before and after the change.
+     - Listed with the bias currents at the crossed corners.
+   * - The R1 docstring claimed every combination of signs, while the case
+       moves every slicer's offset the same way.
+     - Reworded. All 64 per-slicer sign combinations at ss gave no failing
+       code in the reading.

@@ -321,16 +321,53 @@ Corners and model agreement
        has no passing code at ss with the swing 15 % high, VREF 25 mV off
        and 30 mV of offset (dac_reach, model bench).
      - The outer sub-eyes lie 160 to 260 mV from the mid level in that case,
-       beyond the DAC's 221 mV reach.
-     - Not fixed. Taps 48 codes below and above the centre (VLOW, VHIGH)
-       were added to the DAC and tried as the outer slicers' references,
-       which reach 390 mV towards their sub-eyes. An outer slicer's
-       threshold pair then sits 90 to 180 mV from the data pair's common
-       mode, so its threshold gain fell to about 0.54 near its zero and its
-       offset under mismatch rose to 70 to 165 mV (a trim bench run of ten
-       samples at tt with the taps, outside CI). The lane keeps the centre
-       references and leaves the taps unused until the threshold pair is
-       fixed.
+       beyond the DAC's 221 mV reach, because the CTLE's gain of 0.79 from
+       the pad is 1.58 from its attenuated gate.
+     - Taps 48 codes below and above the centre (VLOW, VHIGH) were tried
+       first as the outer slicers' references. Their threshold pairs then
+       sat 90 to 180 mV from the data pair's common mode, with a threshold
+       gain near 0.54 and offsets of 70 to 165 mV under mismatch (trim
+       bench, ten samples at tt, outside CI), so the taps stay unused. The
+       plan's rule for G holds instead: the second stage's degeneration went
+       from about 95 to 470 Ω, so G is 0.44 to 0.48 from the pad. A scan of
+       the landed model tables scaled by a factor, with the
+       code-to-threshold table, put the case inside the DAC at ss for
+       factors up to 0.58, and the CTLE bench gives 0.57 at every corner.
+   * - Raising only the second stage's degeneration cut the gain as wanted
+       but raised the 1 GHz peaking by about 0.4 dB at every boost code and
+       the tail headroom at ss from 82 to 67 mV (ctle bench on a copy).
+     - At the lower gain the second pair's gate-drain overlap (19.5 fF) is
+       multiplied less, so its load on the first stage's output fell from
+       72 to 51 fF at 1 GHz.
+     - The second pair is 70 µm wide in place of 45 µm, which restores that
+       load and lowers its Vgs by 29 mV, at about 1 % more current.
+   * - Fewer fingers on one side of the second stage's tail mirror moved the
+       output common mode from 0.868 to 0.945 V at tt.
+     - A finger count changes a mirror's current as well as its layout.
+     - Both sides of a mirror change together.
+   * - The slicer_table bench could never pass, and it took about 40 minutes
+       a corner.
+     - ngspice read ``thr_mv_$&slicer_$&code`` as the variable
+       ``slicer_``, and each code was bisected through up to 12 transients
+       with a 5 ps step limit.
+     - The figure name is built from a separate suffix variable. Nine codes
+       are searched outward from code 64, three probes a transient, with a
+       20 ps step limit, which gave the same flips within 0.13 mV. One
+       corner takes about 6 minutes.
+   * - The table's brackets missed codes 16 and 0 at ss.
+     - The threshold gain falls below the centre, from 1.00 near code 64 to
+       0.61 between codes 16 and 0 at ss, because the threshold pair's
+       common mode falls with VTH.
+     - Each bracket allows the slope to change by 0.3 plus 8 mV, at no
+       extra transients. The model takes the table, so the lower sub-eye
+       reaches about 185 mV at ss rather than the 210 mV that one gain per
+       sign gave.
+   * - A probe within a fraction of a millivolt of the flip left a slicer's
+       output between the rails about once a table run.
+     - The StrongARM resolved so late in the clock's high phase that its
+       output latch was only partly set at the read.
+     - Such a probe counts as no decision, and the bracket must still
+       converge without it.
    * - The slicer decided in 390 ps at ss for 5 mV, against 350 ps, and
        measured at 0.70 VDD rather than at the CTLE's output common mode.
      - At ss and 125 °C both outputs hang near 0.53 V, where the latch NMOS
@@ -351,8 +388,72 @@ Corners and model agreement
        and spanned 461 ps at ff and 125 °C.
      - Its taps are rhigh, whose temperature coefficient (about -2300
        ppm/K) adds to its process corner at these crossings.
-     - Not fixed (crossed corners, listed).
+     - Not fixed (crossed corners, listed). Taps of rppd (+170 ppm/K) with
+       3.9 fF units, tried outside the tree, ran all 64 codes at every
+       crossing with at least 524 ps of range, but the steps still reached
+       18.8 ps at ss, -40 °C, 1.14 V, because rppd and the MIM units each
+       spread about 1.22 between wcs and bcs and the transistors add the
+       rest (a unit of 16.8 ps there against 8.6 ps at ff). The HS half of
+       the bench failed there, and the HS duty error at ss grew from 406 to
+       512 ps, so the cell was restored.
+   * - With HS high at code 63 the delay line's duty cycle collapses at ss
+       (strobe_dly_hs_duty, 406 ps).
+     - The taps do not settle within the half period in HS, so the low
+       phase narrows at every stage (0.96, 0.93, 0.89 and 0.80 ns at taps
+       0, 3, 7 and 11 in a 30 ns HS run at ss with rppd taps), and any
+       longer tap time constant makes it worse.
+     - Not fixed. The taps must settle in HS (a shorter time constant, or
+       the drive not halved in HS) before the step spread can be cut.
+   * - The DAC's boundary steps were 4.32 mV at ss, -40 °C, 1.14 V and
+       4.15 mV at ss, 125 °C with bcs passives (dac bench).
+     - The top fine unit was shortened by two switch resistances at tt.
+       Against rhigh, a switch grew 2.4 times at ss, 125 °C with bcs, and at
+       ss, -40 °C, 1.14 V the VLOW tap's NMOS was off and its PMOS near its
+       threshold.
+     - Coarse switches 1.5 times wider (about 70 Ω at tt) and the VLOW PMOS
+       doubled, with the top unit unchanged. The largest step is 3.63 and
+       3.79 mV there, and at most 3.91 mV at all eight corners.
+   * - Widening the VLOW PMOS to 31 µm single fingers raised the boundary
+       step to 6.95 mV.
+     - The kit's PMOS model loses drive per micrometre above about 12 µm a
+       finger.
+     - Fingers of 10 µm at most.
+   * - With the wider switches the DAC took 178 ns to settle from code 127
+       to 0 at ss, -40 °C, 1.14 V.
+     - More capacitance at the fine string's ends kicked the coarse string
+       by about 120 mV, and at low codes the pick tree conducts through its
+       PMOS alone.
+     - Tree PMOS of 4 µm (158 ns in a quiet single-DAC run). The dac_settle
+       bench's 100 ns windows are shorter than that, so it fails at that
+       crossing (listed).
    * - The trim bench missed offsets of the lower slicer with a window of
        ±64 mV, then ±128 mV.
      - Those offsets were measured with the outer slicers on the DAC's taps.
      - The raw window spans the outer pad levels.
+   * - The DAC and CTLE benches found no operating point at ss and -40 °C:
+       gmin and source stepping failed, and only ngspice's transient
+       operating point converged (make crossed, and the ctle bench at both
+       supplies).
+     - In the CTLE, the far plate of every boost capacitor whose bank was
+       off reached the circuit only through its switch's leakage, which at
+       -40 °C lies far below gmin, so the plate floated. An off bank also
+       kept its last charge. In the DAC's tree, off switches leave nodes of
+       the same kind, which is normal for such a tree.
+     - A minimum NMOS, driven by a local inverter of BSTk, ties each plate
+       to its own source while its bank is off (ctle bench figures at tt,
+       ss and ff within 1 %). Every run also gets one teraohm from each node
+       to ground (ngspice's rshunt), which the DAC and the whole receiver
+       need at ss and -40 °C, and which moves no CTLE figure by more than a
+       few nanovolts. The bench library still fails a run whose stepping
+       fails.
+   * - A whole sign-off run took 92 minutes on 8 cores, and the retrain
+       bench ran out of its 60 minutes (CI run of commit a712813).
+     - The lane, model and retrain benches each simulated the same block
+       benches, step responses and clock path at the same condition, three
+       times at ss and twice elsewhere.
+     - Finished runs are kept in build/runs under a digest of their input
+       (the deck, its included project files and the cells that it
+       reaches), so the first bench to claim a run simulates it and the
+       others copy its results. The dac benches go through the same library
+       to share the lane's runs, and a fault in one cell reruns only the
+       runs that reach it.

@@ -82,13 +82,13 @@ def train(arguments):
     (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
 
 
-def reach(table, gate_gain, vref_error_mv=25.0, swing=0.15, offset_mv=30.0):
+def reach(table, gate_gain, vref_error_mv=25.0, swing=0.15, offset_mv=30.0, prefix=""):
     """Failing codes that leave the DAC with the swing off, VREF off at the CTLE's
-    gate and every slicer offset one way, in every combination of signs. The
-    gate sees half of the pad's 200 mV level steps."""
+    gate and every slicer offset the same way, in the eight combinations of the
+    three signs. The gate sees half of the pad's 200 mV level steps."""
     from model import training
     from model.tables import UNIT_MV
-    say("r1_gate_gain", gate_gain)
+    say(f"{prefix}r1_gate_gain", gate_gain)
     outside = 0
     for gain in (1 - swing, 1 + swing):
         for vref in (-vref_error_mv, vref_error_mv):
@@ -97,10 +97,10 @@ def reach(table, gate_gain, vref_error_mv=25.0, swing=0.15, offset_mv=30.0):
                                       offsets_mv=table.offsets * UNIT_MV + offset)
                 count = training.failing_codes_outside(varied)
                 if count:
-                    print(f"r1: {count} failing codes outside the DAC at swing x{gain:.2f}, "
+                    print(f"{prefix}r1: {count} failing codes outside the DAC at swing x{gain:.2f}, "
                           f"VREF {vref:+.0f} mV, offsets {offset:+.0f} mV", file=sys.stderr)
                 outside += count
-    say("r1_failing_codes_outside", outside)
+    say(f"{prefix}r1_failing_codes_outside", outside)
 
 
 def rtl(arguments):
@@ -139,6 +139,8 @@ def retrain(arguments):
         links[name] = tables.TableLink.from_model(link, arguments.dac_settle_ns)
         links[name].save(out / f"link_{name}.npz")
         say(f"{name}_clock_delay_code0_ps", link.clock_delay_s[0] * 1e12)
+        blocks = json.loads((Path(folder) / "blocks.json").read_text())
+        reach(links[name], gate_gain=2.0 * blocks["ctle_dc_gain"], prefix=f"{name}_")
 
     phases = [("reset", [links["entry"]] * training.BITS), ("retrain", [links["exit"]] * training.BITS)]
     trained = training.train(phases[0][1])

@@ -103,13 +103,15 @@ class StepResponse:
 @dataclass
 class LinkModel:
     """One DQ bit at one corner: data path step responses per boost code, the
-    clock path's delay per DLY code, slicer offsets and the DAC transfer."""
+    clock path's delay per DLY code, slicer offsets and each slicer's flip over
+    the DAC codes (threshold_table_mv[slicer] at threshold_codes, with its flip
+    at the DAC's zero difference in threshold_centre_mv)."""
     steps: list
     clock_delay_s: np.ndarray
     offset_mv: np.ndarray
-    dac_step_mv: float
-    threshold_gain: float = 1.0
-    threshold_gain_neg: float = 1.0
+    threshold_codes: np.ndarray
+    threshold_table_mv: np.ndarray
+    threshold_centre_mv: np.ndarray
     aperture_s: float = 0.0
     trim_sample_mv: np.ndarray = field(default_factory=lambda: np.zeros(2))
     boost_codes: int = 8
@@ -127,11 +129,7 @@ class LinkModel:
         self.offset_mv = np.asarray(self.offset_mv, dtype=float)
         if self.offset_mv.shape != (2, 3) or not np.all(np.isfinite(self.offset_mv)):
             raise LinkDataError("slicer offsets must be a finite 2 x 3 array")
-        if not (0 < self.dac_step_mv < 10):
-            raise LinkDataError(f"DAC step {self.dac_step_mv} mV is implausible")
-        for gain in (self.threshold_gain, self.threshold_gain_neg):
-            if not 0.5 < gain < 1.5:
-                raise LinkDataError(f"slicer threshold gain {gain} is implausible")
+        self._check_threshold_table()
         self.delay_codes = self.clock_delay_s.size
         self.trim_sample_mv = np.asarray(self.trim_sample_mv, dtype=float)
         self._cache = {}
@@ -145,6 +143,27 @@ class LinkModel:
         self.shift = self._symbol_shift()
         instants = self.first_instant + np.arange(2 * PERIOD)
         self.symbols = self.victim_symbols[instants + self.shift]
+
+    def _check_threshold_table(self):
+        try:
+            codes = np.asarray(self.threshold_codes, dtype=float)
+            table = np.asarray(self.threshold_table_mv, dtype=float)
+            centre = np.asarray(self.threshold_centre_mv, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise LinkDataError(f"threshold table is garbled ({error})") from None
+        if (codes.ndim != 1 or codes.size < 2 or not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes))
+                or codes[0] != 0 or codes[-1] != self.dac_codes - 1 or np.any(np.diff(codes) <= 0)):
+            raise LinkDataError(f"threshold table codes {codes.tolist()} must rise from 0 to {self.dac_codes - 1}")
+        if table.shape != (3, codes.size) or not np.all(np.isfinite(table)):
+            raise LinkDataError(f"threshold table of shape {table.shape}, expected three finite rows of {codes.size}")
+        if np.any(np.diff(table, axis=1) <= 0):
+            raise LinkDataError("threshold table flips do not rise with the code")
+        if centre.shape != (3,) or not np.all((table[:, 0] < centre) & (centre < table[:, -1])):
+            raise LinkDataError(f"slicer flips at the DAC's zero difference {centre.tolist()} "
+                                "are not inside the threshold table")
+        self.threshold_codes = codes
+        self.threshold_table_mv = table
+        self.threshold_centre_mv = centre
 
     def sampling_offset(self, delay):
         """Sampling instant after the launch of the UI it belongs to."""
@@ -206,9 +225,14 @@ class LinkModel:
         return self._cache[key]
 
     def threshold_mv(self, bank, level, code):
-        # the threshold pair's gain differs on either side of the centre
-        difference = (code - 64) * self.dac_step_mv
-        return difference * (self.threshold_gain if difference >= 0 else self.threshold_gain_neg)
+        """Threshold of the slicer of a level (0 lower, 1 mid, 2 upper) at a
+        DAC code, interpolated linearly between the measured codes. One bank
+        is measured and stands for both. The slicer's own flip at the DAC's
+        zero difference is taken out, because offset_mv carries its offset."""
+        if not 0 <= code < self.dac_codes:
+            raise LinkDataError(f"DAC code {code} out of range")
+        flip = np.interp(code, self.threshold_codes, self.threshold_table_mv[level])
+        return float(flip - self.threshold_centre_mv[level])
 
     @classmethod
     def from_folder(cls, folder):
@@ -225,16 +249,15 @@ class LinkModel:
             code = blocks["strobe_code"]
             if not (isinstance(code, int) and 0 <= code < line.size):
                 raise LinkDataError(f"{path}: strobe path code {code} is not a DLY code")
-            dac_step = (blocks["dac_span_low_mv"] + blocks["dac_span_high_mv"]) / 127
 
             # code 0 referred to the strobe path's code, folded into one clock period
             code_zero = (path_delay - (line[code] - line[0])) % (2 * UI)
             return cls(steps=steps,
                        clock_delay_s=code_zero + line - line[0],
                        offset_mv=np.asarray(blocks["offset_mv"]),
-                       dac_step_mv=dac_step,
-                       threshold_gain=float(blocks["threshold_gain"]),
-                       threshold_gain_neg=float(blocks["threshold_gain_neg"]),
+                       threshold_codes=blocks["threshold_codes"],
+                       threshold_table_mv=blocks["threshold_table_mv"],
+                       threshold_centre_mv=blocks["threshold_centre_mv"],
                        aperture_s=float(blocks["aperture_ps"]) * 1e-12)
         except KeyError as missing:
             raise LinkDataError(f"{path}: no entry {missing}") from None

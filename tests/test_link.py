@@ -17,13 +17,27 @@ def ideal_step(delay, swing_mv, crosstalk_mv=0.0, fall_lag=0.0):
     return StepResponse(time, victim, fall, [bump, bump.copy()], -150.0)
 
 
+DAC_STEP_MV = 470.0 / 127
+TABLE_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+
+
+def threshold_table(centres=(-3.0, 1.5, 4.0), gain=1.0, gain_neg=0.9):
+    """Flips of three slicers at the table's codes: each slicer's own flip at
+    code 64, gain above it and gain_neg below it."""
+    difference = (np.array(TABLE_CODES) - 64) * DAC_STEP_MV
+    shape = np.where(difference >= 0, gain, gain_neg) * difference
+    return {"threshold_codes": list(TABLE_CODES),
+            "threshold_table_mv": [list(centre + shape) for centre in centres],
+            "threshold_centre_mv": list(centres)}
+
+
 def link_with(step, delays=None, offsets=None, aperture=0.0):
     if delays is None:
         delays = np.linspace(100e-12, 700e-12, 64)
     if offsets is None:
         offsets = np.zeros((2, 3))
-    return LinkModel(steps=[step] * 8, clock_delay_s=delays, offset_mv=offsets, dac_step_mv=3.7,
-                     aperture_s=aperture)
+    return LinkModel(steps=[step] * 8, clock_delay_s=delays, offset_mv=offsets, aperture_s=aperture,
+                     **threshold_table())
 
 
 def test_ideal_step_samples_are_the_levels():
@@ -83,7 +97,7 @@ def test_garbled_inputs_fail():
         link_with(step, delays=np.array([np.nan, 1e-10]))
     with pytest.raises(LinkDataError):
         LinkModel(steps=[step] * 7, clock_delay_s=np.linspace(0, 1e-10, 64),
-                  offset_mv=np.zeros((2, 3)), dac_step_mv=3.7)
+                  offset_mv=np.zeros((2, 3)), **threshold_table())
     link = link_with(step)
     with pytest.raises(LinkDataError):
         link.sample(8, 0)
@@ -195,8 +209,8 @@ def blocks_folder(folder, **changes):
     blocks = {"launches": [1e-9, 7e-9, 13e-9, 19e-9], "step_files": ["step.txt"] * 8,
               "strobe_file": "strobe.txt", "strobe_launch": 3e-9, "strobe_code": 32,
               "line_delays_ps": [100.0 + 10.0 * code for code in range(64)],
-              "offset_mv": [[0, 0, 0], [0, 0, 0]], "dac_span_low_mv": 235.0, "dac_span_high_mv": 235.0,
-              "threshold_gain": 1.0, "threshold_gain_neg": 1.0, "aperture_ps": 17.6, "vdd": 1.2, "vddq": 1.2}
+              "offset_mv": [[0, 0, 0], [0, 0, 0]], "aperture_ps": 17.6, "vdd": 1.2, "vddq": 1.2,
+              **threshold_table()}
     blocks.update(changes)
     for name in [name for name, value in blocks.items() if value is None]:
         del blocks[name]
@@ -217,24 +231,51 @@ def test_clock_delay_is_referred_to_the_strobe_code(tmp_path):
 
 
 def test_from_folder_fails_on_missing_entries(tmp_path):
-    for name in ("aperture_ps", "strobe_code", "threshold_gain_neg"):
+    for name in ("aperture_ps", "strobe_code", "threshold_codes", "threshold_table_mv", "threshold_centre_mv"):
         with pytest.raises(LinkDataError):
             LinkModel.from_folder(blocks_folder(tmp_path, **{name: None}))
     with pytest.raises(LinkDataError):
         LinkModel.from_folder(blocks_folder(tmp_path, strobe_code=64))
 
 
-def test_thresholds_take_the_gain_of_their_sign(tmp_path):
-    link = LinkModel.from_folder(blocks_folder(tmp_path, threshold_gain=1.02, threshold_gain_neg=0.9))
-    step = 470.0 / 127
-    assert link.threshold_mv(0, 1, 64) == 0.0
-    assert link.threshold_mv(1, 1, 74) == pytest.approx(10 * step * 1.02)
-    assert link.threshold_mv(1, 1, 54) == pytest.approx(-10 * step * 0.9)
-    assert link.threshold_mv(0, 2, 0) == pytest.approx(-64 * step * 0.9)
-    assert link.threshold_mv(1, 0, 127) == pytest.approx(63 * step * 1.02)
+def test_thresholds_follow_the_table(tmp_path):
+    link = LinkModel.from_folder(blocks_folder(tmp_path))
+    for bank in (0, 1):
+        for level in range(3):
+            assert link.threshold_mv(bank, level, 64) == pytest.approx(0.0, abs=1e-9)
+            assert link.threshold_mv(bank, level, 127) == pytest.approx(63 * DAC_STEP_MV, abs=0.1)
+            assert link.threshold_mv(bank, level, 0) == pytest.approx(-64 * 0.9 * DAC_STEP_MV, abs=0.1)
+
+    # codes between the measured ones, on either side of the centre
+    assert link.threshold_mv(1, 2, 40) == pytest.approx(-24 * 0.9 * DAC_STEP_MV, abs=0.1)
+    assert link.threshold_mv(0, 0, 120) == pytest.approx(56 * DAC_STEP_MV, abs=0.1)
+    assert link.threshold_mv(0, 1, 70) == pytest.approx(6 * DAC_STEP_MV, abs=0.1)
+    with pytest.raises(LinkDataError):
+        link.threshold_mv(0, 1, 128)
 
 
-def test_implausible_threshold_gains_fail(tmp_path):
-    for changes in ({"threshold_gain_neg": 0.0}, {"threshold_gain": float("nan")}, {"threshold_gain": 2.0}):
+def test_thresholds_of_another_gain(tmp_path):
+    # gains swapped: 0.9 above the centre and 1.0 below it
+    link = LinkModel.from_folder(blocks_folder(tmp_path, **threshold_table(gain=0.9, gain_neg=1.0)))
+    assert link.threshold_mv(0, 1, 127) == pytest.approx(63 * 0.9 * DAC_STEP_MV, abs=0.1)
+    assert link.threshold_mv(0, 1, 0) == pytest.approx(-64 * DAC_STEP_MV, abs=0.1)
+
+
+def test_garbled_threshold_tables_fail(tmp_path):
+    good = threshold_table()
+    rows = good["threshold_table_mv"]
+    falling = [row[:4] + [row[3] - 1.0] + row[5:] for row in rows]
+    nan = [list(row) for row in rows]
+    nan[1][6] = float("nan")
+    for changes in ({"threshold_table_mv": falling},
+                    {"threshold_codes": TABLE_CODES[:-1], "threshold_table_mv": [row[:-1] for row in rows]},
+                    {"threshold_codes": TABLE_CODES[1:], "threshold_table_mv": [row[1:] for row in rows]},
+                    {"threshold_codes": [0, 16, 32, 48, 64, 96, 80, 112, 127]},
+                    {"threshold_table_mv": nan},
+                    {"threshold_table_mv": rows[:2]},
+                    {"threshold_table_mv": rows + [rows[0]]},
+                    {"threshold_table_mv": [rows[0], rows[1], rows[2][:-1]]},
+                    {"threshold_centre_mv": [0.0, 0.0]},
+                    {"threshold_centre_mv": [0.0, 0.0, 500.0]}):
         with pytest.raises(LinkDataError):
             LinkModel.from_folder(blocks_folder(tmp_path, **changes))

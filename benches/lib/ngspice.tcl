@@ -102,11 +102,133 @@ proc ngspice::prepare {deck folder {params {}}} {
     spit $folder/run.sp $text
 
     set init [slurp $pdk_root/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
-    spit $folder/.spiceinit "$init\nset num_threads=1\n"
+    # one teraohm from every node to ground: at ss and -40 C the off switches of
+    # the DAC's tree leave nodes so isolated that gmin and source stepping fail,
+    # and 1 pA at 1 V moves no figure
+    spit $folder/.spiceinit "$init\nset num_threads=1\noption rshunt=1e12\n"
     foreach link {lane benches} {
         if {![file exists $folder/$link]} { file link -symbolic $folder/$link $root/$link }
     }
     spit $folder/deck.name $deck
+}
+
+# Lines of a prepared run: run.sp and the project files that it includes,
+# without comment lines and with continuations joined. Kit files are taken as
+# fixed.
+proc ngspice::input_lines {folder {path run.sp} {seen {}}} {
+    set lines {}
+    foreach line [split [slurp [file join $folder $path]] "\n"] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} { continue }
+        if {[string match {+*} $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> included]
+                && [file pathtype $included] eq "relative" && $included ni $seen} {
+            if {![file exists [file join $folder $included]]} {
+                error "$folder/$path includes $included, which does not exist"
+            }
+            lappend seen $included
+            lappend lines {*}[input_lines $folder $included $seen]
+        }
+    }
+    return $lines
+}
+
+# subcircuit that an instance line calls: its last word that is no parameter
+proc ngspice::called {line} {
+    if {![string match -nocase x* [string trimleft $line]]} { return "" }
+    foreach word [lreverse [regexp -all -inline {\S+} $line]] {
+        if {![string match *=* $word]} { return [string tolower $word] }
+    }
+    return ""
+}
+
+# The key of a prepared run: a digest of its lines outside the subcircuits, of
+# the subcircuits that they reach, and of its .spiceinit. The cell netlist
+# holds every cell, so a change to one cell leaves the runs of the others
+# keyed as before.
+proc ngspice::key {folder} {
+    set top {}
+    set definitions [dict create]
+    set name ""
+    foreach line [input_lines $folder] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
+            set name [string tolower $found]
+            dict set definitions $name [list $line]
+        } elseif {$name ne ""} {
+            dict lappend definitions $name $line
+            if {[regexp -nocase {^\s*\.ends} $line]} { set name "" }
+        } else {
+            lappend top $line
+        }
+    }
+    set reached {}
+    set queue [lmap line $top {called $line}]
+    while {[llength $queue]} {
+        set queue [lassign $queue next]
+        if {$next eq "" || $next in $reached || ![dict exists $definitions $next]} { continue }
+        lappend reached $next
+        foreach line [dict get $definitions $next] { lappend queue [called $line] }
+    }
+    set text [join $top "\n"]
+    dict for {name lines} $definitions {
+        if {$name in $reached} { append text "\n" [join $lines "\n"] }
+    }
+    append text "\n" [slurp [file join $folder .spiceinit]]
+    return [lindex [exec md5sum << $text] 0]
+}
+
+# A finished run's results are kept under build/runs by the key of its input,
+# so that benches of the same condition running side by side (lane, model and
+# retrain) simulate each block once. The first to claim a key runs it, the
+# others copy its results; a claim whose process has gone is taken over.
+proc ngspice::claim {key} {
+    variable root
+    set store [file join $root build runs]
+    file mkdir $store
+    set lock [file join $store $key.lock]
+    if {[file exists $lock]} {
+        set owner [string trim [slurp $lock]]
+        if {$owner ne "" && [file exists /proc/$owner]} { return 0 }
+        if {[catch {file rename $lock $lock.[pid]}]} { return 0 }
+        file delete $lock.[pid]
+    }
+    if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} { return 0 }
+    puts $channel [pid]
+    close $channel
+    return 1
+}
+
+proc ngspice::release {key} {
+    variable root
+    file delete [file join $root build runs $key.lock]
+}
+
+proc ngspice::stored {key} {
+    variable root
+    return [file isdirectory [file join $root build runs $key]]
+}
+
+# keeps every file that the run wrote, run.log and run.status among them
+proc ngspice::store {folder key inputs} {
+    variable root
+    set target [file join $root build runs $key]
+    set partial $target.[pid]
+    file delete -force $partial
+    file mkdir $partial
+    foreach path [glob -nocomplain -directory $folder -types f *] {
+        if {[file tail $path] ni $inputs} { file copy $path $partial }
+    }
+    if {[catch {file rename $partial $target}]} { file delete -force $partial }
+}
+
+proc ngspice::restore {folder key} {
+    variable root
+    foreach path [glob -nocomplain -directory [file join $root build runs $key] -types f *] {
+        file copy -force $path $folder
+    }
 }
 
 # Runs prepared folders, at most workers at once, each ngspice on one thread.
@@ -114,11 +236,33 @@ proc ngspice::execute {folders {workers 1}} {
     variable pdk_root
     set ::env(PDK) ihp-sg13g2
     set ::env(PDK_ROOT) $pdk_root
-    foreach folder $folders { file delete -force $folder/run.status }
-    set list [file join [lindex $folders 0] .. runs.[pid].txt]
-    spit $list "[join $folders \n]\n"
-    exec xargs -P $workers -I FOLDER sh -c {cd "FOLDER" && { ngspice -b run.sp > run.log 2>&1; echo $? > run.status; }} < $list
-    file delete $list
+    set waiting [dict create]
+    foreach folder $folders {
+        file delete $folder/run.status $folder/run.status.part
+        dict set waiting $folder [key $folder]
+    }
+    set running [dict create]
+    while {[dict size $waiting] || [dict size $running]} {
+        dict for {folder entry} $running {
+            lassign $entry key inputs
+            if {![file exists $folder/run.status]} { continue }
+            if {[string trim [slurp $folder/run.status]] eq "0"} { store $folder $key $inputs }
+            release $key
+            dict unset running $folder
+        }
+        dict for {folder key} $waiting {
+            if {[stored $key]} {
+                restore $folder $key
+                dict unset waiting $folder
+            } elseif {[dict size $running] < $workers && [claim $key]} {
+                set inputs [lmap path [glob -nocomplain -directory $folder -types f *] {file tail $path}]
+                exec sh -c {cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > run.status.part; mv run.status.part run.status; }} sh $folder &
+                dict set running $folder [list $key $inputs]
+                dict unset waiting $folder
+            }
+        }
+        if {[dict size $waiting] || [dict size $running]} { after 1000 }
+    }
     foreach folder $folders {
         if {![file exists $folder/run.status] || [string trim [slurp $folder/run.status]] ne "0"} {
             error "ngspice failed on [slurp $folder/deck.name] in $folder"

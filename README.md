@@ -94,6 +94,8 @@ The machine must have ngspice, xschem, Yosys with read_slang, Icarus Verilog, Ve
 
 A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`). `make crossed` runs every block's bench at the corners that the specification's ranges allow beyond the locked ones (doc/crossed_corners.rst); it is not part of `make test`.
 
+Every ngspice run of the benches keeps its results in build/runs under a digest of its input: the deck with its header, the project files that it includes and the cells that it reaches, without comments. The lane, model and retrain benches and the dac benches therefore simulate each block of one condition once, whichever of them claims it first, and a fault in one cell reruns only the runs that reach that cell. The kit's files and ngspice itself are taken as fixed, so `make clean` must follow a change of either.
+
 ## Documents
 
 doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, the eyes at the slicer inputs at tt and ss and the margin scan at ss from the CI run named above, and the training trace of the reference at tt), written by benches/plot_*.py.
