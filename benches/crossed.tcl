@@ -108,7 +108,8 @@ foreach block $blocks {
         set folder [file join $work $corner $block]
         file delete -force $folder
         set ::env(HYDAS_CORNER) $corner
-        ngspice::prepare [file join $ngspice::root $deck] $folder
+        set params [expr {$block eq "strobe_dly" ? {halfrate 1} : {}}]
+        ngspice::prepare [file join $ngspice::root $deck] $folder $params
         lappend runs [list $corner $block $folder $required]
     }
 }

@@ -52,8 +52,12 @@ set workers 2
 set option [lsearch $argv -workers]
 if {$option >= 0} { set workers [lindex $argv [expr {$option + 1}]] }
 set folders {}
+# the model reads the delay line at full rate alone, so its benches leave out
+# the HS part, which fails at ss and -40 C (listed)
 dict for {block deck} $block_benches {
-    ngspice::prepare [file join $root $deck] [file join $work blocks $block]
+    set params {}
+    if {$block eq "strobe_dly"} { set params [dict create halfrate [expr {!$blocks_only}]] }
+    ngspice::prepare [file join $root $deck] [file join $work blocks $block] $params
     lappend folders [file join $work blocks $block]
 }
 

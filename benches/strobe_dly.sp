@@ -2,6 +2,9 @@ strobe_dly: delay of both strobe phases over all 64 codes, steps, range, duty cy
 
 .param period=1n edge=40p
 .param hs=0
+* halfrate is given by the caller (-param halfrate=1 with sim.tcl): 0 leaves
+* out the HS part, which the model does not read
+.csparam halfrate={halfrate}
 .param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 vsupply vdd 0 {vdd}
@@ -37,6 +40,7 @@ xdivider ckd vss cparasitic c=5f
 
 .control
 set noaskquit
+set halfratev = $&halfrate
 set ci = 0
 set dprev = 0
 set fprev = 0
@@ -167,68 +171,70 @@ echo "power_code0_mw = $p0"
 * half rate: 500 MHz strobe with HS high, codes 0 and 63, third edges
 * a slow line can swallow the first pulses after the start, so no edge is counted here
 * code 0 is sought within half a period of 1.5 times the full-rate code 0, code 63 of code 0 plus twice the full-rate range
-alterparam period = 2n
-alterparam hs = 1
-set hcode = 0
-set hzero = 0
-set dutyhs = 0
-while $hcode < 2
-  let bit = $hcode
-  set sb = $&bit
-  alterparam bit5 = $sb
-  alterparam bit4 = $sb
-  alterparam bit3 = $sb
-  alterparam bit2 = $sb
-  alterparam bit1 = $sb
-  alterparam bit0 = $sb
-  if $hcode = 0
-    let estimate = 1.5*$d0*1e-12
-  else
-    let estimate = $hzero + 2*$rangev*1e-12
+if $halfratev > 0
+  alterparam period = 2n
+  alterparam hs = 1
+  set hcode = 0
+  set hzero = 0
+  set dutyhs = 0
+  while $hcode < 2
+    let bit = $hcode
+    set sb = $&bit
+    alterparam bit5 = $sb
+    alterparam bit4 = $sb
+    alterparam bit3 = $sb
+    alterparam bit2 = $sb
+    alterparam bit1 = $sb
+    alterparam bit0 = $sb
+    if $hcode = 0
+      let estimate = 1.5*$d0*1e-12
+    else
+      let estimate = $hzero + 2*$rangev*1e-12
+    end
+    set estimatev = $&estimate
+    let tstop = 6e-9 + estimate
+    set tstopv = $&tstop
+    reset
+    tran 10p $tstopv
+    meas tran supply find v(vdd) at=1n
+    let half = supply/2
+    set halfv = $&half
+    let tin = -1
+    let tout = -1
+    let tinf = -1
+    let toutf = -1
+    meas tran tin when v(ckp_in)=$halfv rise=3
+    meas tran tinf when v(ckp_in)=$halfv fall=3
+    let wr = tin + $estimatev - 1e-9
+    let wf = tinf + $estimatev - 1e-9
+    set wrv = $&wr
+    set wfv = $&wf
+    meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
+    meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
+    if tin < 0 or tout < 0 or tinf < 0 or toutf < 0
+      echo "Error: HS code $hcode has no edge within a period around $estimatev s"
+      quit 1
+    end
+    let dhs = tout - tin
+    set dhsv = $&dhs
+    let du = abs(dhs - toutf + tinf)*1e12
+    if du > $dutyhs
+      set dutyhs = $&du
+    end
+    if $hcode = 0
+      set hzero = $dhsv
+    end
+    destroy all
+    let hn = $hcode + 1
+    set hcode = $&hn
   end
-  set estimatev = $&estimate
-  let tstop = 6e-9 + estimate
-  set tstopv = $&tstop
-  reset
-  tran 10p $tstopv
-  meas tran supply find v(vdd) at=1n
-  let half = supply/2
-  set halfv = $&half
-  let tin = -1
-  let tout = -1
-  let tinf = -1
-  let toutf = -1
-  meas tran tin when v(ckp_in)=$halfv rise=3
-  meas tran tinf when v(ckp_in)=$halfv fall=3
-  let wr = tin + $estimatev - 1e-9
-  let wf = tinf + $estimatev - 1e-9
-  set wrv = $&wr
-  set wfv = $&wf
-  meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
-  meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
-  if tin < 0 or tout < 0 or tinf < 0 or toutf < 0
-    echo "Error: HS code $hcode has no edge within a period around $estimatev s"
-    quit 1
-  end
-  let dhs = tout - tin
-  set dhsv = $&dhs
-  let du = abs(dhs - toutf + tinf)*1e12
-  if du > $dutyhs
-    set dutyhs = $&du
-  end
-  if $hcode = 0
-    set hzero = $dhsv
-  end
-  destroy all
-  let hn = $hcode + 1
-  set hcode = $&hn
+  let rhs = ($dhsv - $hzero)*1e12
+  let hz = $hzero*1e12
+  let ratio = rhs/$rangev
+  echo "delay0_hs_ps = $&hz"
+  echo "range_hs_ps = $&rhs"
+  echo "hs_unit_ratio = $&ratio"
+  echo "duty_error_hs_ps = $dutyhs"
 end
-let rhs = ($dhsv - $hzero)*1e12
-let hz = $hzero*1e12
-let ratio = rhs/$rangev
-echo "delay0_hs_ps = $&hz"
-echo "range_hs_ps = $&rhs"
-echo "hs_unit_ratio = $&ratio"
-echo "duty_error_hs_ps = $dutyhs"
 .endc
 .end
