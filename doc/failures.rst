@@ -457,3 +457,11 @@ Corners and model agreement
        others copy its results. The dac benches go through the same library
        to share the lane's runs, and a fault in one cell reruns only the
        runs that reach it.
+   * - The retrain bench failed at the idle-entry condition (ss, 1.26 V,
+       -40 °C) in the CI run of commit e809246, and the retrain rows went
+       unmeasured.
+     - Its strobe_dly bench lost the edge of HS code 63 there, through the
+       HS duty erosion above, and a failed run stops the whole bench.
+     - The model reads the delay line at full rate alone, so the model's
+       benches run strobe_dly without its HS part (halfrate=0). The lane
+       bench and make crossed keep it, and the HS failure stays listed.
