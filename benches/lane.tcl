@@ -35,7 +35,7 @@ set tables_only [expr {[lsearch $argv -tables-only] >= 0}]
 set blocks_only [expr {$tables_only || [lsearch $argv -blocks-only] >= 0}]
 # the model bench runs only the block benches that the model reads
 if {$blocks_only} {
-    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture slicer_table dac dac_settle]
+    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture slicer_table dac_settle]
 }
 # the channel holds no kit device, so it is simulated at the typical corner alone
 set channel_benches {channel channel_pulse channel_xtalk}

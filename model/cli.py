@@ -76,10 +76,15 @@ def train(arguments):
     shortfall("ref_train_shortfall_pct", best, result.worst_margin)
     settings = dict(training.REGISTER_DEFAULTS, reset_at=0)
     tables.write_case(work / "logic" / "cases", "model", settings, [("reset", links)], [byte])
-    # the CTLE's gain from the pad, doubled by the attenuator
-    blocks = json.loads((work / "blocks.json").read_text())
-    reach(table, gate_gain=2.0 * blocks["ctle_dc_gain"])
+    reach(table, gate_gain(work))
     (work / "training_trace.json").write_text(json.dumps(result.trace_rows(), indent=0))
+
+
+def gate_gain(folder):
+    """The CTLE's gain from its gate: the bench's gain from the pad, doubled by
+    the attenuator."""
+    blocks = json.loads((Path(folder) / "blocks.json").read_text())
+    return 2.0 * blocks["ctle_dc_gain"]
 
 
 def reach(table, gate_gain, vref_error_mv=25.0, swing=0.15, offset_mv=30.0, prefix=""):
@@ -139,8 +144,7 @@ def retrain(arguments):
         links[name] = tables.TableLink.from_model(link, arguments.dac_settle_ns)
         links[name].save(out / f"link_{name}.npz")
         say(f"{name}_clock_delay_code0_ps", link.clock_delay_s[0] * 1e12)
-        blocks = json.loads((Path(folder) / "blocks.json").read_text())
-        reach(links[name], gate_gain=2.0 * blocks["ctle_dc_gain"], prefix=f"{name}_")
+        reach(links[name], gate_gain(folder), prefix=f"{name}_")
 
     phases = [("reset", [links["entry"]] * training.BITS), ("retrain", [links["exit"]] * training.BITS)]
     trained = training.train(phases[0][1])

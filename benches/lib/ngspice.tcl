@@ -1,6 +1,8 @@
 namespace eval ngspice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    # finished runs, kept by the key of their input
+    variable runs [file join $root build runs]
 
     # corner libraries used when no sign-off header is given
     variable corners {
@@ -185,10 +187,9 @@ proc ngspice::key {folder} {
 # retrain) simulate each block once. The first to claim a key runs it, the
 # others copy its results; a claim whose process has gone is taken over.
 proc ngspice::claim {key} {
-    variable root
-    set store [file join $root build runs]
-    file mkdir $store
-    set lock [file join $store $key.lock]
+    variable runs
+    file mkdir $runs
+    set lock [file join $runs $key.lock]
     if {[file exists $lock]} {
         set owner [string trim [slurp $lock]]
         if {$owner ne "" && [file exists /proc/$owner]} { return 0 }
@@ -202,19 +203,19 @@ proc ngspice::claim {key} {
 }
 
 proc ngspice::release {key} {
-    variable root
-    file delete [file join $root build runs $key.lock]
+    variable runs
+    file delete [file join $runs $key.lock]
 }
 
 proc ngspice::stored {key} {
-    variable root
-    return [file isdirectory [file join $root build runs $key]]
+    variable runs
+    return [file isdirectory [file join $runs $key]]
 }
 
 # keeps every file that the run wrote, run.log and run.status among them
 proc ngspice::store {folder key inputs} {
-    variable root
-    set target [file join $root build runs $key]
+    variable runs
+    set target [file join $runs $key]
     set partial $target.[pid]
     file delete -force $partial
     file mkdir $partial
@@ -225,8 +226,8 @@ proc ngspice::store {folder key inputs} {
 }
 
 proc ngspice::restore {folder key} {
-    variable root
-    foreach path [glob -nocomplain -directory [file join $root build runs $key] -types f *] {
+    variable runs
+    foreach path [glob -nocomplain -directory [file join $runs $key] -types f *] {
         file copy -force $path $folder
     }
 }
