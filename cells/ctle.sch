@@ -194,10 +194,10 @@ C {lab_pin.sym} 2100 170 0 1 {name=l113 lab=OUTN}
 C {lab_pin.sym} 2060 200 0 0 {name=l114 lab=MIDP}
 C {lab_pin.sym} 2100 230 0 1 {name=l115 lab=SP2}
 C {lab_pin.sym} 2100 200 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=3.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=Rdegenerationgain w=2e-6 l=4.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 370 0 1 {name=l117 lab=SN2}
 C {lab_pin.sym} 2080 430 0 1 {name=l118 lab=SP2}
-T {470 ohm, sets G near 0.45 from the pad so that every trained threshold and its offset stay inside the DAC} 2190 380 0 0 0.25 0.25 {}
+T {590 ohm, sets G near 0.40 from the pad so that every trained threshold and its offset stay inside the DAC} 2190 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=Mtailgainp l=0.5u w=16u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 1 {name=l119 lab=SN2}
 C {lab_pin.sym} 2060 600 0 0 {name=l120 lab=IBIAS}
