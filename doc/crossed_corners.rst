@@ -925,3 +925,168 @@ What failed at the crossings in this pass:
   least 524 ps of range, but left steps of up to 18.8 ps at ss_cold_low and
   an HS half that fails there (doc/failures.rst), so the cell was restored
   and the crossing stays listed.
+
+Third pass
+----------
+
+The runs below were made on the working tree of commit 373217e (the CTLE at
+G near 0.40) and, for strobe_dly, demux and dac_settle, on the unchanged
+cells of commit 816804a, each with ``make crossed`` or ``tclsh benches/sim.tcl
+DECK -corner CORNER`` outside CI. They fill in the crossings that the earlier
+passes left out. The tt, ss and ff columns of the CTLE come from the same
+deck at those corners (ss and ff with sim.tcl, tt from the model bench of
+``signoff sim signoff/hydas.toml model --corner tt`` on the same tree).
+
+.. list-table:: ctle (G near 0.40)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ss_cold_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_wcs
+     - ss_bcs
+   * - dc_gain
+     - 0.398
+     - 0.383
+     - 0.420
+     - 0.375
+     - 0.401
+     - 0.380
+     - 0.415
+     - 0.385
+   * - out_cm_v
+     - 0.862
+     - 0.759
+     - 0.929
+     - 0.916
+     - 1.000
+     - 0.674
+     - 0.940
+     - 0.749
+   * - sat_margin_mv
+     - 151.0
+     - 82.0
+     - 150.8
+     - 133.2
+     - 225.7
+     - −48.5
+     - 154.0
+     - 56.3
+   * - peaking_db_0
+     - 0.25
+     - 0.82
+     - −0.29
+     - 0.75
+     - 0.78
+     - −0.29
+     - 0.37
+     - 0.05
+   * - peaking_db_7
+     - 7.57
+     - 7.99
+     - 7.14
+     - 7.33
+     - 7.83
+     - 7.18
+     - 7.96
+     - 7.11
+
+.. list-table:: strobe_dly, demux and dac_settle at the crossings not run before
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ff_wcs
+     - ss_bcs
+     - ff_hot_low
+   * - strobe_dly delay0_ps
+     - 1754.4
+     - 1444.8
+     - 1466.0
+     - (second pass)
+   * - strobe_dly range_ps
+     - 1047.5
+     - 858.6
+     - 637.6
+     - (second pass)
+   * - strobe_dly step_max_ps, step_min_ps
+     - 19.8, 12.9
+     - 16.1, 11.1
+     - 10.6, 8.7
+     - (second pass)
+   * - strobe_dly nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - (second pass)
+   * - strobe_dly duty_error_ps
+     - 46.5
+     - 24.9
+     - 11.1
+     - (second pass)
+   * - strobe_dly duty_error_hs_ps
+     - HS code 1 has no edge (failed)
+     - 237.0
+     - 11.5
+     - (second pass)
+   * - demux errors (bank 0, bank 1)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - (first pass)
+   * - demux smallest setup or hold margin
+     - 60.2 ps (bank 1 hold)
+     - 73.8 ps (bank 1 hold)
+     - 62.9 ps (bank 0 setup)
+     - (first pass)
+   * - dac_settle settle_ns
+     - (second pass: 80.5)
+     - 77.5
+     - 53.5
+     - 46.5
+   * - dac_settle kickback_settled_mv
+     - (second pass)
+     - 2.71
+     - 0.09
+     - 0.05
+
+The lower gain moves no DC operating point: the degeneration sits between
+the second stage's sources and carries no quiescent current, so the output
+common mode and the saturation margin are those of the second pass at every
+corner. Peaking at code 7 rises by about 0.15 dB.
+
+What failed at the crossings in this pass:
+
+- **strobe_dly at ss_cold_high** delivers every full-rate code, monotonic,
+  with 1047.5 ps of range, but its largest step is 19.8 ps against 16 ps and
+  its HS half loses the edge of code 1, so the bench fails there. At ff_wcs
+  the largest step is 16.1 ps and the HS duty error 237 ps. Both come from
+  the same cause as at ss_cold_low (wcs rhigh at −40 °C in the taps) and
+  from the HS duty erosion of doc/failures.rst. Listed with
+  crossed_strobe_dly and strobe_dly_hs_duty.
+- **dac_settle at ff_wcs** settles to half a step in 77.5 ns, but its
+  clocked value sits 2.71 mV from the quiet one (0.05 to 0.09 mV at the
+  other crossings run), so the slicers' kickback shifts the taps there. The
+  trim is run with the slicers clocking and absorbs a static shift. Listed
+  with crossed_dac_settle.
+
+demux keeps every word right with positive margins at the three crossings
+it had not run. ss_bcs passes every strobe_dly check.
+
+Summary
+-------
+
+Across the five crossings these blocks fail or miss: strobe_dly (the edge of
+code 58 lost at ss_cold_low, HS code 1 lost at ss_cold_high, range 461 ps at
+ff_hot_low, steps above 16 ps at ss_cold_low, ss_cold_high and ff_wcs),
+rx_bias (CTLE current 32.4 µA at ss_cold_low and 77.0 µA at ff_hot_low) and
+with it the CTLE (saturation margin −48.5 mV and output common mode 0.674 V
+at ff_hot_low, 1.000 V at ss_cold_high), the slicer (445.7 ps at
+ss_cold_low), and the dac_settle bench (its 100 ns window at ss_cold_low and
+a 2.71 mV kickback shift at ff_wcs). Each stands in signoff/pending with its
+figure. pod_driver, pad_rx, strobe_rx, clk_buf, clk_div, demux and the DAC's
+steps work at every crossing.

@@ -162,15 +162,18 @@ worked through on that run's blocks and model.
        passes.
      - blocks prbs_corners and training_margin in that case
      - The plan's rule for G, judged with the gain from the pad. The CTLE's
-       second stage has more degeneration, so G is 0.44 to 0.48 from the
-       pad (0.57 of the landed gain at every corner). A model scan that
-       scales the landed tables found the case inside the DAC at ss for
-       factors up to 0.58 with the code-to-threshold table (C2). Taps 48
-       codes either side of the centre, tried first as the outer slicers'
-       references, left their threshold pairs 90 to 180 mV from the data
-       pair's common mode (threshold gain near 0.54) and stay unused.
-     - model bench (dac_reach at ss); the fault
-       tests/faults/ctle_degeneration.patch must fail it
+       second stage has more degeneration, so G is 0.38 to 0.42 from the
+       pad (0.50 of the landed gain at every corner). At 0.57 of the landed
+       gain the case still left 2 failing codes at ss and tt once the model
+       took the code-to-threshold table (C2), whose gain below the centre
+       falls to about 0.6 near code 0, so the degeneration rose once more
+       (doc/failures.rst). Taps 48 codes either side of the centre, tried
+       first as the outer slicers' references, left their threshold pairs
+       90 to 180 mV from the data pair's common mode (threshold gain near
+       0.54) and stay unused.
+     - model bench (dac_reach at ss, printed at tt and ff too; 0 failing
+       codes at each in the CI run of commit 373217e); the fault
+       tests/faults/ctle_degeneration.patch fails it with 10
    * - C2
      - The model applies the slicers' threshold gain above the centre (0.99
        to 1.03) to both signs, while below it the gain is 0.89 to 0.95, and
@@ -335,9 +338,11 @@ outside the design stand in signoff/pending until they have one.
        rest. Its gain was then lowered to 0.79 (from 1.08), because the
        boosted outer levels at the slicers sat beyond the DAC's span. Read in
        the second review (C1). For C1 the second stage's degeneration rose
-       from about 95 to 470 Ω and its pair widened from 45 to 70 µm, so G is
+       from about 95 to 470 Ω and its pair widened from 45 to 70 µm, so G was
        0.44 to 0.48 from the pad (0.57 of 0.79) with the same peaking. Read
-       once more outside the design (below).
+       once more outside the design (below). With the code-to-threshold
+       table the reach case still failed at ss and tt, and the degeneration
+       went to about 590 Ω, so G is 0.38 to 0.42.
    * - StrongARM slicers with clocked switches above always-on input devices
      - A clocked tail gave a threshold gain of 1.5 to 2.5 between the data
        and threshold pairs. With the input devices' sources on VSS the gain is
@@ -390,8 +395,8 @@ findings and what became of them:
    * - The case is gated at ss alone, while tt and ff have fewer codes to
        spare, and the count jumps as the gain moves.
      - The model bench prints the case at tt and ff too. With the
-       code-to-threshold table, the scan at the new factor leaves 2 failing
-       codes at tt, which is listed (dac_reach_tt_ff).
+       code-to-threshold table, the scan at the new factor left 2 failing
+       codes at tt. G near 0.40 leaves none at tt (doc/failures.rst).
    * - Nothing checks the case at the idle-entry condition.
      - The retrain bench prints it at both of its conditions
        (entry_r1_failing_codes_outside, exit_r1_failing_codes_outside).

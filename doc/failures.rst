@@ -329,7 +329,7 @@ Corners and model agreement
        gain near 0.54 and offsets of 70 to 165 mV under mismatch (trim
        bench, ten samples at tt, outside CI), so the taps stay unused. The
        plan's rule for G holds instead: the second stage's degeneration went
-       from about 95 to 470 Ω, so G is 0.44 to 0.48 from the pad. A scan of
+       from about 95 to 470 Ω, so G was 0.44 to 0.48 from the pad. A scan of
        the landed model tables scaled by a factor, with the
        code-to-threshold table, put the case inside the DAC at ss for
        factors up to 0.58, and the CTLE bench gives 0.57 at every corner.
@@ -345,6 +345,27 @@ Corners and model agreement
        output common mode from 0.868 to 0.945 V at tt.
      - A finger count changes a mirror's current as well as its layout.
      - Both sides of a mirror change together.
+   * - At G of 0.44 to 0.48 the reach case still left 2 failing codes at
+       ss and 2 at tt (model bench, CI run of commit e809246), so the CTLE
+       fault could not be caught.
+     - The lower slicer's threshold gain falls to about 0.6 near code 0,
+       because its threshold pair's common mode falls with VTH. With the
+       swing 15 % high, VREF 25 mV low and every offset −30 mV, the lower
+       sub-eye's passing codes ran from 0 to 29 at ss, while the upper
+       slicer kept 12 codes to its rail in the mirror case.
+     - The second stage's degeneration is 4.3 µm long in place of 3.35 µm
+       (about 590 Ω in place of 470 Ω), so G is 0.38 to 0.42 from the pad,
+       0.88 of the previous gain at every corner with the same operating
+       point. A scan of the ss and tt model tables of commit 816804a scaled
+       by a factor put the case inside the DAC at ss up to 0.95 and at tt
+       up to 0.91. With the new resistor the model bench leaves 13 codes to
+       code 0 at ss and 5 at tt. The CI run of commit 373217e gives 0
+       failing codes at tt, ss and ff and 2 at the idle-entry condition
+       (listed), and the CTLE fault now fails the case with 10. It costs one
+       code of the exhaustive worst margin at ss and tt (9 and 10 codes),
+       which any factor below 1 costs at ss, and the worst sub-eye at ss
+       falls from 61.7 to 53.8 mV. This is the third recorded attempt at
+       the case, after the taps and G at 0.57 of 0.79.
    * - The slicer_table bench could never pass, and it took about 40 minutes
        a corner.
      - ngspice read ``thr_mv_$&slicer_$&code`` as the variable
@@ -465,3 +486,11 @@ Corners and model agreement
      - The model reads the delay line at full rate alone, so the model's
        benches run strobe_dly without its HS part (halfrate=0). The lane
        bench and make crossed keep it, and the HS failure stays listed.
+   * - doc/eye_tt.png read a worst sub-eye of 73 mV where the lane bench
+       printed 75.5 mV (CI run of commit e809246).
+     - The plot folded the waveform around the bank clock's edges, while
+       the lane bench judges the eye at those edges plus the slicers'
+       aperture.
+     - The plot takes the same instants as the lane bench and names its run
+       in its title (65.9 and 53.8 mV at tt and ss, as printed, in the CI
+       run of commit 373217e).
