@@ -361,10 +361,10 @@ Corners and model agreement
        up to 0.91. With the new resistor the model bench leaves 13 codes to
        code 0 at ss and 5 at tt. The CI run of commit 373217e gives 0
        failing codes at tt, ss and ff and 2 at the idle-entry condition
-       (listed), and the CTLE fault now fails the case with 10. It costs one
-       code of the exhaustive worst margin at ss and tt (9 and 10 codes),
-       which any factor below 1 costs at ss, and the worst sub-eye at ss
-       falls from 61.7 to 53.8 mV. This is the third recorded attempt at
+       (listed), and the CTLE fault now fails the case with 10. The
+       exhaustive worst margin falls by one code at tt and ss and by two at
+       ff (10, 9 and 10 codes), and any factor below 1 costs that code at
+       ss. The worst sub-eye at ss falls from 61.7 to 53.8 mV. This is the third recorded attempt at
        the case, after the taps and G at 0.57 of 0.79.
    * - The slicer_table bench could never pass, and it took about 40 minutes
        a corner.

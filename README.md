@@ -41,7 +41,7 @@ A transient run proves no low error rate: the 127 compared symbols are carried i
 | RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
 | failing codes outside the DAC, swing ±15 %, VREF ±25 mV, offsets ±30 mV | 0 | 0 | 0 | 0 at ss | model |
 
-The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It came within 0 % of the exhaustive search at the exit condition (9 codes), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
+The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 0 % short of the exhaustive search at the exit condition (9 codes), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
 
 ### Block figures
 
