@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 APT_PACKAGES := make tcl patch python3-pip
 TOOLS := ngspice xschem yosys iverilog verilator signoff
 
-.PHONY: all setup netlists lane crossed test unit signoff clean rtl
+.PHONY: all setup netlists lane crossed blocks test unit signoff clean rtl
 
 all: netlists
 
@@ -37,6 +37,10 @@ lane: setup netlists
 # off the locked corners, so test leaves it out
 crossed: setup netlists
 	tclsh benches/crossed.tcl
+
+# every block's own bench at the locked corners, beside the sign-off
+blocks: setup netlists
+	tclsh benches/crossed.tcl -corners "tt ss ff" -dir build/blocks
 
 unit: setup
 	tclsh tb/shell.tcl

@@ -1,4 +1,5 @@
 # tclsh benches/crossed.tcl ?-blocks "pod_driver pad_rx ..."? ?-corners "ss_cold_low ..."? ?-workers 2? ?-dir build/crossed?
+# make blocks runs it at the locked corners
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
 # shortest bench of each block and the figures it must print
@@ -114,17 +115,7 @@ foreach block $blocks {
     }
 }
 
-# results of other blocks and crossings
-set kept {}
 set path [file join $work results.txt]
-if {[file exists $path]} {
-    foreach line [split [string trim [ngspice::slurp $path]] "\n"] {
-        lassign [split $line] corner block
-        if {[lsearch -exact $corners $corner] < 0 || [lsearch -exact $blocks $block] < 0} {
-            lappend kept $line
-        }
-    }
-}
 
 # runs in batches of workers
 set results {}
@@ -150,7 +141,7 @@ for {set first 0} {$first < [llength $runs]} {incr first $workers} {
         puts "[format %4d [expr {[clock seconds] - $start}]] s  $corner $block [expr {$reason eq "" ? "ok" : "failed: $reason"}]"
         flush stdout
     }
-    write_results $path [concat $kept $results]
+    write_results $path $results
 }
 
 puts "[llength $runs] runs, $failures failed, results in $path"

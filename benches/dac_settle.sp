@@ -5,30 +5,49 @@ dac settling after code changes, quiet and with the slicers clocked
 vsupply vdd 0 dc {vdd}
 vclksupply vddclk 0 dc {vdd}
 
-* codes 127, 47, 64 and 0 100 ns apart with the slicers in precharge,
-* then 127 and 0 with the clock running, 50 ps edges behind 1k
-vbit6 drive6 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 202n 0 202.05n {vdd} 302n {vdd} 302.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit5 drive5 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit4 drive4 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit3 drive3 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit2 drive2 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit1 drive1 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-vbit0 drive0 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 432n 0 432.05n {vdd} 532n {vdd} 532.05n 0)
-rsource6 drive6 code6 1k
-rsource5 drive5 code5 1k
-rsource4 drive4 code4 1k
-rsource3 drive3 code3 1k
-rsource2 drive2 code2 1k
-rsource1 drive1 code1 1k
-rsource0 drive0 code0 1k
+* codes 127, 47, 64 and 0 100 ns apart on both buses with the slicers in
+* precharge and 127 on the falling bus after them, then one clocked edge steps
+* the rising bus from 0 to 127 and the falling bus from 127 to 0, so a single
+* window holds both full-scale changes
+* 50 ps edges behind the 1k that drove all three dacs, scaled to 1.5k for two
+* and 3k for one
+vrise6 driverise6 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 202n 0 202.05n {vdd} 302n {vdd} 302.05n 0 506n 0 506.05n {vdd})
+vrise5 driverise5 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 506n 0 506.05n {vdd})
+vrise4 driverise4 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 506n 0 506.05n {vdd})
+vrise3 driverise3 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 506n 0 506.05n {vdd})
+vrise2 driverise2 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 506n 0 506.05n {vdd})
+vrise1 driverise1 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 506n 0 506.05n {vdd})
+vrise0 driverise0 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 506n 0 506.05n {vdd})
+rrise6 driverise6 coderise6 1.5k
+rrise5 driverise5 coderise5 1.5k
+rrise4 driverise4 coderise4 1.5k
+rrise3 driverise3 coderise3 1.5k
+rrise2 driverise2 coderise2 1.5k
+rrise1 driverise1 coderise1 1.5k
+rrise0 driverise0 coderise0 1.5k
+
+vfall6 drivefall6 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 202n 0 202.05n {vdd} 302n {vdd} 302.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall5 drivefall5 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall4 drivefall4 0 pwl(0 0 2n 0 2.05n {vdd} 102n {vdd} 102.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall3 drivefall3 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall2 drivefall2 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall1 drivefall1 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+vfall0 drivefall0 0 pwl(0 0 2n 0 2.05n {vdd} 202n {vdd} 202.05n 0 402n 0 402.05n {vdd} 506n {vdd} 506.05n 0)
+rfall6 drivefall6 codefall6 3k
+rfall5 drivefall5 codefall5 3k
+rfall4 drivefall4 codefall4 3k
+rfall3 drivefall3 codefall3 3k
+rfall2 drivefall2 codefall2 3k
+rfall1 drivefall1 codefall1 3k
+rfall0 drivefall0 codefall0 3k
 
 * one dac a slicer, every slicer against its centre tap as in the lane
-xdaclower code6 code5 code4 code3 code2 code1 code0 vthlower vmidlower vlowlower vhighlower vdd 0 dac
-xdacmid code6 code5 code4 code3 code2 code1 code0 vthmid vmidmid vlowmid vhighmid vdd 0 dac
-xdacupper code6 code5 code4 code3 code2 code1 code0 vthupper vmidupper vlowupper vhighupper vdd 0 dac
+xdaclower codefall6 codefall5 codefall4 codefall3 codefall2 codefall1 codefall0 vthlower vmidlower vlowlower vhighlower vdd 0 dac
+xdacmid coderise6 coderise5 coderise4 coderise3 coderise2 coderise1 coderise0 vthmid vmidmid vlowmid vhighmid vdd 0 dac
+xdacupper coderise6 coderise5 coderise4 coderise3 coderise2 coderise1 coderise0 vthupper vmidupper vlowupper vhighupper vdd 0 dac
 
-* 1 GHz clock through a kit inverter, about 30 ps 20-80 % at tt, from 402 ns on
-vclock clocksrc 0 pulse({vdd} 0 402.5n 40p 40p 460p 1n)
+* 1 GHz clock through a kit inverter, about 30 ps 20-80 % at tt, from 502.5 ns on
+vclock clocksrc 0 pulse({vdd} 0 502.5n 40p 40p 460p 1n)
 xclockp clk clocksrc vddclk vddclk sg13_lv_pmos w=11u l=0.13u ng=4 m=1
 xclockn clk clocksrc 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1
 
@@ -44,20 +63,25 @@ xload2 q2 0 cparasitic C=5f
 xload1 q1 0 cparasitic C=5f
 xload0 q0 0 cparasitic C=5f
 
-.options method=gear
+* the clock driver's breakpoints keep the clocked steps short, and at tt a
+* loose trtol and a 1 ns step ceiling left the figures as they were
+.options method=gear trtol=50 klu
 
 .control
 save vdd clk vthlower vmidlower vthmid vmidmid vthupper vmidupper
-tran 100p 632n
+tran 100p 606n 0 1n
 let time_axis = time
 let index = vector(length(time_axis))
 let quiet_window = 100n
 let clocked_window = 100n
-let clocked_start = 432n
+let clocked_start = 506n
+let risinglower = 0
+let risingmid = 1
+let risingupper = 1
 
 * the clock driver edges are breakpoints, so every cycle has a point where its fall begins
 let phase = time_axis - 1n*floor(time_axis/1n)
-let samples = (abs(phase - 0.5n) lt 1f)*(time_axis gt 402n)
+let samples = (abs(phase - 0.5n) lt 1f)*(time_axis gt 502n)
 let clock_high = vecmax(v(clk)*(time_axis ge clocked_start))
 if clock_high < 0.9*v(vdd)[0]
   echo "Error: the clock did not run"
@@ -72,6 +96,7 @@ let kickback_mv = -1
 let kickback_settled_mv = -1
 foreach pair lower mid upper
   let difference = difference$pair
+  let rising = rising$pair
 
   * quiet settled values
   let quiet = vector(4)
@@ -87,62 +112,67 @@ foreach pair lower mid upper
     echo "Error: $pair dac output does not rise with the code"
   end
 
-  * quiet settling to half a step
+  * quiet settling to half a step, the crossing interpolated between time points
   let count = 0
   while count < 4
     let start = 2n + count*quiet_window
     let finish = start + quiet_window
     let inside = (time_axis ge start)*(time_axis lt finish - 0.1n)
     let tail = (time_axis ge finish - 20n)*(time_axis lt finish - 0.1n)
-    let outside = abs(difference - quiet[count]) gt step/2
+    let excess = abs(difference - quiet[count]) - step/2
+    let outside = excess gt 0
     if vecmax(tail*outside) > 0
       echo "Error: $pair dac not settled to half a step in quiet window $&count"
     end
-    let settle = time_axis[vecmax(inside*outside*index) + 1] - start - 25p
-    if settle > settle_quiet_ns
-      let settle_quiet_ns = settle
+    let last = vecmax(inside*outside*index)
+    if last > 0
+      let before = excess[last]
+      let after = excess[last + 1]
+      let crossing = time_axis[last] + (time_axis[last + 1] - time_axis[last])*before/(before - after)
+      let settle = crossing - start - 25p
+      if settle > settle_quiet_ns
+        let settle_quiet_ns = settle
+      end
     end
     let count = count + 1
   end
 
   * clocked settling of the full-scale change, judged at one clock phase
-  let reference = vector(2)
-  let reference[0] = quiet[0]
-  let reference[1] = quiet[3]
+  let start = clocked_start
+  let finish = start + clocked_window
+  let inside = samples*(time_axis ge start)*(time_axis lt finish)
+  let tail = samples*(time_axis ge finish - 20n)*(time_axis lt finish)
+  let final = mean(tail*difference)/mean(tail)
+  let outside = abs(difference - final) gt step/2
+  if vecmax(tail*outside) > 0
+    echo "Error: $pair dac not settled to half a step in the clocked window"
+  end
+  let settle = 1n + vecmax(inside*outside*time_axis) - start - 25p
+  if vecmax(inside*outside) = 0
+    let settle = vecmin(inside*time_axis + (1 - inside)) - start - 25p
+  end
+  if settle > settle_ns
+    let settle_ns = settle
+  end
+
+  * ripple over the last clock cycle at each code, before the change and at the window's end
   let ripple = -1
   let count = 0
   while count < 2
-    let start = clocked_start + count*clocked_window
-    let finish = start + clocked_window
-    let inside = samples*(time_axis ge start)*(time_axis lt finish)
-    let tail = samples*(time_axis ge finish - 20n)*(time_axis lt finish)
-    let final = mean(tail*difference)/mean(tail)
-    let outside = abs(difference - final) gt step/2
-    if vecmax(tail*outside) > 0
-      echo "Error: $pair dac not settled to half a step in clocked window $&count"
-    end
-    let settle = 1n + vecmax(inside*outside*time_axis) - start - 25p
-    if vecmax(inside*outside) = 0
-      let settle = vecmin(inside*time_axis + (1 - inside)) - start - 25p
-    end
-    if settle > settle_ns
-      let settle_ns = settle
-    end
-
-    * ripple over the last clock cycle of the window
-    let cycle = (time_axis ge finish - 1n)*(time_axis lt finish)
+    let cycle = (time_axis ge start - 1n + count*clocked_window)*(time_axis lt start + count*clocked_window)
     let peak = vecmax(cycle*difference - (1 - cycle)*1e6)
     let trough = vecmin(cycle*difference + (1 - cycle)*1e6)
     if peak - trough > ripple
       let ripple = peak - trough
     end
-
-    * sampled value against the quiet settled value
-    let error = vecmax(tail*abs(difference - reference[count]))
-    if error > kickback_settled_mv
-      let kickback_settled_mv = error
-    end
     let count = count + 1
+  end
+
+  * sampled value against the quiet settled value
+  let reference = rising*quiet[0] + (1 - rising)*quiet[3]
+  let error = vecmax(tail*abs(difference - reference))
+  if error > kickback_settled_mv
+    let kickback_settled_mv = error
   end
   if ripple > kickback_mv
     let kickback_mv = ripple

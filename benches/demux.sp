@@ -1,5 +1,6 @@
 demux and clock divider at 1 GHz, both banks
 .param delay_bank0=240p delay_bank1=240p
+.csparam nominal0={delay_bank0} nominal1={delay_bank1}
 
 .subckt bench_inverter in out supply ground wn=1u wp=2u
 xn out in ground ground sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
@@ -94,9 +95,8 @@ compose pattern0 values 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 
 compose pattern1 values 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1
 let words = 8
 let first_word = 9
-let steps = 8
-let hold_start = 3 + steps
-let jobs = 3 + 2*steps
+let steps = 7
+let jobs = 3 + steps
 let early = -620p
 let late = 1100p
 let offset0 = 0
@@ -108,19 +108,46 @@ let unbracketed1 = 0
 let unmeasured = 0
 let job = 0
 
+* a search run moves the decision edges of its first word by the setup target and those of
+* later words by the hold target. Decisions 5 and 6 of bank 0 (4 and 5 of bank 1) are equal,
+* so the jump falls on no edge and each checked decision keeps its own timing.
+let junction0 = 6n
+let junction1 = 5n
+let base0 = @vdecision0[pwl]
+let base1 = @vdecision1[pwl]
+if vecmin(abs(base0 - junction0)) lt 500p
+  echo "Error: a bank 0 decision edge lies at the search junction"
+end
+if vecmin(abs(base1 - junction1)) lt 500p
+  echo "Error: a bank 1 decision edge lies at the search junction"
+end
+
 * run 0 at the window centre, runs 1 and 2 at its ends, then the setup and hold bisections
 while job lt jobs
-  let target0 = 240p
-  let target1 = 240p
+  let setup_target0 = 240p
+  let setup_target1 = 240p
   if job eq 1
-    let target0 = 80p
-    let target1 = 80p
+    let setup_target0 = 80p
+    let setup_target1 = 80p
   end
   if job eq 2
-    let target0 = 400p
-    let target1 = 400p
+    let setup_target0 = 400p
+    let setup_target1 = 400p
   end
-  * two words a search run, eight at the centre, four at the window ends
+  if job ge 3
+    let setup_target0 = (setup_pass0 + setup_fail0)/2
+    let setup_target1 = (setup_pass1 + setup_fail1)/2
+  end
+  let hold_target0 = setup_target0
+  let hold_target1 = setup_target1
+  if job ge 3
+    let hold_target0 = (hold_pass0 + hold_fail0)/2
+    let hold_target1 = (hold_pass1 + hold_fail1)/2
+  end
+  let target0 = setup_target0
+  let target1 = setup_target1
+  * two words a search run, the first for setup and the second for hold, eight at the
+  * centre, four at the window ends
   let checked = 2
   if job lt 3
     let checked = 4
@@ -129,19 +156,37 @@ while job lt jobs
     let checked = words
   end
   let stop = (first_word + 4*checked - 3)*1n + 1.2n
-  if job ge 3
-    let target0 = (setup_pass0 + setup_fail0)/2
-    let target1 = (setup_pass1 + setup_fail1)/2
+  let set0 = setup_target0 - offset0
+  let set1 = setup_target1 - offset1
+
+  * decision edges moved from the netlist delay, so no reset is needed
+  let setup_shift = setup_target0 - offset0 - nominal0
+  let hold_shift = hold_target0 - offset0 - nominal0
+  let points = base0
+  let i = 2
+  while i lt length(base0)
+    if base0[i] lt junction0
+      let points[i] = base0[i] + setup_shift
+    else
+      let points[i] = base0[i] + hold_shift
+    end
+    let i = i + 2
   end
-  if job ge hold_start
-    let target0 = (hold_pass0 + hold_fail0)/2
-    let target1 = (hold_pass1 + hold_fail1)/2
+  alter @vdecision0[pwl] = points
+  let setup_shift = setup_target1 - offset1 - nominal1
+  let hold_shift = hold_target1 - offset1 - nominal1
+  let points = base1
+  let i = 2
+  while i lt length(base1)
+    if base1[i] lt junction1
+      let points[i] = base1[i] + setup_shift
+    else
+      let points[i] = base1[i] + hold_shift
+    end
+    let i = i + 2
   end
-  let set0 = target0 - offset0
-  let set1 = target1 - offset1
-  alterparam delay_bank0 = $&set0
-  alterparam delay_bank1 = $&set1
-  reset
+  alter @vdecision1[pwl] = points
+
   tran 1p $&stop 0 20p
   set simplot = $curplot
   linearize
@@ -154,6 +199,8 @@ while job lt jobs
   * decisions m-5 to m-8 (bank 1 decision k follows the clk1 edge half a period after clk0 edge k)
   let wrong0 = 0
   let wrong1 = 0
+  let first_wrong0 = 0
+  let first_wrong1 = 0
   let bad_clock = 0
   let rises = vector(checked)
   let w = 0
@@ -183,8 +230,16 @@ while job lt jobs
       let sample = v(bank1_q$bit)
       let wrong1 = wrong1 + ((sample[before] gt half) ne expect1) + ((sample[after] gt half) ne expect1)
     end
+    if w eq 0
+      let first_wrong0 = wrong0
+      let first_wrong1 = wrong1
+    end
     let w = w + 1
   end
+  let setup_wrong0 = first_wrong0 + bad_clock
+  let setup_wrong1 = first_wrong1 + bad_clock
+  let hold_wrong0 = wrong0 - first_wrong0 + bad_clock
+  let hold_wrong1 = wrong1 - first_wrong1 + bad_clock
   let wrong0 = wrong0 + bad_clock
   let wrong1 = wrong1 + bad_clock
 
@@ -312,6 +367,10 @@ while job lt jobs
   setplot const
   let wrong0 = {$linplot}.wrong0
   let wrong1 = {$linplot}.wrong1
+  let setup_wrong0 = {$linplot}.setup_wrong0
+  let setup_wrong1 = {$linplot}.setup_wrong1
+  let hold_wrong0 = {$linplot}.hold_wrong0
+  let hold_wrong1 = {$linplot}.hold_wrong1
   if job eq 0
     let offset0 = {$linplot}.offset0
     let offset1 = {$linplot}.offset1
@@ -356,28 +415,25 @@ while job lt jobs
     end
   end
   if job ge 3
-    if job lt hold_start
-      if wrong0 eq 0
-        let setup_pass0 = target0
-      else
-        let setup_fail0 = target0
-      end
-      if wrong1 eq 0
-        let setup_pass1 = target1
-      else
-        let setup_fail1 = target1
-      end
+    if setup_wrong0 eq 0
+      let setup_pass0 = setup_target0
     else
-      if wrong0 eq 0
-        let hold_pass0 = target0
-      else
-        let hold_fail0 = target0
-      end
-      if wrong1 eq 0
-        let hold_pass1 = target1
-      else
-        let hold_fail1 = target1
-      end
+      let setup_fail0 = setup_target0
+    end
+    if setup_wrong1 eq 0
+      let setup_pass1 = setup_target1
+    else
+      let setup_fail1 = setup_target1
+    end
+    if hold_wrong0 eq 0
+      let hold_pass0 = hold_target0
+    else
+      let hold_fail0 = hold_target0
+    end
+    if hold_wrong1 eq 0
+      let hold_pass1 = hold_target1
+    else
+      let hold_fail1 = hold_target1
     end
   end
   destroy $simplot $linplot

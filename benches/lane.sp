@@ -36,7 +36,9 @@ xrx dq stbp stbn vtt vdd vddq_rx 0 en trim rstb hs
 + q12_3 q12_2 q12_1 q12_0
 + ck250 outp outn clk0 clk1 hydas_rx
 
-.tran 10p {tstop}
+* steps of at most 25 ps, against 10 ps, move no decision and the sub-eyes by
+* less than 1 mV
+.tran 10p {tstop} 0 25p
 .control
 set wr_singlescale
 set wr_vecnames

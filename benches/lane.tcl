@@ -11,41 +11,24 @@ file mkdir $work
 set vdd [ngspice::param vdd]
 set vddq [ngspice::param vddq]
 
-# block benches, each printing its own figures under the block's prefix
+# block benches that the model and the lane's rows read, each printing its
+# own figures under the block's prefix; the other blocks' benches run under
+# make blocks
 set block_benches {
-    pod_driver {benches/pod_driver.sp}
-    pad_rx {benches/pad_rx.sp}
-    rx_bias {benches/rx_bias.sp}
     ctle {benches/ctle.sp}
-    strobe_rx {benches/strobe_rx.sp}
     strobe_dly {benches/strobe_dly.sp}
-    clk_buf {benches/clk_buf.sp}
-    clk_div {benches/clk_div.sp}
     slicer {benches/slicer.sp}
     slicer_aperture {benches/slicer_aperture.sp}
     slicer_table {benches/slicer_table.sp}
-    dac {benches/dac.sp}
     dac_settle {benches/dac_settle.sp}
-    demux {benches/demux.sp}
-    channel {benches/channel_s21.sp}
-    channel_pulse {benches/channel_pulse.sp}
-    channel_xtalk {benches/channel_xtalk.sp}
 }
 set tables_only [expr {[lsearch $argv -tables-only] >= 0}]
 set blocks_only [expr {$tables_only || [lsearch $argv -blocks-only] >= 0}]
-# the model bench runs only the block benches that the model reads
-if {$blocks_only} {
-    set block_benches [dict filter $block_benches key ctle strobe_dly slicer slicer_aperture slicer_table dac_settle]
-}
-# the channel holds no kit device, so it is simulated at the typical corner alone
-set channel_benches {channel channel_pulse channel_xtalk}
-if {$corner ne "tt"} {
-    set block_benches [dict remove $block_benches {*}$channel_benches]
-}
 set started [clock seconds]
 proc lap {name} {
     global started
     say time_${name}_s [expr {[clock seconds] - $started}]
+    say cpu_${name}_s [format %.1f [cpu_seconds]]
 }
 # two workers: signoff runs the three corners side by side on eight cores
 set workers 2
@@ -83,7 +66,7 @@ set folder [file join $work strobe]
 file mkdir $folder
 python model.cli controls $folder --delay $strobe_code
 set launch 3e-09
-ngspice::prepare [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 18e-9]
+ngspice::prepare [file join $root benches strobe_path.sp] $folder [dict create tlaunch $launch tstop 13e-9]
 lappend folders $folder
 
 ngspice::execute $folders $workers
@@ -95,20 +78,6 @@ dict for {block deck} $block_benches {
 }
 
 lap blocks
-
-# channel pulse against an inverse FFT of its S21
-if {[dict exists $block_benches channel]} {
-    set here [pwd]
-    cd $root
-    if {[catch {exec $python benches/channel_check.py [file join $work blocks channel s21.txt] \
-            [file join $work blocks channel_pulse pulse.txt] 2>@ stderr} output]} {
-        error "channel check failed: $output"
-    }
-    cd $here
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { say channel_$name $value }
-    }
-}
 
 # block results for the model
 set slicer [dict get $blocks slicer]
@@ -163,7 +132,7 @@ ngspice::spit [file join $work blocks.json] $blocks_json
 # model: training from reset and the exhaustive reference
 set settle [dict get $blocks dac_settle]
 ngspice::require $settle settle_ns "dac_settle bench"
-if {$tables_only} { exit 0 }
+if {$tables_only} { print_cpu; exit 0 }
 echo_figures [python model.cli train $work --dac-settle-ns [dict get $settle settle_ns]]
 lap model
 
@@ -171,7 +140,7 @@ lap model
 logic_on_case [file join $work logic cases] model
 echo_figures [python model.cli rtl $work]
 lap rtl
-if {$blocks_only} { exit 0 }
+if {$blocks_only} { print_cpu; exit 0 }
 
 # the corner's whole transistor lane with the trained codes, in two segments
 # run side by side; each carries the 24 symbols before its own as preamble
@@ -196,3 +165,4 @@ ngspice::execute $folders $workers
 foreach folder $folders { ngspice::figures $folder }
 lap lane
 echo_figures [python model.cli check $work]
+print_cpu

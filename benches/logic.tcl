@@ -1,5 +1,6 @@
 # tclsh benches/logic.tcl ?-cases FOLDER? ?CASE ...?
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib cpu.tcl]
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set out [file normalize $env(SIGNOFF_DIR)]
 } else {
@@ -173,6 +174,7 @@ puts "word_clocks_reset = $budget_reset"
 puts "word_clocks_retrain = $budget_retrain"
 puts "measured_word_clocks_reset = $measured_reset"
 puts "measured_word_clocks_retrain = $measured_retrain"
+print_cpu
 if {$crashed > 0} {
     exit 1
 }

@@ -24,9 +24,7 @@ proc entry_header {text} {
     return $text
 }
 
-# block benches and step responses at both conditions, side by side; the exit
-# condition's runs are the model and lane benches' own at this corner, so the
-# bench library hands over whichever of them finished first
+# block benches and step responses at both conditions, side by side
 set changed {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD SIGNOFF_VDDQ SIGNOFF_TEMP}
 set saved [dict create]
 foreach name $changed {
@@ -79,3 +77,4 @@ echo_figures [python model.cli retrain [file join $work entry] [file join $work 
 # the RTL on the same tables, reset then idle exit
 logic_on_case [file join $work logic cases] retrain
 echo_figures [python model.cli rtl-retrain $work]
+print_cpu

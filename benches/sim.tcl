@@ -32,3 +32,4 @@ if {[catch {ngspice::run $deck $folder $params} figures]} {
 }
 dict for {name value} $figures { puts "$name = $value" }
 puts "run folder: $folder"
+print_cpu

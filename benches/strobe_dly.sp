@@ -5,7 +5,6 @@ strobe_dly: delay of both strobe phases over all 64 codes, steps, range, duty cy
 * halfrate is given by the caller (-param halfrate=1 with sim.tcl): 0 leaves
 * out the HS part, which the model does not read
 .csparam halfrate={halfrate}
-.param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 vsupply vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -22,12 +21,25 @@ xdrivenn ckn_in sourcen vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xwireinp ckp_in vss cparasitic c=5f
 xwireinn ckn_in vss cparasitic c=5f
 
-vdly5 dly5 0 {bit5*vdd}
-vdly4 dly4 0 {bit4*vdd}
-vdly3 dly3 0 {bit3*vdd}
-vdly2 dly2 0 {bit2*vdd}
-vdly1 dly1 0 {bit1*vdd}
-vdly0 dly0 0 {bit0*vdd}
+* code bits through kit inverters, code 0 until the control section steps them
+vdly5 bitin5 0 pwl(0 {vdd} 1 {vdd})
+vdly4 bitin4 0 pwl(0 {vdd} 1 {vdd})
+vdly3 bitin3 0 pwl(0 {vdd} 1 {vdd})
+vdly2 bitin2 0 pwl(0 {vdd} 1 {vdd})
+vdly1 bitin1 0 pwl(0 {vdd} 1 {vdd})
+vdly0 bitin0 0 pwl(0 {vdd} 1 {vdd})
+xbitp5 dly5 bitin5 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn5 dly5 bitin5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbitp4 dly4 bitin4 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn4 dly4 bitin4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbitp3 dly3 bitin3 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn3 dly3 bitin3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbitp2 dly2 bitin2 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn2 dly2 bitin2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbitp1 dly1 bitin1 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn1 dly1 bitin1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbitp0 dly0 bitin0 vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbitn0 dly0 bitin0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vhs hsel 0 {hs*vdd}
 
 xdelay ckp_in ckn_in dly5 dly4 dly3 dly2 dly1 dly0 hsel ckp ckn vdd vss strobe_dly
@@ -38,83 +50,173 @@ xbank0 clk0 vss cparasitic c=77f
 xbank1 clk1 vss cparasitic c=98f
 xdivider ckd vss cparasitic c=5f
 
+* only what the measurements read, the run is long
+.save v(ckp_in) v(ckp) v(ckn) v(vdd) i(vsupply)
+
 .control
 set noaskquit
 set halfratev = $&halfrate
 set ci = 0
-set dprev = 0
-set fprev = 0
 set smax = 0
 set smin = 1000
 set nonmono = 0
 set duty = 0
 set skew = 0
 set pmax = 0
-while $ci < 64
-  let b5 = floor($ci/32)
-  let b4 = floor($ci/16) - 2*floor($ci/32)
-  let b3 = floor($ci/8) - 2*floor($ci/16)
-  let b2 = floor($ci/4) - 2*floor($ci/8)
-  let b1 = floor($ci/2) - 2*floor($ci/4)
-  let b0 = $ci - 2*floor($ci/2)
-  set s5 = $&b5
-  set s4 = $&b4
-  set s3 = $&b3
-  set s2 = $&b2
-  set s1 = $&b1
-  set s0 = $&b0
-  alterparam bit5 = $s5
-  alterparam bit4 = $s4
-  alterparam bit3 = $s3
-  alterparam bit2 = $s2
-  alterparam bit1 = $s1
-  alterparam bit0 = $s0
-  reset
 
-* third edges, after two periods of toggling
-* code 0 by edge count within 10 ns, every later code within half a period of the code before it
+* one transient steps through the codes in order. Each code is set 200 ps
+* ahead of a clock edge and held until its edges are out and the line has run
+* one full period with no edge in it launched at the code before.
+while $ci < 64
   if $ci = 0
-    let tstop = 10e-9
+    stop when time > 8n
+    tran 10p 1u 0 10p
+    meas tran supply find v(vdd) at=1n
+    let half = supply/2
+    set halfv = $&half
+    let ready = 0
+    let dlast = 0
+    let dprev = 0
+    let fprev = 0
+    let nprev = 0
   else
-    let tstop = 3.5e-9 + $dprev
-  end
-  set tstopv = $&tstop
-  tran 10p $tstopv
-  meas tran supply find v(vdd) at=1n
-  let half = supply/2
-  set halfv = $&half
-  let tin = -1
-  let tinf = -1
-  let tout = -1
-  let toutf = -1
-  let tnr = -1
-  meas tran tin when v(ckp_in)=$halfv rise=3
-  meas tran tinf when v(ckp_in)=$halfv fall=3
-  if $ci = 0
-    meas tran tout when v(ckp)=$halfv rise=3
-    meas tran toutf when v(ckp)=$halfv fall=3
-    meas tran tnr when v(ckn)=$halfv rise=3
-  else
-    let wr = tin + $dprev - 0.5e-9
-    let wf = tinf + $fprev - 0.5e-9
+
+* next code on the bit inputs
+    let tc = ceil((ready + 230p)/0.5n)*0.5n - 200p
+    let ta = tc - 20p
+    let tb = tc + 20p
+    set tav = $&ta
+    set tbv = $&tb
+    foreach k 0 1 2 3 4 5
+      let weight = 2^$k
+      let bnew = floor($ci/weight) - 2*floor($ci/(2*weight))
+      let bold = floor(($ci - 1)/weight) - 2*floor(($ci - 1)/(2*weight))
+      if abs(bnew - bold) > 0.5
+        let va = (1 - bold)*supply
+        let vb = (1 - bnew)*supply
+        set vav = $&va
+        set vbv = $&vb
+        alter vdly$k pwl = [ 0 $vav $tav $vav $tbv $vbv 1 $vbv ]
+      end
+    end
+
+* a code that opens three or more bits is measured one period later, because
+* its newly floating plates clamp on their first swing and slow that edge
+    let start = tc
+    if $ci - 8*floor($ci/8) = 0
+      let start = tc + 1n
+    end
+    set startv = $&start
+    let dlast = dprev
+    if fprev > dlast
+      let dlast = fprev
+    end
+    if nprev > dlast
+      let dlast = nprev
+    end
+    let ts = start + 0.9n + dlast
+    set tsv = $&ts
+    delete all
+    stop when time > $tsv
+    resume
+    let tin = -1
+    let tinf = -1
+    meas tran tin when v(ckp_in)=$halfv rise=1 td=$startv
+    meas tran tinf when v(ckp_in)=$halfv fall=1 td=$startv
+    let wr = tin + dprev - 0.5e-9
+    let wf = tinf + fprev - 0.5e-9
     set wrv = $&wr
     set wfv = $&wf
-    meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
-    meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
-    meas tran tnr when v(ckn)=$halfv rise=1 td=$wfv
+    let limit = wr + 1.5e-9
+    if wf > wr
+      let limit = wf + 1.5e-9
+    end
   end
-  if tin < 0 or tinf < 0 or tout < 0 or toutf < 0 or tnr < 0
-    echo "Error: code $ci has an edge missing within $tstopv s"
+
+* output edges: code 0 at the seventh, once the open plates have pumped up,
+* every later code from half a period before the delay of the code before,
+* given up a period after it
+  let found = 0
+  while found < 1
+    let n = length(time)
+    let nlast = n - 1
+    let nfirst = n - 2
+    set lastv = $&nlast
+    set firstv = $&nfirst
+    let now = time[n - 1]
+    let below = v(ckp)[0,$firstv] lt $halfv
+    let above = v(ckp)[1,$lastv] ge $halfv
+    let nbelow = v(ckn)[0,$firstv] lt $halfv
+    let nabove = v(ckn)[1,$lastv] ge $halfv
+    if $ci = 0
+      let rises = mean(below*above)*(n - 1)
+      let falls = mean((1 - below)*(1 - above))*(n - 1)
+      let nrises = mean(nbelow*nabove)*(n - 1)
+      let found = (rises gt 6.5)*(falls gt 6.5)*(nrises gt 6.5)
+      let limit = 14e-9
+    else
+      let rises = mean(below*above*(time[1,$lastv] gt $wrv))*(n - 1)
+      let falls = mean((1 - below)*(1 - above)*(time[1,$lastv] gt $wfv))*(n - 1)
+      let nrises = mean(nbelow*nabove*(time[1,$lastv] gt $wfv))*(n - 1)
+      let found = (rises gt 0.5)*(falls gt 0.5)*(nrises gt 0.5)
+    end
+    if found < 1
+      if now > limit
+        break
+      end
+      let ts = now + 0.25e-9
+      set tsv = $&ts
+      delete all
+      stop when time > $tsv
+      resume
+    end
+  end
+  let dr = -1
+  let df = -1
+  let dn = -1
+  if $ci = 0
+    meas tran tin when v(ckp_in)=$halfv rise=7
+    meas tran tinf when v(ckp_in)=$halfv fall=7
+    meas tran dr trig v(ckp_in) val=$halfv rise=7 targ v(ckp) val=$halfv rise=7
+    meas tran df trig v(ckp_in) val=$halfv fall=7 targ v(ckp) val=$halfv fall=7
+    meas tran dn trig v(ckp_in) val=$halfv fall=7 targ v(ckn) val=$halfv rise=7
+  else
+    meas tran dr trig v(ckp_in) val=$halfv rise=1 td=$startv targ v(ckp) val=$halfv rise=1 td=$wrv
+    meas tran df trig v(ckp_in) val=$halfv fall=1 td=$startv targ v(ckp) val=$halfv fall=1 td=$wfv
+    meas tran dn trig v(ckp_in) val=$halfv fall=1 td=$startv targ v(ckn) val=$halfv rise=1 td=$wfv
+  end
+  if tin < 0 or tinf < 0 or dr < 0 or df < 0 or dn < 0
+    echo "Error: code $ci has an edge missing"
     quit 1
   end
-  let dr = tout - tin
-  let df = toutf - tinf
 
-* supply power over the last period, when every stage toggles
-  let pstart = tstop - 1e-9
-  set pstartv = $&pstart
+* supply power over the period after the last edge of the code before has left
+  let dmax = dr
+  if df > dmax
+    let dmax = df
+  end
+  if dn > dmax
+    let dmax = dn
+  end
+  if dlast > dmax
+    let dmax = dlast
+  end
+  let first = tin
+  if tinf < tin
+    let first = tinf
+  end
+  let ws = first - 0.5e-9 + dmax + 100p
+  let we = ws + 1e-9
+  set wsv = $&ws
+  set wev = $&we
+  let now = time[length(time) - 1]
+  if now < we
+    delete all
+    stop when time > $wev
+    resume
+  end
   let isup = 0
-  meas tran isup avg i(vsupply) from=$pstartv to=$tstopv
+  meas tran isup avg i(vsupply) from=$wsv to=$wev
   if isup >= 0
     echo "Error: no supply current at code $ci"
     quit 1
@@ -123,6 +225,7 @@ while $ci < 64
   if p > $pmax
     set pmax = $&p
   end
+  let ready = we
 
   let dps = dr*1e12
   echo "delay_code_{$ci}_ps = $&dps"
@@ -130,7 +233,7 @@ while $ci < 64
     set d0 = $&dps
     set p0 = $&p
   else
-    let st = dps - $dprev*1e12
+    let st = dps - dprev*1e12
     if st > $smax
       set smax = $&st
     end
@@ -146,17 +249,17 @@ while $ci < 64
   if du > $duty
     set duty = $&du
   end
-  let sk = abs(tnr - toutf)*1e12
+  let sk = abs(dn - df)*1e12
   if sk > $skew
     set skew = $&sk
   end
-  set dprev = $&dr
-  set fprev = $&df
-  destroy all
+  let dprev = dr
+  let fprev = df
+  let nprev = dn
   let cn = $ci + 1
   set ci = $&cn
 end
-let range = $dprev*1e12 - $d0
+let range = dprev*1e12 - $d0
 set rangev = $&range
 echo "delay0_ps = $d0"
 echo "range_ps = $rangev"
@@ -168,63 +271,88 @@ echo "complement_skew_ps = $skew"
 echo "power_mw = $pmax"
 echo "power_code0_mw = $p0"
 
-* half rate: 500 MHz strobe with HS high, codes 0 and 63, third edges
-* a slow line can swallow the first pulses after the start, so no edge is counted here
-* code 0 is sought within half a period of 1.5 times the full-rate code 0, code 63 of code 0 plus twice the full-rate range
+* half rate: 500 MHz strobe with HS high, codes 0 and 63, each from its own
+* operating point and measured at its third input edges. The HS taps settle
+* over several periods after a code change, so these two are not stepped.
+* a slow line can swallow the first pulses after the start, so no output edge
+* is counted: code 0 is sought within half a period of 1.5 times the full-rate
+* code 0, code 63 within half a period of code 0 plus twice the full-rate range
 if $halfratev > 0
+  let estimate = 1.5*$d0*1e-12
+  set estimatev = $&estimate
   alterparam period = 2n
   alterparam hs = 1
   set hcode = 0
-  set hzero = 0
   set dutyhs = 0
   while $hcode < 2
-    let bit = $hcode
-    set sb = $&bit
-    alterparam bit5 = $sb
-    alterparam bit4 = $sb
-    alterparam bit3 = $sb
-    alterparam bit2 = $sb
-    alterparam bit1 = $sb
-    alterparam bit0 = $sb
-    if $hcode = 0
-      let estimate = 1.5*$d0*1e-12
-    else
-      let estimate = $hzero + 2*$rangev*1e-12
-    end
-    set estimatev = $&estimate
-    let tstop = 6e-9 + estimate
-    set tstopv = $&tstop
+    let ts = 5.1e-9 + $estimatev
+    set tsv = $&ts
+    delete all
     reset
-    tran 10p $tstopv
+    if $hcode = 1
+      foreach k 0 1 2 3 4 5
+        alter vdly$k pwl = [ 0 0 1 0 ]
+      end
+    end
+    stop when time > $tsv
+    tran 10p 1u 0 10p
     meas tran supply find v(vdd) at=1n
     let half = supply/2
     set halfv = $&half
     let tin = -1
-    let tout = -1
     let tinf = -1
-    let toutf = -1
     meas tran tin when v(ckp_in)=$halfv rise=3
     meas tran tinf when v(ckp_in)=$halfv fall=3
     let wr = tin + $estimatev - 1e-9
     let wf = tinf + $estimatev - 1e-9
     set wrv = $&wr
     set wfv = $&wf
-    meas tran tout when v(ckp)=$halfv rise=1 td=$wrv
-    meas tran toutf when v(ckp)=$halfv fall=1 td=$wfv
-    if tin < 0 or tout < 0 or tinf < 0 or toutf < 0
+    let limit = wr + 2e-9
+    if wf > wr
+      let limit = wf + 2e-9
+    end
+    let found = 0
+    while found < 1
+      let n = length(time)
+      let nlast = n - 1
+      let nfirst = n - 2
+      set lastv = $&nlast
+      set firstv = $&nfirst
+      let now = time[n - 1]
+      let below = v(ckp)[0,$firstv] lt $halfv
+      let above = v(ckp)[1,$lastv] ge $halfv
+      let rises = mean(below*above*(time[1,$lastv] gt $wrv))*(n - 1)
+      let falls = mean((1 - below)*(1 - above)*(time[1,$lastv] gt $wfv))*(n - 1)
+      let found = (rises gt 0.5)*(falls gt 0.5)
+      if found < 1
+        if now > limit
+          break
+        end
+        let ts = now + 0.25e-9
+        set tsv = $&ts
+        delete all
+        stop when time > $tsv
+        resume
+      end
+    end
+    let dhs = -1
+    let dfall = -1
+    meas tran dhs trig v(ckp_in) val=$halfv rise=3 targ v(ckp) val=$halfv rise=1 td=$wrv
+    meas tran dfall trig v(ckp_in) val=$halfv fall=3 targ v(ckp) val=$halfv fall=1 td=$wfv
+    if tin < 0 or tinf < 0 or dhs < 0 or dfall < 0
       echo "Error: HS code $hcode has no edge within a period around $estimatev s"
       quit 1
     end
-    let dhs = tout - tin
     set dhsv = $&dhs
-    let du = abs(dhs - toutf + tinf)*1e12
+    let du = abs(dhs - dfall)*1e12
     if du > $dutyhs
       set dutyhs = $&du
     end
     if $hcode = 0
       set hzero = $dhsv
+      let estimate = $hzero + 2*$rangev*1e-12
+      set estimatev = $&estimate
     end
-    destroy all
     let hn = $hcode + 1
     set hcode = $&hn
   end

@@ -1,4 +1,4 @@
-Hydas clock path: strobe through DRAM end, line, pads and receiver to CLK0
+Hydas clock path: strobe through DRAM end, lines, pads and clock path to CLK0
 .include lane/channel.spice
 .include lane/dram_end.spice
 .include lane/receiver.spice
@@ -9,35 +9,35 @@ vddq_rx vddq_rx 0 {vddq}
 vtt vtt 0 {vddq}
 vddq_tx vddq_tx 0 {vddq}
 ven en 0 {vdd}
-vtrim trim 0 0
 vhs hs 0 0
 vrstb rstb_source 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rrstb rstb_source rstb 1k
 
-* data parked at symbol 0, strobe toggling every UI from tlaunch, SP
-* starting to fall at tlaunch as in the lane
-vdata data 0 {vdd}
+* strobe toggling every UI from tlaunch, SP starting to fall at tlaunch as in
+* the lane
 vsp sp_source 0 pulse({vdd} 0 {tlaunch} 40p 40p 460p 1n)
 rsp sp_source sp 100
 vsn sn_source 0 pulse(0 {vdd} {tlaunch} 40p 40p 460p 1n)
 rsn sn_source sn 100
 
-xdram data data data data data data data data data sp sn dq stbp stbn vddq_tx 0 hydas_dram_end
-xrx dq stbp stbn vtt vdd vddq_rx 0 en trim rstb hs
-+ bst2 bst1 bst0 dly5 dly4 dly3 dly2 dly1 dly0
-+ c00_6 c00_5 c00_4 c00_3 c00_2 c00_1 c00_0
-+ c01_6 c01_5 c01_4 c01_3 c01_2 c01_1 c01_0
-+ c02_6 c02_5 c02_4 c02_3 c02_2 c02_1 c02_0
-+ c10_6 c10_5 c10_4 c10_3 c10_2 c10_1 c10_0
-+ c11_6 c11_5 c11_4 c11_3 c11_2 c11_1 c11_0
-+ c12_6 c12_5 c12_4 c12_3 c12_2 c12_1 c12_0
-+ q00_3 q00_2 q00_1 q00_0
-+ q01_3 q01_2 q01_1 q01_0
-+ q02_3 q02_2 q02_1 q02_0
-+ q10_3 q10_2 q10_1 q10_0
-+ q11_3 q11_2 q11_1 q11_0
-+ q12_3 q12_2 q12_1 q12_0
-+ ck250 outp outn clk0 clk1 hydas_rx
+xdram sp sn stbp stbn vddq_tx 0 hydas_dram_strobe
+xbias en ibias_ctle ibias_stb vref vdd vddq_rx 0 rx_bias
+xclock stbp stbn vtt ibias_stb en hs rstb dly5 dly4 dly3 dly2 dly1 dly0
++ clk0 clk1 ck500 ck250 vdd vddq_rx 0 hydas_rx_clock
+
+* the clock path's loads as in the lane: both slicer banks and the six demuxes,
+* the banks' data pair held at the CTLE's output common mode and their
+* thresholds at the DAC's centre, since neither moves a clock edge
+.param vcm={vdd < 1.17 ? 0.76 : vdd > 1.23 ? 0.93 : 0.86}
+vdatap outp 0 {vcm}
+vdatan outn 0 {vcm}
+vvmid vmid 0 {0.7*vdd}
+xbank0 outp outn vmid vmid vmid vmid vmid vmid clk0 d02 d01 d00 vdd 0 slicer_bank
+xbank1 outp outn vmid vmid vmid vmid vmid vmid clk1 d12 d11 d10 vdd 0 slicer_bank
+xdemux d02 d01 d00 d12 d11 d10 clk1 ck500 ck250
++ q00_3 q00_2 q00_1 q00_0 q01_3 q01_2 q01_1 q01_0 q02_3 q02_2 q02_1 q02_0
++ q10_3 q10_2 q10_1 q10_0 q11_3 q11_2 q11_1 q11_0 q12_3 q12_2 q12_1 q12_0
++ vdd 0 hydas_rx_demux
 
 .tran 10p {tstop}
 .control

@@ -77,55 +77,101 @@ xloadq1 q1 0 cparasitic c=5f
 xloadq0 q0 0 cparasitic c=5f
 
 .save v(vdd) v(vddq) v(in) v(outp) v(outn) v(vref) v(xctle.gate) v(q0) v(q1) v(q2)
+.save v(xbank.outp0) v(xbank.outn0) v(xbank.outp1) v(xbank.outn1) v(xbank.outp2) v(xbank.outn2)
 
 .control
 * every vector that must outlive an analysis is made here, because a let after an analysis puts a new vector
 * into that analysis's plot, where the next analysis no longer sees it
+* levels are x, in mV of ctle output (outp - outn) from its output at the ideal zero; they reach the pad source
+* through this run's dc transfer
 let maxstep = 10p
-let supply = 0
+
+* a decision's regeneration time, from the whole nanosecond before its clock edge to the bank's latch nodes 0.6 V
+* apart, is about 380 ps at 1 mV from the flip and 37 ps shorter for every factor e beyond (36.9 ps, 1.2 ps rms,
+* fitted to the decisions within 3 mV of their flips in two samples), so that each decision also says how far its
+* flip is: the searches aim with it and need a few tests where halvings needed ten
+let slope = 37
+let a_univ = 380
+
+* the slot transient reads slicer s right after slot s - 1 at slicer s - 1's level, with about 2 % of that step
+* still settling at the decision (1.0 and 1.2 mV on slicer 2 in samples 1 and 2), so its search starts that far
+* off the first estimate
+let lag_gain = 0.019
+let lsb = 3.5
+let big = 1000
 let half = 0
-let low = vector(3)
-let high = vector(3)
-let middle = vector(3)
-let bottom = vector(3)
-let top = vector(3)
-let centre = vector(3)
-let seen_one = vector(3)
-let seen_zero = vector(3)
-let flips = vector(6)
-let offsets = vector(6)
-let staircase = vector(12)
-let window = vector(4)
-let halvings = vector(2)
-let halvings[0] = 10
-let halvings[1] = 6
-let mid_source = 0
 let pad_top = 0
+let supply = 0
+let mid_source = 0
 let ctle_offset_v = 0
-let failures = 0
-let pass = 0
-let which = 0
-let step = 0
-let slicer = 0
-let ones = 0
+let x_min = 0
+let x_max = 0
 let level = 0
+let target = 0
+let source = 0
+let xq = 0
 let index = 0
+let slicer = 0
+let s = 0
+let k = 0
+let r = 0
+let est = 0
+let worst = 0
+let pick = 0
+let ntest = 0
+let phase = 0
+let round = 0
+let again = 0
+let failures = 0
+let tc0 = 0
+let tc1 = 0
+let a0 = 0
+let a1 = 0
+let dv = 0
+let base = 0
+let dist = 0
+let code = 0
+let step = 0
 let raw = 0
 let residual = 0
-let code = 0
 let raw_worst = 0
 let residual_worst = 0
-
-* supply and logic threshold
-op
-let supply = v(vdd)
-let half = v(vdd) / 2
-let pad_top = v(vddq)
+let ctle_offset_mv = 0
+let staircase = vector(12)
+let wbase = vector(3)
+let rt = vector(3)
+let rdec = vector(3)
+let rmeta = vector(3)
+let qdec = vector(3)
+let lo_x = vector(3)
+let lo_t = vector(3)
+let lo2_x = vector(3)
+let lo2_t = vector(3)
+let hi_x = vector(3)
+let hi_t = vector(3)
+let hi2_x = vector(3)
+let hi2_t = vector(3)
+let flip = vector(3)
+let spread = vector(3)
+let acal = vector(3)
+let ncal = vector(3)
+let hx = vector(16)
+let ht = vector(48)
+let x2 = vector(3)
+let raws = vector(3)
+let codes = vector(3)
+let zero_code = vector(3)
+let one_code = vector(3)
+let trim_done = vector(3)
+let residuals = vector(3)
 
 * ctle transfer with the signal path closed
 * the source level that puts the ctle gate at VREF is the ideal zero, and the ctle's output there is its own offset
-dc vsweep 0 1.6 5m
+dc vsweep 0.2 1.6 5m
 set transfer = $curplot
+let supply = v(vdd)[0]
+let half = supply / 2
+let pad_top = v(vddq)[0]
 let diff = v(outp) - v(outn)
 let gate_error = v(xctle.gate) - v(vref)
 meas dc ctle_offset find diff when gate_error=0 > /dev/null
@@ -136,25 +182,345 @@ let level = pad_top - 0.6
 meas dc wide_bottom find v-sweep when v(in)=$&level > /dev/null
 let level = pad_top
 meas dc wide_top find v-sweep when v(in)=$&level > /dev/null
-let level = ctle_offset - 16m
-meas dc narrow_bottom find v-sweep when diff=$&level > /dev/null
-let level = ctle_offset + 16m
-meas dc narrow_top find v-sweep when diff=$&level > /dev/null
-let window[0] = wide_bottom
-let window[1] = wide_top
-let window[2] = narrow_bottom
-let window[3] = narrow_top
+meas dc diff_bottom find diff at=wide_bottom > /dev/null
+meas dc diff_top find diff at=wide_top > /dev/null
+let x_min = 1000 * (diff_bottom - ctle_offset_v)
+let x_max = 1000 * (diff_top - ctle_offset_v)
 alter vsweep dc = 0
+let slicer = 0
+while slicer lt 3
+  let acal[slicer] = a_univ
+  let wbase[slicer] = 0
+  let slicer = slicer + 1
+end
 
-* pass 0 finds the flips at the zero-threshold codes between the outer pad levels, pass 1 trims, pass 2 finds
-* the flips at the trimmed codes within 16 mV of the ideal zero
-* each flip search halves a window on the pad source, one level a slicer in one transient, and settles each
-* level for a clock before the decision that counts
-let pass = 0
-while pass lt 3
-  if pass eq 1
+* phase 0 finds the flips at the zero-threshold codes between the outer pad levels, then three-slot transients
+* take them over and the trim follows; phase 1 finds the flips at the trimmed codes
+* a test holds the pad at one level from the operating point on and reads all three slicers at the first clock
+* edge, where they are as freshly precharged as at every later one; each flip is held between the lowest level
+* that reads 1 (hi) and the highest that reads 0 (lo), and the next test aims at the flip that those decisions'
+* regeneration times put there, a little beyond it while only one side is known
+let phase = 0
+while phase lt 2
+  let slicer = 0
+  while slicer lt 3
+    let lo_x[slicer] = -big
+    let hi_x[slicer] = big
+    let lo2_x[slicer] = -big
+    let hi2_x[slicer] = big
+    let lo_t[slicer] = 0
+    let hi_t[slicer] = 0
+    let lo2_t[slicer] = 0
+    let hi2_t[slicer] = 0
+    let spread[slicer] = big
+    let slicer = slicer + 1
+  end
+  let index = 0
+  while index lt 6
+    let staircase[2 * index] = 1n * index
+    let index = index + 1
+  end
+  let xq = 0
+  let ntest = 0
+  let again = 1
+  while again eq 1
+    setplot $transfer
+    let target = ctle_offset_v + xq / 1000
+    meas dc lv find v-sweep when diff=$&target > /dev/null
+    let source = lv
+    let index = 0
+    while index lt 6
+      let staircase[2 * index + 1] = source
+      let index = index + 1
+    end
+    alter @vlevel[pwl] = staircase
+    tran 0.1n 0.53n 0 $&maxstep
 
-    * trim with the pad held at its mid level, three decisions after a settling clock, ones by majority
+    * regeneration times and decisions: a slicer reads 1 when its latch node on the outp side falls
+    let s = 0
+    while s lt 3
+      set pa = xbank.outp$&s
+      set pb = xbank.outn$&s
+      let base = wbase[s]
+      let dd = v($pa) - v($pb)
+      let win = (time gt (base + 0.03n)) * (time lt (base + 0.53n))
+      let part = win * (abs(dd) gt 0.6)
+      let tc1 = vecmin(time + (1 - part))
+      if tc1 lt 1
+        let tc0 = vecmax(time * win * (time lt tc1))
+        let a1 = vecmax(abs(dd) * (abs(time - tc1) lt 1e-18))
+        let a0 = vecmax(abs(dd) * (abs(time - tc0) lt 1e-18))
+        let rt[s] = 1e12 * (tc0 + (0.6 - a0) * (tc1 - tc0) / (a1 - a0) - base)
+        let dv = vecmax(dd * (abs(time - tc1) lt 1e-18)) + vecmin(dd * (abs(time - tc1) lt 1e-18))
+        let rdec[s] = dv lt 0
+        let rmeta[s] = 0
+      else
+        let rt[s] = 600
+        let rmeta[s] = 1
+      end
+      let s = s + 1
+    end
+    let hx[ntest] = xq
+    let s = 0
+    while s lt 3
+      let ht[3 * ntest + s] = rt[s]
+      if rmeta[s] eq 1
+        let lo_x[s] = xq
+        let hi_x[s] = xq
+        let lo_t[s] = rt[s]
+        let hi_t[s] = rt[s]
+      else
+        if rdec[s] eq 1
+          if xq lt hi_x[s]
+            let hi2_x[s] = hi_x[s]
+            let hi2_t[s] = hi_t[s]
+            let hi_x[s] = xq
+            let hi_t[s] = rt[s]
+          end
+        else
+          if xq gt lo_x[s]
+            let lo2_x[s] = lo_x[s]
+            let lo2_t[s] = lo_t[s]
+            let lo_x[s] = xq
+            let lo_t[s] = rt[s]
+          end
+        end
+      end
+      let s = s + 1
+    end
+    let ntest = ntest + 1
+    echo "trim: phase $&phase test $&ntest at $&xq mV reads $&rdec in $&rt ps"
+
+    * estimates; a flip counts as held once a decision on each side is known and the nearer one is within
+    * 1.5 mV, where the estimate is good to about 0.2 mV; the least held flip aims the next test
+    let worst = 0
+    let pick = -1
+    let s = 0
+    while s lt 3
+      if (lo_x[s] gt -big) and (hi_x[s] lt big)
+        if lo_x[s] ge hi_x[s]
+          let est = (lo_x[s] + hi_x[s]) / 2
+        else
+          let r = exp((hi_t[s] - lo_t[s]) / slope)
+          let est = (lo_x[s] + r * hi_x[s]) / (1 + r)
+        end
+        let xq = est
+        let spread[s] = 2 * (est - lo_x[s])
+        if hi_x[s] - est lt est - lo_x[s]
+          let spread[s] = 2 * (hi_x[s] - est)
+        end
+      else
+        if hi_x[s] lt big
+          let est = hi_x[s] - exp((acal[s] - hi_t[s]) / slope)
+          if hi2_x[s] lt big
+            let r = exp((hi2_t[s] - hi_t[s]) / slope)
+            if r lt 0.9
+              let est = (hi_x[s] - r * hi2_x[s]) / (1 - r)
+            end
+          end
+          let xq = est - 0.2 * (hi_x[s] - est) - 0.1
+        else
+          let est = lo_x[s] + exp((acal[s] - lo_t[s]) / slope)
+          if lo2_x[s] gt -big
+            let r = exp((lo2_t[s] - lo_t[s]) / slope)
+            if r lt 0.9
+              let est = (lo_x[s] - r * lo2_x[s]) / (1 - r)
+            end
+          end
+          let xq = est + 0.2 * (est - lo_x[s]) + 0.1
+        end
+        let spread[s] = big
+      end
+      let flip[s] = est
+      if (spread[s] gt 3) and (spread[s] gt worst)
+        let worst = spread[s]
+        let pick = s
+        let level = xq
+      end
+      let s = s + 1
+    end
+    let again = 0
+    if pick ge 0
+      let again = 1
+      let xq = level
+      if xq lt x_min
+        let xq = x_min
+      end
+      if xq gt x_max
+        let xq = x_max
+      end
+      if ntest ge 16
+        echo "Error: a flip of phase $&phase is not held after 16 tests"
+        let failures = failures + 1
+        let again = 0
+      end
+    end
+  end
+
+  if phase eq 0
+    let slicer = 0
+    while slicer lt 3
+      if (flip[slicer] lt x_min) or (flip[slicer] gt x_max)
+        echo "Error: slicer $&slicer has no flip between the outer pad levels"
+        let failures = failures + 1
+      end
+      let slicer = slicer + 1
+    end
+
+    * each slicer's regeneration time at 1 mV, from its own decisions 0.4 to 8 mV from its flip
+    let s = 0
+    while s lt 3
+      let acal[s] = 0
+      let ncal[s] = 0
+      let k = 0
+      while k lt ntest
+        let dist = abs(hx[k] - flip[s])
+        if (dist gt 0.4) and (dist lt 8)
+          let acal[s] = acal[s] + ht[3 * k + s] + slope * ln(dist)
+          let ncal[s] = ncal[s] + 1
+        end
+        let k = k + 1
+      end
+      if ncal[s] gt 0
+        let acal[s] = acal[s] / ncal[s]
+      else
+        let acal[s] = a_univ
+      end
+      let s = s + 1
+    end
+    echo "trim: flips $&flip regeneration at 1 mV $&acal ps"
+
+    * the raw offsets in three-slot transients: slicer s decides at 2s + 1 ns on a level held from 2s - 0.2 ns,
+    * after slot s - 1 at slicer s - 1's level; the slots first aim at the flips less the expected lag, and a slot
+    * whose decision and regeneration time put its flip more than 0.15 mV away runs again half as far beyond that
+    * flip, so that its flip ends between two slot decisions whose regeneration times divide the gap
+    let s = 0
+    while s lt 3
+      let lo_x[s] = -big
+      let hi_x[s] = big
+      let lo_t[s] = 0
+      let hi_t[s] = 0
+      let s = s + 1
+    end
+    let x2[0] = flip[0]
+    let x2[1] = flip[1] - lag_gain * (flip[0] - flip[1])
+    let x2[2] = flip[2] - lag_gain * (x2[1] - flip[2])
+    let round = 0
+    let again = 1
+    while again eq 1
+      setplot $transfer
+      let s = 0
+      while s lt 3
+        if x2[s] lt x_min
+          let x2[s] = x_min
+        end
+        if x2[s] gt x_max
+          let x2[s] = x_max
+        end
+        let target = ctle_offset_v + x2[s] / 1000
+        meas dc lv find v-sweep when diff=$&target > /dev/null
+        let staircase[4 * s] = 2n * s - 0.2n
+        let staircase[4 * s + 1] = lv
+        let staircase[4 * s + 2] = 2n * s + 1.7n
+        let staircase[4 * s + 3] = lv
+        let wbase[s] = 2n * s + 1n
+        let s = s + 1
+      end
+      let staircase[0] = 0
+      alter @vlevel[pwl] = staircase
+      tran 1n 6.1n 0 $&maxstep
+      let s = 0
+      while s lt 3
+        set pa = xbank.outp$&s
+        set pb = xbank.outn$&s
+        let base = wbase[s]
+        let dd = v($pa) - v($pb)
+        let win = (time gt (base + 0.03n)) * (time lt (base + 0.53n))
+        let part = win * (abs(dd) gt 0.6)
+        let tc1 = vecmin(time + (1 - part))
+        if tc1 lt 1
+          let tc0 = vecmax(time * win * (time lt tc1))
+          let a1 = vecmax(abs(dd) * (abs(time - tc1) lt 1e-18))
+          let a0 = vecmax(abs(dd) * (abs(time - tc0) lt 1e-18))
+          let rt[s] = 1e12 * (tc0 + (0.6 - a0) * (tc1 - tc0) / (a1 - a0) - base)
+          let dv = vecmax(dd * (abs(time - tc1) lt 1e-18)) + vecmin(dd * (abs(time - tc1) lt 1e-18))
+          let rdec[s] = dv lt 0
+          let rmeta[s] = 0
+        else
+          let rt[s] = 600
+          let rmeta[s] = 1
+        end
+        let s = s + 1
+      end
+      linearize v(q0) v(q1) v(q2)
+      let s = 0
+      while s lt 3
+        set name = q$&s
+        let qdec[s] = v($name)[2 * s + 2] gt half
+        if (rmeta[s] eq 1) or (qdec[s] ne rdec[s])
+          let lo_x[s] = x2[s]
+          let hi_x[s] = x2[s]
+          let lo_t[s] = 600
+          let hi_t[s] = 600
+        else
+          if qdec[s] eq 1
+            if x2[s] lt hi_x[s]
+              let hi_x[s] = x2[s]
+              let hi_t[s] = rt[s]
+            end
+          else
+            if x2[s] gt lo_x[s]
+              let lo_x[s] = x2[s]
+              let lo_t[s] = rt[s]
+            end
+          end
+        end
+        let s = s + 1
+      end
+      echo "trim: slots at $&x2 mV read $&qdec in $&rt ps"
+      let round = round + 1
+      let again = 0
+      let s = 0
+      while s lt 3
+        if (lo_x[s] gt -big) and (hi_x[s] lt big)
+          if lo_x[s] ge hi_x[s]
+            let est = (lo_x[s] + hi_x[s]) / 2
+          else
+            let r = exp((hi_t[s] - lo_t[s]) / slope)
+            let est = (lo_x[s] + r * hi_x[s]) / (1 + r)
+          end
+          let xq = est
+          let dist = 0
+        else
+          if hi_x[s] lt big
+            let dist = exp((acal[s] - hi_t[s]) / slope)
+            let est = hi_x[s] - dist
+            let xq = est - 0.5 * dist - 0.05
+          else
+            let dist = exp((acal[s] - lo_t[s]) / slope)
+            let est = lo_x[s] + dist
+            let xq = est + 0.5 * dist + 0.05
+          end
+        end
+        let raws[s] = est
+        if dist gt 0.15
+          let x2[s] = xq
+          let again = 1
+        end
+        let s = s + 1
+      end
+      if round ge 3
+        let again = 0
+      end
+    end
+    let s = 0
+    while s lt 3
+      let wbase[s] = 0
+      let s = s + 1
+    end
+
+    * trim with the ctle's input shorted to VREF: each slicer's code moves to where its decision changes, aimed by
+    * the regeneration time at a DAC step of about 3.5 mV, until the code reads 0 and the code below it reads 1
     alter vtrim dc = supply
     let index = 0
     while index lt 12
@@ -167,112 +533,120 @@ while pass lt 3
       let index = index + 1
     end
     alter @vlevel[pwl] = staircase
-    let slicer = 0
-    while slicer lt 3
-      let low[slicer] = 0
-      let high[slicer] = 127
-      let slicer = slicer + 1
+    let s = 0
+    while s lt 3
+      let codes[s] = 64 - floor(flip[s] / lsb + 0.5)
+      if codes[s] lt 1
+        let codes[s] = 1
+      end
+      if codes[s] gt 127
+        let codes[s] = 127
+      end
+      let zero_code[s] = 128
+      let one_code[s] = -1
+      let trim_done[s] = 0
+      let s = s + 1
     end
-    let step = 0
-    while step lt 7
-      let slicer = 0
-      while slicer lt 3
-        let middle[slicer] = floor((low[slicer] + high[slicer]) / 2)
-        let slicer = slicer + 1
-      end
-      alter vcount0 dc = middle[0]
-      alter vcount1 dc = middle[1]
-      alter vcount2 dc = middle[2]
-      tran 1n 4.1n 0 $&maxstep
-      linearize v(q0) v(q1) v(q2)
-      let slicer = 0
-      while slicer lt 3
-        set name = q$&slicer
-        let ones = (v($name)[2] gt half) + (v($name)[3] gt half) + (v($name)[4] gt half)
-        if ones ge 2
-          let low[slicer] = middle[slicer] + 1
+    let round = 0
+    let again = 1
+    while again eq 1
+      alter vcount0 dc = codes[0]
+      alter vcount1 dc = codes[1]
+      alter vcount2 dc = codes[2]
+      tran 0.1n 0.53n 0 $&maxstep
+      let s = 0
+      while s lt 3
+        set pa = xbank.outp$&s
+        set pb = xbank.outn$&s
+        let dd = v($pa) - v($pb)
+        let win = (time gt 0.03n) * (time lt 0.53n)
+        let part = win * (abs(dd) gt 0.6)
+        let tc1 = vecmin(time + (1 - part))
+        if tc1 lt 1
+          let tc0 = vecmax(time * win * (time lt tc1))
+          let a1 = vecmax(abs(dd) * (abs(time - tc1) lt 1e-18))
+          let a0 = vecmax(abs(dd) * (abs(time - tc0) lt 1e-18))
+          let rt[s] = 1e12 * (tc0 + (0.6 - a0) * (tc1 - tc0) / (a1 - a0))
+          let dv = vecmax(dd * (abs(time - tc1) lt 1e-18)) + vecmin(dd * (abs(time - tc1) lt 1e-18))
+          let rdec[s] = dv lt 0
         else
-          let high[slicer] = middle[slicer]
+          let rt[s] = 600
+          let rdec[s] = 0
         end
-        let slicer = slicer + 1
+        let s = s + 1
       end
-      let step = step + 1
+      echo "trim: trim codes $&codes read $&rdec in $&rt ps"
+      let again = 0
+      let s = 0
+      while s lt 3
+        if trim_done[s] eq 0
+          let code = codes[s]
+          let dist = exp((acal[s] - rt[s]) / slope)
+          if rdec[s] eq 1
+            let one_code[s] = code
+            let step = floor(dist / lsb + 0.7)
+            if step lt 1
+              let step = 1
+            end
+            let code = code + step
+          else
+            let zero_code[s] = code
+            let code = code - floor(dist / lsb + 0.3)
+          end
+          if code ge zero_code[s]
+            let code = zero_code[s] - 1
+          end
+          if code le one_code[s]
+            let code = one_code[s] + 1
+          end
+          if (zero_code[s] eq one_code[s] + 1) or (zero_code[s] eq 0) or (one_code[s] eq 127)
+            let trim_done[s] = 1
+          else
+            let codes[s] = code
+            let again = 1
+          end
+        end
+        let s = s + 1
+      end
+      let round = round + 1
+      if (again eq 1) and (round ge 8)
+        echo "Error: the trim has not settled after 8 tests"
+        let failures = failures + 1
+        let again = 0
+      end
     end
     alter vtrim dc = 0
-    alter vcount0 dc = low[0]
-    alter vcount1 dc = low[1]
-    alter vcount2 dc = low[2]
+    let s = 0
+    while s lt 3
+      let codes[s] = zero_code[s]
+      if codes[s] gt 127
+        let codes[s] = 127
+      end
+      let s = s + 1
+    end
+    alter vcount0 dc = codes[0]
+    alter vcount1 dc = codes[1]
+    alter vcount2 dc = codes[2]
   else
-
-    * flip search
-    let which = pass / 2
-    let slicer = 0
-    while slicer lt 3
-      let bottom[slicer] = window[2 * which]
-      let top[slicer] = window[2 * which + 1]
-      let seen_one[slicer] = 0
-      let seen_zero[slicer] = 0
-      let slicer = slicer + 1
-    end
-    let step = 0
-    while step lt halvings[which]
-      let slicer = 0
-      while slicer lt 3
-        let centre[slicer] = (bottom[slicer] + top[slicer]) / 2
-        let staircase[4 * slicer] = 2n * slicer - 0.2n
-        let staircase[4 * slicer + 1] = centre[slicer]
-        let staircase[4 * slicer + 2] = 2n * slicer + 1.7n
-        let staircase[4 * slicer + 3] = centre[slicer]
-        let slicer = slicer + 1
-      end
-      let staircase[0] = 0
-      alter @vlevel[pwl] = staircase
-      tran 1n 6.1n 0 $&maxstep
-      linearize v(q0) v(q1) v(q2)
-      let slicer = 0
-      while slicer lt 3
-        set name = q$&slicer
-        if v($name)[2 * slicer + 2] gt half
-          let top[slicer] = centre[slicer]
-          let seen_one[slicer] = 1
-        else
-          let bottom[slicer] = centre[slicer]
-          let seen_zero[slicer] = 1
-        end
-        let slicer = slicer + 1
-      end
-      let step = step + 1
-    end
-    let slicer = 0
-    while slicer lt 3
-      if (seen_one[slicer] eq 0) or (seen_zero[slicer] eq 0)
-        echo "Error: slicer $&slicer has no flip inside the window of pass $&pass"
+    let s = 0
+    while s lt 3
+      let residuals[s] = flip[s]
+      if abs(flip[s]) gt 16
+        echo "Error: slicer $&s has no flip within 16 mV of the ideal zero at its trimmed code"
         let failures = failures + 1
       end
-      let flips[3 * which + slicer] = (bottom[slicer] + top[slicer]) / 2
-      let slicer = slicer + 1
+      let s = s + 1
     end
   end
-  let pass = pass + 1
-end
-
-* flips carried to the slicer input through this run's dc transfer, less the ctle's output at the ideal zero,
-* so that the ctle's own offset counts against the trim
-setplot $transfer
-let index = 0
-while index lt 6
-  let level = flips[index]
-  meas dc transferred find diff at=$&level > /dev/null
-  let offsets[index] = 1000 * (transferred - ctle_offset_v)
-  let index = index + 1
+  let phase = phase + 1
 end
 
 if failures eq 0
   let slicer = 0
   while slicer lt 3
-    let raw = offsets[slicer]
-    let residual = offsets[3 + slicer]
-    let code = low[slicer]
+    let raw = raws[slicer]
+    let residual = residuals[slicer]
+    let code = codes[slicer]
     echo "raw_offset_mv_$&slicer = $&raw"
     echo "trim_code_$&slicer = $&code"
     echo "residual_offset_mv_$&slicer = $&residual"

@@ -123,9 +123,9 @@ The figures go to build/crossed/results.txt as lines of the form
 exits with an error, reports an error or a failed measure, falls back to its
 transient operating point after gmin and source stepping fail, prints a figure
 without a number, or leaves out a figure that the script expects of that
-bench. Lines of blocks and crossings outside a run are kept, so a run of a few
-blocks replaces only their lines. The script exits with status 1 when any run
-failed.
+bench. Each run of the script writes the file afresh with its own runs alone.
+The script exits with status 1 when any run failed. ``make blocks`` runs the
+same script at the locked corners, into build/blocks.
 
 Results
 -------
@@ -145,9 +145,8 @@ to the transient op, so it recorded pod_driver at ss_cold_high as ok. The
 table marks that run failed, for the reason given under Failures and misses.
 The pod_driver cell and bench were changed in the working tree after the first
 run. A later run at ss_cold_high on the changed cell converged and gave level
-0 at 0.626 V and a swing of 634 mV. Those are the lines that
-build/crossed/results.txt now holds for it, while the table keeps the first
-run's figures beside the other crossings of the same cell.
+0 at 0.626 V and a swing of 634 mV. The table keeps the first run's figures beside the other crossings of the same
+cell.
 
 ctle, slicer_bank and dac were being changed on that tree and were not run.
 strobe_dly was not run at ss_cold_high, ff_wcs and ss_bcs, nor demux at

@@ -263,7 +263,7 @@ class LinkModel:
             raise LinkDataError(f"{path}: no entry {missing}") from None
 
 
-def clock_path_delay(path, launch, vdd, period=2 * UI, settle_periods=10, spread=2e-12, lag=40e-12):
+def clock_path_delay(path, launch, vdd, period=2 * UI, settle_periods=5, spread=2e-12, lag=40e-12):
     """Delay from a strobe launch to the CLK0 edge it makes, folded into one
     clock period. The SP source starts to fall at launch + k * period (STBP
     rising at the DRAM end), and the delay is taken from that start, as the

@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib cpu.tcl]
 set build [file join $root build tb reset]
 file mkdir $build
 set image [file join $build reset.vvp]
@@ -29,3 +30,4 @@ if {[llength $figures] != 2} {
     exit 1
 }
 puts "unknown_outputs = [lindex $figures 1]"
+print_cpu

@@ -114,9 +114,9 @@ def strobe_table(path, launch, clock_delay, sp_lag=25e-12, early_delay=None, dri
     for edge in edges + sp_lag - 20e-12:
         corners += [(edge, 1.2), (edge + 40e-12, 0.0), (edge + 0.5e-9, 0.0), (edge + 0.54e-9, 1.2)]
     sp = np.interp(time, *zip(*corners))
-    delays = np.full(edges.size, clock_delay) + drift * np.maximum(np.arange(edges.size) - 10, 0)
+    delays = np.full(edges.size, clock_delay) + drift * np.maximum(np.arange(edges.size) - 5, 0)
     if early_delay is not None:
-        delays[:10] = early_delay
+        delays[:5] = early_delay
     clock = np.zeros(time.size)
     for edge, delay in zip(edges, delays):
         clock[(time >= edge + delay) & (time < edge + delay + 0.5e-9)] = 1.2

@@ -1,8 +1,8 @@
+source [file join [file dirname [info script]] cpu.tcl]
+
 namespace eval ngspice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    # finished runs, kept by the key of their input
-    variable runs [file join $root build runs]
 
     # corner libraries used when no sign-off header is given
     variable corners {
@@ -114,155 +114,36 @@ proc ngspice::prepare {deck folder {params {}}} {
     spit $folder/deck.name $deck
 }
 
-# Lines of a prepared run: run.sp and the project files that it includes,
-# without comment lines and with continuations joined. Kit files are taken as
-# fixed.
-proc ngspice::input_lines {folder {path run.sp} {seen {}}} {
-    set lines {}
-    foreach line [split [slurp [file join $folder $path]] "\n"] {
-        if {[string match {\**} $line] || [string trim $line] eq ""} { continue }
-        if {[string match {+*} $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> included]
-                && [file pathtype $included] eq "relative" && $included ni $seen} {
-            if {![file exists [file join $folder $included]]} {
-                error "$folder/$path includes $included, which does not exist"
-            }
-            lappend seen $included
-            lappend lines {*}[input_lines $folder $included $seen]
-        }
-    }
-    return $lines
-}
-
-# subcircuit that an instance line calls: its last word that is no parameter
-proc ngspice::called {line} {
-    if {![string match -nocase x* [string trimleft $line]]} { return "" }
-    foreach word [lreverse [regexp -all -inline {\S+} $line]] {
-        if {![string match *=* $word]} { return [string tolower $word] }
-    }
-    return ""
-}
-
-# The key of a prepared run: a digest of its lines outside the subcircuits, of
-# the subcircuits that they reach, and of its .spiceinit. The cell netlist
-# holds every cell, so a change to one cell leaves the runs of the others
-# keyed as before.
-proc ngspice::key {folder} {
-    set top {}
-    set definitions [dict create]
-    set name ""
-    foreach line [input_lines $folder] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
-            set name [string tolower $found]
-            dict set definitions $name [list $line]
-        } elseif {$name ne ""} {
-            dict lappend definitions $name $line
-            if {[regexp -nocase {^\s*\.ends} $line]} { set name "" }
-        } else {
-            lappend top $line
-        }
-    }
-    set reached {}
-    set queue [lmap line $top {called $line}]
-    while {[llength $queue]} {
-        set queue [lassign $queue next]
-        if {$next eq "" || $next in $reached || ![dict exists $definitions $next]} { continue }
-        lappend reached $next
-        foreach line [dict get $definitions $next] { lappend queue [called $line] }
-    }
-    set text [join $top "\n"]
-    dict for {name lines} $definitions {
-        if {$name in $reached} { append text "\n" [join $lines "\n"] }
-    }
-    append text "\n" [slurp [file join $folder .spiceinit]]
-    return [lindex [exec md5sum << $text] 0]
-}
-
-# A finished run's results are kept under build/runs by the key of its input,
-# so that benches of the same condition running side by side (lane, model and
-# retrain) simulate each block once. The first to claim a key runs it, the
-# others copy its results; a claim whose process has gone is taken over.
-proc ngspice::claim {key} {
-    variable runs
-    file mkdir $runs
-    set lock [file join $runs $key.lock]
-    if {[file exists $lock]} {
-        set owner [string trim [slurp $lock]]
-        if {$owner ne "" && [file exists /proc/$owner]} { return 0 }
-        if {[catch {file rename $lock $lock.[pid]}]} { return 0 }
-        file delete $lock.[pid]
-    }
-    if {[catch {open $lock {WRONLY CREAT EXCL}} channel]} { return 0 }
-    puts $channel [pid]
-    close $channel
-    return 1
-}
-
-proc ngspice::release {key} {
-    variable runs
-    file delete [file join $runs $key.lock]
-}
-
-proc ngspice::stored {key} {
-    variable runs
-    return [file isdirectory [file join $runs $key]]
-}
-
-# keeps every file that the run wrote, run.log and run.status among them
-proc ngspice::store {folder key inputs} {
-    variable runs
-    set target [file join $runs $key]
-    set partial $target.[pid]
-    file delete -force $partial
-    file mkdir $partial
-    foreach path [glob -nocomplain -directory $folder -types f *] {
-        if {[file tail $path] ni $inputs} { file copy $path $partial }
-    }
-    if {[catch {file rename $partial $target}]} { file delete -force $partial }
-}
-
-proc ngspice::restore {folder key} {
-    variable runs
-    foreach path [glob -nocomplain -directory [file join $runs $key] -types f *] {
-        file copy -force $path $folder
-    }
-}
-
 # Runs prepared folders, at most workers at once, each ngspice on one thread.
+# Each run is a child that this process waits for, so its CPU time counts in
+# cpu_seconds, and run.cpu keeps that run's own share.
 proc ngspice::execute {folders {workers 1}} {
     variable pdk_root
     set ::env(PDK) ihp-sg13g2
     set ::env(PDK_ROOT) $pdk_root
-    set waiting [dict create]
     foreach folder $folders {
-        file delete $folder/run.status $folder/run.status.part
-        dict set waiting $folder [key $folder]
+        file delete $folder/run.status $folder/run.status.part $folder/run.cpu
     }
+    set waiting $folders
     set running [dict create]
-    while {[dict size $waiting] || [dict size $running]} {
-        dict for {folder entry} $running {
-            lassign $entry key inputs
-            if {![file exists $folder/run.status]} { continue }
-            if {[string trim [slurp $folder/run.status]] eq "0"} { store $folder $key $inputs }
-            release $key
+    while {[llength $waiting] || [dict size $running]} {
+        dict for {folder channel} $running {
+            read $channel
+            if {![eof $channel]} { continue }
+            set before [::cpu_seconds]
+            fconfigure $channel -blocking 1
+            catch {close $channel}
+            spit $folder/run.cpu [format "%.2f\n" [expr {[::cpu_seconds] - $before}]]
             dict unset running $folder
         }
-        dict for {folder key} $waiting {
-            if {[stored $key]} {
-                restore $folder $key
-                dict unset waiting $folder
-            } elseif {[dict size $running] < $workers && [claim $key]} {
-                set inputs [lmap path [glob -nocomplain -directory $folder -types f *] {file tail $path}]
-                exec sh -c {cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > run.status.part; mv run.status.part run.status; }} sh $folder &
-                dict set running $folder [list $key $inputs]
-                dict unset waiting $folder
-            }
+        while {[llength $waiting] && [dict size $running] < $workers} {
+            set waiting [lassign $waiting folder]
+            set script {cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > run.status.part; mv run.status.part run.status; }}
+            set channel [open |[list sh -c $script sh $folder 2>@ stderr] r]
+            fconfigure $channel -blocking 0
+            dict set running $folder $channel
         }
-        if {[dict size $waiting] || [dict size $running]} { after 1000 }
+        if {[llength $waiting] || [dict size $running]} { after 500 }
     }
     foreach folder $folders {
         if {![file exists $folder/run.status] || [string trim [slurp $folder/run.status]] ne "0"} {

@@ -1,0 +1,159 @@
+Bench cost
+==========
+
+Every bench simulates what it reads and prints its own CPU seconds as
+``cpu_s`` at each corner and sample: the CPU time of the bench's process and of
+every child that it waited for (ngspice runs, the model's Python, Verilator).
+The bench library starts each ngspice run as a child and waits for it, so the
+figure holds every simulation, and each run folder keeps its own share in
+run.cpu. No run is kept for a later bench or a later sign-off. .ci/run prints
+its wall time and the CPU minutes of everything it ran, taken from the shell's
+times after ``make test``.
+
+Budgets
+-------
+
+The budget of each bench, in CPU minutes a corner, is the plan's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - budget
+     - what runs
+   * - model
+     - 8 blocks, 1 training
+     - ctle, strobe_dly at full rate, slicer, slicer_aperture, slicer_table,
+       dac_settle, eight step responses and the strobe path, then the model and
+       the RTL trained on it
+   * - lane
+     - 10 blocks, 28 lane
+     - the model bench's runs with strobe_dly's HS part, then two transient
+       segments of the whole lane side by side
+   * - retrain
+     - 16 (ss)
+     - the model bench's block runs at the idle-entry condition and at ss
+   * - dac, dac_settle
+     - 1, 4
+     - their own decks
+   * - trim
+     - 2 a sample
+     - its own deck, ten samples at tt
+   * - logic, reset
+     - 2, 1
+     - Verilator and Icarus
+
+The blocks whose figures no row and no model table reads (pod_driver, pad_rx,
+rx_bias, strobe_rx, clk_buf, clk_div, demux and the channel) are no longer
+simulated inside the lane bench, and the DAC's own bench runs in the sign-off. ``make blocks`` runs their own benches at tt,
+ss and ff, and ``make crossed`` at the crossed corners. The lane itself still
+holds every one of them on transistors.
+
+Changes of accuracy
+-------------------
+
+Each change below was compared with the old setting at tt, with everything
+else held.
+
+Step responses (step.sp). The maximum time step is 20 ps in place of the
+deck's 10 ps. The eight step runs at tt of the CI run of commit 373217e were
+run again with the new limit and the model was trained on each set, with the
+rest of that run's tables. The largest difference of a step response was
+1.2 mV (interpolated onto the old run's points), and the reference's training
+gave the same boost, DLY code, thresholds, worst margin (10 codes) and word
+clocks (46,580). With 25 ps the largest difference was 1.8 mV and the trained
+DLY code moved from 22 to 21, so 25 ps was not taken.
+
+Strobe path (strobe_path.sp). The run holds the strobe's DRAM drivers and
+lines, rx_bias and the receiver's clock path with its loads as in the lane
+(both slicer banks and the six demuxes), but no longer the data path (DQ
+drivers and channel, pad, CTLE and the six DACs), whose nodes move no clock
+edge. It stops at 13 ns in place of 18 ns, and the model takes the clock path's
+delay from the edges five strobe periods after the launch instead of ten. The
+strobe runs of the CI run of commit 373217e at tt, ss and ff, cut at 13 ns and
+read with five periods, gave delays 0.21, 0.54 and 0.21 ps from those read
+over 18 ns with ten. The new deck at tt gave 768.19 ps, the same as the cut
+run of the whole receiver, against 767.98 ps over 18 ns, in 139 CPU seconds
+against 342. The tt training above gave the same codes with the cut run. A
+maximum step of 20 or 25 ps saved nothing on the whole receiver (357.6 and
+368.0 CPU seconds against 341.8 at 10 ps, all under load), because the clock
+edges set the step.
+
+Lane transient (lane.sp). The maximum time step is 25 ps in place of 10 ps.
+Both segments of that CI run at tt were run again with the same codes and
+sources. Every compared symbol was decided as before (0 errors in both), and
+the sub-eye heights moved from 65.9, 71.4 and 74.5 mV to 65.1, 70.6 and
+74.4 mV (at most 0.85 mV), the widths from 0.626 to 0.623 UI, the energy from
+1.901 to 1.902 pJ/bit and the model's error from 8.1 to 9.5 %. The two
+segments took 1,336 and 1,339 CPU seconds on a loaded machine.
+
+Block decks. Each deck below was run at tt with the old and the new setting on
+the working tree of 2026-12-21 (cells of commit 93e96b4), on a machine shared
+with other runs, so the CPU seconds carry about 20 % of load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - change
+     - CPU s at tt, old and new
+     - figures moved
+   * - strobe_dly
+     - one transient steps through the 64 codes, each code set 200 ps ahead of
+       a clock edge and held until its edges are out and one period has run
+       with no edge of the code before; the HS part keeps codes 0 and 63 from
+       their own operating points
+     - 884 and 401 (370 without HS)
+     - delays longer by 0.01 to 1.84 ps (code 35), because the old third edge
+       after the operating point had not settled where bits are open;
+       duty_error_ps 9.54 to 7.74, range_ps 745.9 to 744.7, power within
+       0.2 %, HS figures within 0.03 ps
+   * - slicer
+     - demux cells as the load (below); one transient paused after each clock
+       edge, the next level chosen from the decision; six passes at zero
+       threshold and five at ±110 mV; steps up to 50 ps, forced short around
+       the measured edges
+     - 163 and 78
+     - resolution_mv 0.16 to 2.5; offsets −1.27 to −1.46 mV; decision_ps
+       250.1 to 247.3 (251.5 with the new search and 5 fF); power_uw 74.6 to
+       72.5
+   * - slicer_table
+     - one transient a code from its operating point, paused each cycle, the
+       next probe placed from the decisions and the regeneration time of the
+       last, each threshold held in a bracket of at most 0.5 mV; only the
+       nodes it reads are saved
+     - 413 and 47
+     - thresholds within 0.20 mV at every code
+   * - slicer_aperture
+     - demux cells as the load; one paused transient; eight passes
+     - 135 and 76
+     - aperture_ps 15.76 to 15.81, resolution 0.47 to 0.94 ps
+   * - dac_settle
+     - both full-scale changes in one clocked window (two code buses), the
+       clock run-up cut from 30 to 3.5 cycles, 1 ns step ceiling with gear,
+       trtol 50 and KLU
+     - 372 and 79
+     - settle_ns 69.475 unchanged; kickbacks within 0.014 mV
+   * - trim
+     - the raw flips found by single-decision tests aimed by each decision's
+       regeneration time, then taken over by the three-slot transients; the
+       trim and the residual by single-decision tests at the codes
+     - 357 and 66 a sample (seed 1), 362 and 64 (seed 2)
+     - raw offsets within 0.17 mV, the same trim codes, residuals within
+       0.19 mV
+   * - demux (make blocks)
+     - setup and hold of each bank searched in the same transient, seven
+       bisection steps, delays moved by altering the sources' points
+     - 479 and 255
+     - hold_margin_ps_bank0 560.5 to 557.8 ps (resolution 5.5 ps), the rest
+       unchanged
+
+The slicer and slicer_aperture benches load each slicer output with a demux
+cell, its retiming clock the bank clock's complement and its divider clocks
+from kit inverters, with 2 fF of logic input on each demux output. The DC
+benches keep 5 fF in its place, because one comparison run each showed their
+figures unchanged with the demux cells: slicer_table's thresholds moved by at
+most 0.38 mV (inside its 0.5 mV resolution), and in trim's sample 1 the raw
+offsets moved by at most 0.011 mV, the trim codes not at all and the residuals
+by at most 0.047 mV. With the demux cells those two decks took 161 and 121 CPU
+seconds against 47 and 66.

@@ -88,14 +88,14 @@ Two commands do all the work on a fresh machine, from the project's root. Each f
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the netlists from the schematics and runs the whole lane at the typical corner: every block bench, the step responses, the model, the RTL trained on the model, then the transistor lane with the RTL's codes |
+| `make lane` | builds the netlists from the schematics and runs the whole lane at the typical corner: the block benches that the model reads, the step responses, the model, the RTL trained on the model, then the transistor lane with the RTL's codes |
 | `make test` | builds the netlists, synthesises the logic (`make rtl`), runs the unit tests and the logic shell tests, then `signoff run` on each configuration in signoff/ |
 
 The machine must have ngspice, xschem, Yosys with read_slang, Icarus Verilog, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff`. The sign-off command `signoff` is a tool that the project needs and does not contain; only SIGNOFF PASS on the last line of its output is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which .ci/run prints.
 
-A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`). `make crossed` runs every block's bench at the corners that the specification's ranges allow beyond the locked ones (doc/crossed_corners.rst); it is not part of `make test`.
+A single block bench runs with `tclsh benches/sim.tcl benches/NAME.sp -corner tt`, and the logic testbench with `tclsh benches/logic.tcl` (or `tclsh benches/logic.tcl CASE ...`). `make crossed` runs every block's bench at the corners that the specification's ranges allow beyond the locked ones (doc/crossed_corners.rst), and `make blocks` runs the same benches at tt, ss and ff; neither is part of `make test`.
 
-Every ngspice run of the benches keeps its results in build/runs under a digest of its input: the deck with its header, the project files that it includes and the cells that it reaches, without comments. The lane, model and retrain benches and the dac benches therefore simulate each block of one condition once, whichever of them claims it first, and a fault in one cell reruns only the runs that reach that cell. The kit's files and ngspice itself are taken as fixed, so `make clean` must follow a change of either.
+Every bench simulates all that it reads, and no run is kept for another bench or a later run. Each command bench prints `cpu_s`, the CPU seconds of its own simulations and scripts (its process and every child that it waited for), at each corner and sample, and .ci/run prints its wall time and the CPU minutes of everything that it ran.
 
 ## Documents
 
