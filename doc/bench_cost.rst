@@ -49,6 +49,65 @@ simulated inside the lane bench, and the DAC's own bench runs in the sign-off. `
 ss and ff, and ``make crossed`` at the crossed corners. The lane itself still
 holds every one of them on transistors.
 
+Measured
+--------
+
+The CI run of commit 671c39c took 59.5 minutes (3,569 s) on 8 cores and 315.7
+CPU minutes, with every bench simulating what it read. Each bench printed the
+CPU seconds below, on a machine loaded with the other benches, which adds
+about 20 to 40 % against a run on idle cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+     - budget a corner
+   * - model
+     - 1,181 s
+     - 1,192 s
+     - 1,143 s
+     - 540 s
+   * - lane (blocks, model and RTL)
+     - 3,339 s (1,177 s)
+     - 3,130 s (1,192 s)
+     - 3,676 s (1,138 s)
+     - 2,280 s (600 s)
+   * - retrain
+     -
+     - 2,365 s
+     -
+     - 960 s
+   * - dac
+     - 3.5 s
+     - 3.2 s
+     - 4.3 s
+     - 60 s
+   * - dac_settle
+     - 83.2 s
+     - 96.4 s
+     - 87.2 s
+     - 240 s
+   * - trim, ten samples
+     - 71.5 to 87.8 s a sample
+     -
+     -
+     - 120 s a sample
+   * - logic, reset
+     - 139.4 s, 1.7 s
+     -
+     -
+     - 120 s, 60 s
+
+The model, lane and retrain benches stay over the table and stand in
+signoff/pending. Inside the model bench's 1,143 to 1,192 seconds the stepped
+delay line run takes about 334 seconds, the strobe path 139, the eight step
+responses about 155 and the paused slicer searches together about 200. The
+lane's transient segments took 958 to 1,317 CPU seconds each, more than the
+15 CPU minutes that the plan allows one run.
+
 Changes of accuracy
 -------------------
 
@@ -157,3 +216,18 @@ most 0.38 mV (inside its 0.5 mV resolution), and in trim's sample 1 the raw
 offsets moved by at most 0.011 mV, the trim codes not at all and the residuals
 by at most 0.047 mV. With the demux cells those two decks took 161 and 121 CPU
 seconds against 47 and 66.
+
+Trained codes at ss
+-------------------
+
+With every change above the model bench's ss tables train to DLY 23 with a
+worst margin of 8 codes, against 9 codes for the exhaustive search (11.1 %
+short, limit 10 %), where the CI run of commit 373217e had trained to DLY 22
+with 9 codes. The old decks were run at ss on the same cells and swapped into
+those tables one at a time: the old delay line, slicer table, slicer offsets
+and aperture, and step responses with the strobe path each left DLY 23 and
+8 codes, and only all of them together gave DLY 22 and 9 codes back. The old
+slicer table alone lowered the exhaustive margin to 8 codes, which met the row
+with the same training. The training's end at ss therefore moves by one code
+on table changes below a millivolt and a few picoseconds, and training_margin
+and retrain_margin stand in signoff/pending with that reading.

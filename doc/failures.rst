@@ -494,3 +494,52 @@ Corners and model agreement
      - The plot takes the same instants as the lane bench and names its run
        in its title (65.9 and 53.8 mV at tt and ss, as printed, in the CI
        run of commit 373217e).
+   * - A figure of one bench could come from a run that another bench had
+       made in the same sign-off, or in an earlier one, through build/runs,
+       and the whole sign-off still used about 515 CPU minutes (CI run of
+       commit 373217e).
+     - The store's key left out the kit, the simulator and the environment,
+       and the decks themselves were costly: 64 settled delay line runs,
+       fine binary searches in the slicer decks, a 632 ns DAC settling run
+       with 230 clocked cycles.
+     - The store is gone and every bench prints its CPU seconds. The decks
+       search with fewer, paused transients (Bench cost, Changes of accuracy), and
+       the lane bench runs only the blocks that the model reads.
+   * - With a 25 ps step limit the step runs moved the trained DLY code at
+       tt from 22 to 21.
+     - The DLY centring at tt sits near the middle between two codes, and
+       the coarser step moved the step responses by up to 1.8 mV.
+     - 20 ps, which moved them by at most 1.2 mV and no trained code.
+   * - A 20 or 25 ps step limit made the whole-receiver strobe path run no
+       cheaper.
+     - The clock edges of the receiver set the step, not the limit.
+     - The strobe path run holds the clock path and its loads without the
+       data path, and stops at 13 ns, five strobe periods after the launch
+       plus three edges (139 CPU seconds against 342 at tt, the same delay).
+   * - The slicer_table search paused at arbitrary instants stopped with
+       "Timestep too small" at ff, and gear integration moved thresholds by
+       up to 1.2 mV.
+     - A pause between the data source's breakpoints left the integrator a
+       step that it could not shorten enough.
+     - The run pauses exactly on the data source's breakpoints, with the
+       trapezoidal rule kept.
+   * - The paused slicer run read a decision 0.54 ns after its clock edge
+       while the latch was still settling, and a 1 ns step limit gave
+       "Timestep too small".
+     - A slow regeneration had not reached the SR latch yet, and a step
+       longer than about 50 ps into a regeneration can fail to converge.
+     - Decisions are read 0.65 ns after the edge and checked again at
+       0.9 ns, where a change fails the run, and steps are at most 50 ps.
+   * - In dac_settle the trapezoidal rule oscillated from point to point on
+       the DAC taps.
+     - The taps are stiff nodes behind large resistances.
+     - Gear integration is kept.
+   * - With the cheaper block decks the training at ss ended one code short
+       of the exhaustive search (8 against 9 codes, 11.1 %, limit 10 %), and
+       the retrain with it (CI run of commit 671c39c).
+     - None of the decks alone: swapped back one at a time into the ss
+       tables, the old delay line, slicer table, slicer offsets and step
+       responses with the strobe path each left the training at DLY 23 and
+       8 codes, and only all of them together restored DLY 22 and 9 codes.
+       The simplex's end at ss turns on table changes below a millivolt.
+     - None yet. Both rows are listed.

@@ -17,18 +17,18 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 373217e on an 8-core machine with an empty HOME, which ran for 83 minutes and used 515 CPU minutes (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group ended open, with only pending rows failing, and its faults check caught all three faults. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit 671c39c on an 8-core machine with an empty HOME, which ran for 59.5 minutes (3,569 s) and used 315.7 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 trained symbols compared | 0 | 0 | 0 | 0 | transistors, RTL's codes |
-| worst sub-eye height at the slicer inputs (lower, mid, upper) | 65.9 mV (65.9, 71.4, 74.5) | 53.8 mV (53.8, 58.5, 62.8) | 68.8 mV (68.8, 76.4, 81.1) | 30 mV at ss | transistors |
-| worst sub-eye width at the slicer inputs | 0.63 UI | 0.57 UI | 0.60 UI | 0.30 UI at ss | transistors |
-| receiver energy, termination excluded | 1.90 pJ/bit | 1.76 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
-| model against transistor sub-eye heights | 8.1 % | 8.0 % | 13.0 % | 20 % | model and transistors |
-| trained boost and DLY codes | 2, 22 | 2, 22 | 3, 15 | | RTL |
+| worst sub-eye height at the slicer inputs (lower, mid, upper) | 65.0 mV (65.0, 70.6, 74.4) | 50.7 mV (50.7, 55.1, 59.4) | 68.7 mV (68.7, 75.4, 80.5) | 30 mV at ss | transistors |
+| worst sub-eye width at the slicer inputs | 0.62 UI | 0.57 UI | 0.59 UI | 0.30 UI at ss | transistors |
+| receiver energy, termination excluded | 1.90 pJ/bit | 1.77 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
+| model against transistor sub-eye heights | 9.2 % | 9.7 % | 13.1 % | 20 % | model and transistors |
+| trained boost and DLY codes | 2, 22 | 2, 23 | 3, 15 | | RTL |
 
 A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant (the bank clock's edge plus the slicers' aperture, as the lane bench judges them), all from the run above.
 
@@ -36,27 +36,27 @@ A transient run proves no low error rate: the 127 compared symbols are carried i
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| shortfall against the exhaustive search (exhaustive worst margin) | 0 % (10 codes) | 0 % (9 codes) | 0 % (10 codes) | 10 % | model, RTL |
+| shortfall against the exhaustive search (exhaustive worst margin) | 0 % (10 codes) | 11.1 % (9 codes), unmet | 0 % (10 codes) | 10 % | model, RTL |
 | word clocks from reset to trained | 46,580 | 41,716 | 41,108 | 200,000 | RTL |
 | RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
 | failing codes outside the DAC, swing ±15 %, VREF ±25 mV, offsets ±30 mV | 0 | 0 | 0 | 0 at ss | model |
 
-The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 39,692 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 0 % short of the exhaustive search at the exit condition (9 codes), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
+The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 29,012 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 11.1 % short of the exhaustive search at the exit condition (8 codes against 9), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The ss training and retrain rows are listed in signoff/pending with their analysis: on the same tables the simplex ends one code short of a 9-code optimum when any one of several benches moves its figures by a fraction of a millivolt or a picosecond. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
 
 ### Block figures
 
 | figure | tt | ss | ff | limit or budget | bench |
 |---|---|---|---|---|---|
-| residual offset after trim, worst of ten samples (raw offset beside it) | 3.25 mV (62.7 mV) | | | 12 mV | trim |
+| residual offset after trim, worst of ten samples (raw offset beside it) | 3.37 mV (42.8 mV) | | | 12 mV | trim |
 | DAC half-span, largest step, steps that do not rise | | 221.0 mV at ss, 3.90 mV at ff, 0 | | 180 mV, 4 mV, 0 | dac |
 | DAC settling to half a step with the slicers clocking | 69.5 ns | 73.5 ns | 61.5 ns | 176 ns (probe wait) | dac_settle |
 | CTLE DC gain from the pad | 0.398 | 0.383 | 0.420 | | ctle (lane) |
 | CTLE saturation margin | 151.0 mV | 82.0 mV | 150.8 mV | 50 mV | ctle (lane) |
-| slicer decision for 5 mV at the CTLE's output common mode | 250.1 ps | 345.7 ps | 173.5 ps | 350 ps | slicer (lane) |
-| slicer aperture after the clock's 50 % crossing | 15.8 ps | 24.3 ps | 9.8 ps | | slicer_aperture (lane) |
-| POD driver rise-fall skew | -0.3 ps | 1.1 ps | -0.6 ps | | pod_driver (lane) |
+| slicer decision for 5 mV at the CTLE's output common mode, demux cells as the load | 247.3 ps | 339.9 ps | 170.1 ps | 350 ps | slicer (lane) |
+| slicer aperture after the clock's 50 % crossing | 15.8 ps | 24.4 ps | 10.0 ps | | slicer_aperture (lane) |
+| POD driver rise-fall skew | -0.3 ps | 1.1 ps | -0.6 ps | | pod_driver (make blocks, doc/blocks.rst) |
 
-Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 30.0 to 76.1 mV, and the trim leaves the worst slicer of each sample 1.75 to 3.25 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
+Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 29.9 to 76.2 mV, and the trim leaves the worst slicer of each sample 1.93 to 3.37 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
 
 ## Blocks
 
@@ -99,4 +99,4 @@ Every bench simulates all that it reads, and no run is kept for another bench or
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, and, from the CI run named above, the eyes at the slicer inputs at tt and ss, the margin scan at ss and the training trace of the reference at tt), written by benches/plot_*.py.
+doc/design_review.rst holds the reviews of the plan and of later changes with the tests that cover each finding, doc/failures.rst the design failures met on the way, doc/bench_cost.rst the benches' CPU budgets and the comparison runs behind every change of a deck's accuracy, doc/blocks.rst the figures of each block's own bench at tt, ss and ff (generated by benches/blocks_doc.py), doc/registers.rst the logic's registers, and doc/*.png the plots (channel loss, and, from the CI run named above, the eyes at the slicer inputs at tt and ss, the margin scan at ss and the training trace of the reference at tt), written by benches/plot_*.py.
