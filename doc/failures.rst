@@ -374,7 +374,8 @@ Corners and model agreement
      - The figure name is built from a separate suffix variable. Nine codes
        are searched outward from code 64, three probes a transient, with a
        20 ps step limit, which gave the same flips within 0.13 mV. One
-       corner takes about 6 minutes.
+       corner took about 6 minutes, and about 50 CPU seconds since the
+       paused search (Bench cost, Changes of accuracy).
    * - The table's brackets missed codes 16 and 0 at ss.
      - The threshold gain falls below the centre, from 1.00 near code 64 to
        0.61 between codes 16 and 0 at ss, because the threshold pair's
