@@ -414,3 +414,30 @@ findings and what became of them:
        moves every slicer's offset the same way.
      - Reworded. All 64 per-slicer sign combinations at ss gave no failing
        code in the reading.
+
+Findings on the sign-off's own runs
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - change
+     - run or test that covers it
+   * - D1: finished runs shared between benches through build/runs.
+     - The store is removed and every bench simulates what it reads.
+     - tests/test_bench_library.py; the CI run of commit 671c39c, whose
+       benches ran with build/ empty.
+   * - D2: the sign-off cost about 350 to 515 CPU minutes.
+     - Every command bench prints cpu_s, .ci/run prints its CPU minutes,
+       and the block decks were cut (Bench cost).
+     - The CI run of commit 671c39c printed 3,569 s and 315.7 CPU minutes,
+       still over the plan's 250 (listed as ci_time and bench_budget).
+   * - D5: the slicer's timing benches loaded by 5 fF.
+     - slicer and slicer_aperture are loaded by demux cells.
+     - lane bench, slicer_decision_ps 247.3, 339.9 and 170.1 ps at tt, ss
+       and ff in that run.
+   * - D13: transients longer than 15 CPU minutes.
+     - The lane's maximum step is 25 ps.
+     - Each lane segment still took 958 to 1,317 CPU seconds in that run
+       (listed as transient_segments).
