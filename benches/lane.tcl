@@ -30,8 +30,9 @@ proc lap {name} {
     say time_${name}_s [expr {[clock seconds] - $started}]
     say cpu_${name}_s [format %.1f [cpu_seconds]]
 }
-# two workers: signoff runs the three corners side by side on eight cores
-set workers 2
+# four workers: the lane's blocks come before its long transient, and a
+# fault's model run has the machine nearly to itself
+set workers 4
 set option [lsearch $argv -workers]
 if {$option >= 0} { set workers [lindex $argv [expr {$option + 1}]] }
 set folders {}

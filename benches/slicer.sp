@@ -92,6 +92,10 @@ xlogic0_0 word0_0 0 cparasitic C=2f
 .option noopiter
 
 .control
+* only what the measurements read, saved just before the transient starts
+* because delete all drops the saves along with the stops
+set kept = ( vdd clk q0 q1 q2 pace inp inn sourcep sourcen i(vsupply) )
+
 let period = 1n
 let shift = 0.25n
 let ramp = 50p
@@ -115,6 +119,7 @@ let kickdiff = 0
 
 * input capacitance in precharge, per slicer
 let inputcap = 0
+save inp i(vprobe)
 ac lin 1 1g 1g
 let admittance = i(vprobe) / v(inp)
 let inputcap = abs(imag(admittance)) / (2 * pi * 1g) / 3 * 1e15
@@ -336,6 +341,7 @@ while group lt 4
         resume
       else
         let started = 1
+        save $kept
         tran 1p 300n 0 $&maxstep
       end
     end

@@ -88,6 +88,10 @@ xlogic0_0 word0_0 0 cparasitic C=2f
 .option noopiter
 
 .control
+* only what the measurements read, saved just before the transient starts
+* because delete all drops the saves along with the stops
+set kept = ( vdd clk q1 pace inp inn )
+
 let first = 1n
 let period = 1n
 let swing = 0.3
@@ -305,6 +309,7 @@ while searching
         resume
       else
         let started = 1
+        save $kept
         tran 1p 300n 0 $&maxstep
       end
       let last = length(time) - 1
@@ -336,6 +341,7 @@ while searching
       resume
     else
       let started = 1
+      save $kept
       tran 1p 300n 0 $&maxstep
     end
   end

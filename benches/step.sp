@@ -47,6 +47,9 @@ vvth vth 0 {0.7*vdd}
 xbank0 outp outn vth vth vth vmid vmid vmid 0 d02 d01 d00 vdd 0 slicer_bank
 xbank1 outp outn vth vth vth vmid vmid vmid 0 d12 d11 d10 vdd 0 slicer_bank
 
+* only what the model reads
+.save v(outp) v(outn) v(dq)
+
 * steps of at most 20 ps, against 10 ps, move no trained code; at 25 ps
 * the DLY code moves by one
 .tran 10p {tstop} 0 20p

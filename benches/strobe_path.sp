@@ -39,6 +39,8 @@ xdemux d02 d01 d00 d12 d11 d10 clk1 ck500 ck250
 + q10_3 q10_2 q10_1 q10_0 q11_3 q11_2 q11_1 q11_0 q12_3 q12_2 q12_1 q12_0
 + vdd 0 hydas_rx_demux
 
+* only what the model reads
+.save v(clk0) v(clk1) v(sp) v(stbp) v(stbn)
 .tran 10p {tstop}
 .control
 set wr_singlescale

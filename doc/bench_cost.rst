@@ -207,6 +207,35 @@ with other runs, so the CPU seconds carry about 20 % of load.
      - hold_margin_ps_bank0 560.5 to 557.8 ps (resolution 5.5 ps), the rest
        unchanged
 
+Kept vectors. The lane, step response, strobe path, slicer and
+slicer_aperture decks now keep only the vectors that their measurements and
+files read (slicer_table, dac_settle, trim and strobe_dly already did). The
+solution does not depend on what is kept, and each deck was run at tt beside
+its old form on the same inputs: the output files and every printed figure
+were identical. One tt lane segment of the CI run of commit 7f47699 took 1,296
+CPU seconds against 1,312 and 271 MB against 857 MB, a step run 21.2 against
+24.4 seconds, the strobe path 164.8 against 164.0, slicer 82.8 against 90.8
+and slicer_aperture 90.2 against 93.3 (means of three pairs on a loaded
+machine).
+
+Stepped delay line. The power window is read at codes 0 and 63 only, because
+with a window at every code the supply power rose with the code at tt and ss.
+The next code is placed from the time already run, since after codes 15, 16,
+58 and 59 at tt (26 at ss) the old run had passed the start of the next code's
+bit ramp and the bit input jumped on resume. The simulated time fell from
+196.8 to 192.3 ns at tt (313.9 against 318.2 CPU seconds, side by side) and
+from 223.3 to 219.3 ns at ss. The delays moved by at most 0.42 ps at tt (code
+36) and 0.68 ps at ss (code 32), power_mw by 0.04 %, and duty_error_ps from
+9.14 to 9.63 ps at ss.
+
+Tolerances tried. The first 20 ns of a tt lane segment were run with the
+default tolerances (464 CPU seconds), reltol 2e-3 (386), trtol 14 (400) and
+gear integration (560). The decisions were the same and the slicer input moved
+by at most 0.34 mV at the CLK0 edges, but every clock edge (CLK0, CLK1, CK250)
+moved by 6.4 to 8.1 ps, a large part of a DLY step, against the strobe path run
+that the model trains on. None was taken. On a step run, where the 20 ps step
+ceiling sets the time points, reltol and trtol saved nothing.
+
 The slicer and slicer_aperture benches load each slicer output with a demux
 cell, its retiming clock the bank clock's complement and its divider clocks
 from kit inverters, with 2 fF of logic input on each demux output. The DC
@@ -228,6 +257,8 @@ those tables one at a time: the old delay line, slicer table, slicer offsets
 and aperture, and step responses with the strobe path each left DLY 23 and
 8 codes, and only all of them together gave DLY 22 and 9 codes back. The old
 slicer table alone lowered the exhaustive margin to 8 codes, which met the row
-with the same training. The training's end at ss therefore moves by one code
-on table changes below a millivolt and a few picoseconds, and training_margin
+with the same training. On the new ss tables the training ends at the best of
+the eye that its centring sweep finds: no boost and no DLY code from 0 to 40
+gives more than 8 codes. The exhaustive search's 9 codes lie in the eye one UI
+later, at boost 2 and DLY 58, where the training never looks. training_margin
 and retrain_margin stand in signoff/pending with that reading.

@@ -538,9 +538,13 @@ Corners and model agreement
    * - With the cheaper block decks the training at ss ended one code short
        of the exhaustive search (8 against 9 codes, 11.1 %, limit 10 %), and
        the retrain with it (CI run of commit 671c39c).
-     - None of the decks alone: swapped back one at a time into the ss
+     - The eye that the training centres on lost a code at ss. On that
+       run's ss tables no boost and no DLY code from 0 to 40 gives more than
+       8 codes (boost 1, DLY 22), so the training ends at the best of its
+       own eye, and the exhaustive search's 9 codes lie in the eye one UI
+       later (boost 2, DLY 58), which the training never visits. None of
+       the decks alone causes it: swapped back one at a time into the ss
        tables, the old delay line, slicer table, slicer offsets and step
-       responses with the strobe path each left the training at DLY 23 and
-       8 codes, and only all of them together restored DLY 22 and 9 codes.
-       The simplex's end at ss turns on table changes below a millivolt.
+       responses with the strobe path each left 8 codes, and only all of
+       them together restored 9 codes at DLY 22.
      - None yet. Both rows are listed.
