@@ -52,10 +52,13 @@ holds every one of them on transistors.
 Measured
 --------
 
-The CI run of commit 671c39c took 59.5 minutes (3,569 s) on 8 cores and 315.7
-CPU minutes, with every bench simulating what it read. Each bench printed the
-CPU seconds below, on a machine loaded with the other benches, which adds
-about 20 to 40 % against a run on idle cores.
+The CI run of commit f434d9a took 62.7 minutes (3,764 s) on 8 cores and 363.3
+CPU minutes, with every bench simulating what it read: 48 minutes for the spec
+group, 8.3 for the faults and the rest for the set-up, the netlists, the logic
+synthesis and the unit tests. The CI run of commit 671c39c, with the decks
+before the kept vectors and the delay line's end-code power and with two
+workers a lane bench, had taken 59.5 minutes and 315.7 CPU minutes. Each bench
+printed the CPU seconds below.
 
 .. list-table::
    :header-rows: 1
@@ -66,47 +69,72 @@ about 20 to 40 % against a run on idle cores.
      - ff
      - budget a corner
    * - model
-     - 1,181 s
-     - 1,192 s
-     - 1,143 s
+     - 1,330 s
+     - 1,385 s
+     - 1,311 s
      - 540 s
    * - lane (blocks, model and RTL)
-     - 3,339 s (1,177 s)
-     - 3,130 s (1,192 s)
-     - 3,676 s (1,138 s)
+     - 3,876 s (1,473 s)
+     - 3,623 s (1,495 s)
+     - 4,150 s (1,457 s)
      - 2,280 s (600 s)
    * - retrain
      -
-     - 2,365 s
+     - 2,632 s
      -
      - 960 s
    * - dac
-     - 3.5 s
-     - 3.2 s
-     - 4.3 s
+     - 5.2 s
+     - 4.7 s
+     - 5.9 s
      - 60 s
    * - dac_settle
-     - 83.2 s
-     - 96.4 s
-     - 87.2 s
+     - 100.0 s
+     - 99.5 s
+     - 100.3 s
      - 240 s
    * - trim, ten samples
-     - 71.5 to 87.8 s a sample
+     - 102.0 to 117.0 s a sample
      -
      -
      - 120 s a sample
    * - logic, reset
-     - 139.4 s, 1.7 s
+     - 184.6 s, 2.3 s
      -
      -
      - 120 s, 60 s
 
 The model, lane and retrain benches stay over the table and stand in
-signoff/pending. Inside the model bench's 1,143 to 1,192 seconds the stepped
-delay line run takes about 334 seconds, the strobe path 139, the eight step
-responses about 155 and the paused slicer searches together about 200. The
-lane's transient segments took 958 to 1,317 CPU seconds each, more than the
-15 CPU minutes that the plan allows one run.
+signoff/pending. Inside the model and lane benches the stepped delay line run
+took 409 to 559 CPU seconds (the lane's with its HS part), the eight step
+responses 182 to 216, the strobe path 158 to 176, the slicer decks together
+about 250 and dac_settle 95 to 118. The lane's transient segments took 1,062
+to 1,413 CPU seconds each, more than the 15 CPU minutes that the plan allows
+one run. Against the run of commit 671c39c every deck took 15 to 30 % more
+CPU time, dac_settle and the trim samples too, which the deck changes do not
+touch, so most of the difference lies in the machine's load, not in the
+benches.
+
+Load. The same step response run, with 1, 2, 4, 6, 8, 16 and 24 copies started
+at once on the 8 cores, took 21.2, 23.1, 22.7, 23.0, 26.0, 26.6 and 26.1 CPU
+seconds each. The sign-off keeps every core busy, so its decks cost about 23 %
+more than on an idle machine, and more processes than cores cost nothing
+further. Four workers a lane bench in place of two shortened the CTLE fault's
+model run, which has the machine nearly to itself, from 11 to 8.3 minutes.
+
+Where the budget stands. The sign-off runs the block set nine times: in the
+lane and model benches at three corners each, in the retrain bench at two
+conditions and in the CTLE fault's model run at ss. At 1,300 to 1,370 CPU
+seconds a set in this run (the stepped delay line alone 409 to 559) that is
+some 200 CPU minutes, and the three lane transients added 120. The trim
+samples, dac, dac_settle, logic and the RTL runs bring the total to 363, and
+the same benches came to 316 in the run of commit 671c39c, against the plan's
+250 either way. The delay line's run needs one pass of an
+edge through the line at every code (1.4 to 2.1 ns at tt) and a clock-grid
+wait, so it cannot fall much below its 192 ns of simulated time, and the lane
+transient is bound by its devices (about 3,000 transistors, of which the six
+demuxes hold 1,188 and the six DACs 870) and by the 40 symbols of preamble and
+flush that each segment carries.
 
 Changes of accuracy
 -------------------

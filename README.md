@@ -17,7 +17,7 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 671c39c on an 8-core machine with an empty HOME, which ran for 59.5 minutes (3,569 s) and used 315.7 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit f434d9a on an 8-core machine with an empty HOME, which ran for 62.7 minutes (3,764 s) and used 363.3 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
@@ -27,7 +27,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 671c
 | worst sub-eye height at the slicer inputs (lower, mid, upper) | 65.0 mV (65.0, 70.6, 74.4) | 50.7 mV (50.7, 55.1, 59.4) | 68.7 mV (68.7, 75.4, 80.5) | 30 mV at ss | transistors |
 | worst sub-eye width at the slicer inputs | 0.62 UI | 0.57 UI | 0.59 UI | 0.30 UI at ss | transistors |
 | receiver energy, termination excluded | 1.90 pJ/bit | 1.77 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
-| model against transistor sub-eye heights | 9.2 % | 9.7 % | 13.1 % | 20 % | model and transistors |
+| model against transistor sub-eye heights | 9.2 % | 9.9 % | 13.1 % | 20 % | model and transistors |
 | trained boost and DLY codes | 2, 22 | 2, 23 | 3, 15 | | RTL |
 
 A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant (the bank clock's edge plus the slicers' aperture, as the lane bench judges them), all from the run above.
@@ -41,7 +41,7 @@ A transient run proves no low error rate: the 127 compared symbols are carried i
 | RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
 | failing codes outside the DAC, swing ±15 %, VREF ±25 mV, offsets ±30 mV | 0 | 0 | 0 | 0 at ss | model |
 
-The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 29,012 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 11.1 % short of the exhaustive search at the exit condition (8 codes against 9), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The ss training and retrain rows are listed in signoff/pending with their analysis: on the same tables the simplex ends one code short of a 9-code optimum when any one of several benches moves its figures by a fraction of a millivolt or a picosecond. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
+The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 29,012 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 11.1 % short of the exhaustive search at the exit condition (8 codes against 9), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The ss training and retrain rows are listed in signoff/pending with their analysis: on the ss tables no boost and no DLY code of the eye that the training centres on gives more than 8 codes, and the exhaustive search's 9 codes lie in the eye one UI later (DLY 58), which the training does not visit. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
 
 ### Block figures
 
