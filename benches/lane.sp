@@ -40,6 +40,10 @@ xrx dq stbp stbn vtt vdd vddq_rx 0 en trim rstb hs
 .save v(outp) v(outn) v(clk0) v(clk1) v(ck250) i(vdd) i(vddq_rx)
 .save v(q00_3) v(q00_2) v(q00_1) v(q00_0) v(q01_3) v(q01_2) v(q01_1) v(q01_0) v(q02_3) v(q02_2) v(q02_1) v(q02_0) v(q10_3) v(q10_2) v(q10_1) v(q10_0) v(q11_3) v(q11_2) v(q11_1) v(q11_0) v(q12_3) v(q12_2) v(q12_1) v(q12_0)
 
+* the DAC trees' isolated nodes make gmin stepping fail at most corners after
+* about 140 CPU seconds, and source stepping then finds the same point alone
+.option gminsteps=0
+
 * steps of at most 25 ps, against 10 ps, move no decision and the sub-eyes by
 * less than 1 mV
 .tran 10p {tstop} 0 25p

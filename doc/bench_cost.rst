@@ -256,6 +256,16 @@ from 223.3 to 219.3 ns at ss. The delays moved by at most 0.42 ps at tt (code
 36) and 0.68 ps at ss (code 32), power_mw by 0.04 %, and duty_error_ps from
 9.14 to 9.63 ps at ss.
 
+Lane operating point. At four of the six lane segments of the CI run of
+commit f434d9a, gmin stepping failed and source stepping then found the
+operating point, and those segments took 136 to 140 CPU seconds more than
+their partners. The six DACs' switch trees leave nodes joined to the rest only
+through off switches, where gmin stepping does not converge. With gmin
+stepping left out, the first 5 ns of a tt, an ss and an ff segment of that run
+took 112, 113 and 152 CPU seconds against 239, 227 and 294, with the same
+transient iterations (one more at ff) and every saved vector within 2.6 µV of
+the old run. The whole segments follow from the same operating point.
+
 Tolerances tried. The first 20 ns of a tt lane segment were run with the
 default tolerances (464 CPU seconds), reltol 2e-3 (386), trtol 14 (400) and
 gear integration (560). The decisions were the same and the slicer input moved
