@@ -52,13 +52,14 @@ holds every one of them on transistors.
 Measured
 --------
 
-The CI run of commit f434d9a took 62.7 minutes (3,764 s) on 8 cores and 363.3
-CPU minutes, with every bench simulating what it read: 48 minutes for the spec
-group, 8.3 for the faults and the rest for the set-up, the netlists, the logic
-synthesis and the unit tests. The CI run of commit 671c39c, with the decks
-before the kept vectors and the delay line's end-code power and with two
-workers a lane bench, had taken 59.5 minutes and 315.7 CPU minutes. Each bench
-printed the CPU seconds below.
+The CI run of commit 4714db5 took 70.7 minutes (4,240 s) on 8 cores and 397.6
+CPU minutes, with every bench simulating what it read: 53.5 minutes for the
+spec group, 9.8 for the faults and the rest for the set-up, the netlists,
+the logic synthesis and the unit tests. The CI run of commit f434d9a, the same
+benches with gmin stepping still in the lane, took 62.7 minutes and 363.3 CPU
+minutes, and that of commit 671c39c, before the kept vectors, the delay line's
+end-code power and the four workers, 59.5 minutes and 315.7 CPU minutes. Each
+bench of the run of commit 4714db5 printed the CPU seconds below.
 
 .. list-table::
    :header-rows: 1
@@ -69,67 +70,70 @@ printed the CPU seconds below.
      - ff
      - budget a corner
    * - model
-     - 1,330 s
-     - 1,385 s
-     - 1,311 s
+     - 1,543 s
+     - 1,581 s
+     - 1,506 s
      - 540 s
    * - lane (blocks, model and RTL)
-     - 3,876 s (1,473 s)
-     - 3,623 s (1,495 s)
-     - 4,150 s (1,457 s)
+     - 4,123 s (1,500 s)
+     - 3,742 s (1,556 s)
+     - 4,456 s (1,471 s)
      - 2,280 s (600 s)
    * - retrain
      -
-     - 2,632 s
+     - 3,072 s
      -
      - 960 s
    * - dac
-     - 5.2 s
-     - 4.7 s
+     - 5.9 s
+     - 5.1 s
      - 5.9 s
      - 60 s
    * - dac_settle
-     - 100.0 s
-     - 99.5 s
-     - 100.3 s
+     - 118.6 s
+     - 125.7 s
+     - 118.7 s
      - 240 s
    * - trim, ten samples
-     - 102.0 to 117.0 s a sample
+     - 90.4 to 104.7 s a sample
      -
      -
      - 120 s a sample
    * - logic, reset
-     - 184.6 s, 2.3 s
+     - 209.6 s, 2.5 s
      -
      -
      - 120 s, 60 s
 
 The model, lane and retrain benches stay over the table and stand in
 signoff/pending. Inside the model and lane benches the stepped delay line run
-took 409 to 559 CPU seconds (the lane's with its HS part), the eight step
-responses 182 to 216, the strobe path 158 to 176, the slicer decks together
-about 250 and dac_settle 95 to 118. The lane's transient segments took 1,062
-to 1,413 CPU seconds each, more than the 15 CPU minutes that the plan allows
-one run. Against the run of commit 671c39c every deck took 15 to 30 % more
-CPU time, dac_settle and the trim samples too, which the deck changes do not
-touch, so most of the difference lies in the machine's load, not in the
-benches.
+took 471 to 612 CPU seconds (the lane's with its HS part), the eight step
+responses 188 to 216, the strobe path 185 to 205, the slicer decks together
+272 to 312 and dac_settle 101 to 123. The lane's transient segments took 1,082
+to 1,501 CPU seconds each, more than the 15 CPU minutes that the plan allows
+one run. Against the run of commit f434d9a every deck took 13 to 20 % more CPU
+time, dac_settle and the trim samples too, which no change touched, and a tt
+segment whose operating point converged without gmin stepping in both runs
+took 1,315 CPU seconds against 1,130. The machine's speed under full load
+therefore moves a whole CI run by more than the last two changes save, and the
+savings are taken from the side-by-side runs below.
 
 Load. The same step response run, with 1, 2, 4, 6, 8, 16 and 24 copies started
 at once on the 8 cores, took 21.2, 23.1, 22.7, 23.0, 26.0, 26.6 and 26.1 CPU
 seconds each. The sign-off keeps every core busy, so its decks cost about 23 %
 more than on an idle machine, and more processes than cores cost nothing
 further. Four workers a lane bench in place of two shortened the CTLE fault's
-model run, which has the machine nearly to itself, from 11 to 8.3 minutes.
+model run, which has the machine nearly to itself, from 11 minutes to 8.3 and
+9.8 minutes in the two runs since.
 
 Where the budget stands. The sign-off runs the block set nine times: in the
 lane and model benches at three corners each, in the retrain bench at two
-conditions and in the CTLE fault's model run at ss. At 1,300 to 1,370 CPU
-seconds a set in this run (the stepped delay line alone 409 to 559) that is
-some 200 CPU minutes, and the three lane transients added 120. The trim
-samples, dac, dac_settle, logic and the RTL runs bring the total to 363, and
-the same benches came to 316 in the run of commit 671c39c, against the plan's
-250 either way. The delay line's run needs one pass of an
+conditions and in the CTLE fault's model run at ss. At 1,300 to 1,400 CPU
+seconds a set in the runs of commits f434d9a and 4714db5 (the stepped delay
+line alone 409 to 612) that is some 200 CPU minutes, and the three lane
+transients add 120 to 130. The trim samples, dac, dac_settle, logic and the
+RTL runs bring the total to between 316 and 397.6 in the last three CI runs,
+against the plan's 250 in every one. The delay line's run needs one pass of an
 edge through the line at every code (1.4 to 2.1 ns at tt) and a clock-grid
 wait, so it cannot fall much below its 192 ns of simulated time, and the lane
 transient is bound by its devices (about 3,000 transistors, of which the six

@@ -432,9 +432,9 @@ Findings on the sign-off's own runs
      - Every command bench prints cpu_s, .ci/run prints its CPU minutes,
        and the block decks were cut (Bench cost).
      - The CI run of commit 671c39c printed 3,569 s and 315.7 CPU minutes,
-       and that of commit f434d9a 3,764 s and 363.3 CPU minutes on a busier
-       machine, still over the plan's 250 (listed as ci_time and
-       bench_budget).
+       those of commits f434d9a and 4714db5 3,764 s and 363.3 CPU minutes
+       and 4,240 s and 397.6 CPU minutes on a slower machine, still over the
+       plan's 250 (listed as ci_time and bench_budget).
    * - D5: the slicer's timing benches loaded by 5 fF.
      - slicer and slicer_aperture are loaded by demux cells.
      - lane bench, slicer_decision_ps 247.3, 339.9 and 170.1 ps at tt, ss

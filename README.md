@@ -17,7 +17,7 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit f434d9a on an 8-core machine with an empty HOME, which ran for 62.7 minutes (3,764 s) and used 363.3 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit 4714db5 on an 8-core machine with an empty HOME, which ran for 70.7 minutes (4,240 s) and used 397.6 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
