@@ -118,8 +118,9 @@ took 1,315 CPU seconds against 1,130. The machine's speed under full load
 therefore moves a whole CI run by more than the last two changes save, and the
 savings are taken from the side-by-side runs below.
 
-Load. The same step response run, with 1, 2, 4, 6, 8, 16 and 24 copies started
-at once on the 8 cores, took 21.2, 23.1, 22.7, 23.0, 26.0, 26.6 and 26.1 CPU
+Load. A tt step response run of the CI run of commit 7f47699, with only its
+vectors kept, was started in 1, 2, 4, 6, 8, 16 and 24 copies
+at once on the 8 cores and took 21.2, 23.1, 22.7, 23.0, 26.0, 26.6 and 26.1 CPU
 seconds each. The sign-off keeps every core busy, so its decks cost about 23 %
 more than on an idle machine, and more processes than cores cost nothing
 further. Four workers a lane bench in place of two shortened the CTLE fault's
@@ -243,8 +244,8 @@ Kept vectors. The lane, step response, strobe path, slicer and
 slicer_aperture decks now keep only the vectors that their measurements and
 files read (slicer_table, dac_settle, trim and strobe_dly already did). The
 solution does not depend on what is kept, and each deck was run at tt beside
-its old form on the same inputs: the output files and every printed figure
-were identical. One tt lane segment of the CI run of commit 7f47699 took 1,296
+its old form on the same inputs in comparison runs of 2026-12-21 (cells of
+commit d6330a0): the output files and every printed figure were identical. One tt lane segment of the CI run of commit 7f47699 took 1,296
 CPU seconds against 1,312 and 271 MB against 857 MB, a step run 21.2 against
 24.4 seconds, the strobe path 164.8 against 164.0, slicer 82.8 against 90.8
 and slicer_aperture 90.2 against 93.3 (means of three pairs on a loaded
@@ -254,7 +255,8 @@ Stepped delay line. The power window is read at codes 0 and 63 only, because
 with a window at every code the supply power rose with the code at tt and ss.
 The next code is placed from the time already run, since after codes 15, 16,
 58 and 59 at tt (26 at ss) the old run had passed the start of the next code's
-bit ramp and the bit input jumped on resume. The simulated time fell from
+bit ramp and the bit input jumped on resume. In comparison runs of 2026-12-21
+(cells of commit d6330a0) the simulated time fell from
 196.8 to 192.3 ns at tt (313.9 against 318.2 CPU seconds, side by side) and
 from 223.3 to 219.3 ns at ss. The delays moved by at most 0.42 ps at tt (code
 36) and 0.68 ps at ss (code 32), power_mw by 0.04 %, and duty_error_ps from
@@ -270,7 +272,8 @@ took 112, 113 and 152 CPU seconds against 239, 227 and 294, with the same
 transient iterations (one more at ff) and every saved vector within 2.6 µV of
 the old run. The whole segments follow from the same operating point.
 
-Tolerances tried. The first 20 ns of a tt lane segment were run with the
+Tolerances tried. The first 20 ns of a tt lane segment of the CI run of commit
+7f47699 were run with the
 default tolerances (464 CPU seconds), reltol 2e-3 (386), trtol 14 (400) and
 gear integration (560). The decisions were the same and the slicer input moved
 by at most 0.34 mV at the CLK0 edges, but every clock edge (CLK0, CLK1, CK250)
