@@ -30,10 +30,11 @@ PROBES = 15
 ALIGN_SEARCH = PERIOD
 BIAS_WAIT = 64
 FINISH_DELAYS = 9
+EYES = 4
 FINISH_OFFSETS = (0, -1, 1)
 RETRAIN_FINISH_OFFSETS = (0,)
-TIMEOUT = 293
-RETRAIN_TIMEOUT = 48
+TIMEOUT = 281
+RETRAIN_TIMEOUT = 44
 START_STEPS = (2, 4, 4, 4)
 REGISTER_DEFAULTS = {"wait": WAIT, "timeout_reset": TIMEOUT, "timeout_retrain": RETRAIN_TIMEOUT,
                      "weights_log2": (0, 0, 0)}
@@ -91,8 +92,12 @@ class Timing:
     def evaluation(self):
         return BOOKKEEPING + PROBES * self.probe(PROBE_WORDS)
 
+    def eyes(self, offsets, count=EYES):
+        """Judging the centre of every clean run, charged only where the sweep found more than one."""
+        return count * len(offsets) * self.evaluation if count > 1 else 0
+
     def finish(self, offsets):
-        return (len(offsets) * FINISH_DELAYS + 1) * self.evaluation
+        return (len(offsets) * FINISH_DELAYS + 1) * self.evaluation + self.eyes(offsets)
 
     def budget(self, timeout, retrain=False):
         """Word clocks with every step at its count, the centring retry and the time-out included."""
@@ -266,6 +271,23 @@ def widest_run(flags):
     return best
 
 
+def eye_centres(flags, widest):
+    """Centres of the first EYES clean runs in sweep order, and the index among
+    them of the widest run, or None where it lies beyond them. Consecutive runs
+    are one UI apart, because the sweep passes each symbol's eye in turn."""
+    centres, start = [], None
+    for index, value in enumerate(list(flags) + [False]):
+        if value and start is None:
+            start = index
+        if not value and start is not None:
+            if len(centres) < EYES:
+                centres.append(((start + index - 1) // 2, start))
+            start = None
+    trained = next((number for number, (_, first) in enumerate(centres)
+                    if widest is not None and first == widest[0]), None)
+    return [centre for centre, _ in centres], trained
+
+
 def bisect_failing(passes, code, direction):
     """Distance to the nearest failing code from a passing one.
 
@@ -327,7 +349,16 @@ class Bit:
         self.streams = {}
         self.passes = {}
         self.rotation = 0
+        self.shift = 0
         self.expected = expected_decisions(self.reference, 0)
+
+    def shift_to(self, shift):
+        """Expected stream moved by whole symbols from the aligned rotation, for an eye
+        that many UIs later (earlier where negative)."""
+        if shift != self.shift:
+            self.shift = shift
+            self.expected = expected_decisions(self.reference, self.rotation + shift)
+            self.passes = {}
 
     def inputs(self, boost, delay):
         if (boost, delay) not in self.streams:
@@ -429,6 +460,7 @@ class Trainer:
         self.clock = 0
         self.steps = {}
         self.delay = RESET_DELAY
+        self.eyes, self.trained_eye = [], None
 
     def charge(self, step, words):
         self.clock += words
@@ -501,11 +533,13 @@ class Trainer:
                     clean[index, delay] &= count == 0
         live = clean.any(axis=1)
         counted = live if live.any() else np.ones(len(self.bits), dtype=bool)
-        run = widest_run(clean[counted].all(axis=0)) if live.any() else None
+        common = clean[counted].all(axis=0) if live.any() else np.zeros(DELAY_CODES, dtype=bool)
+        run = widest_run(common)
         if run is None:
             self.delay = int(errors[counted].sum(axis=0).argmin())
         else:
             self.delay = (run[0] + run[1]) // 2
+        self.eyes, self.trained_eye = eye_centres(common, run)
         self.charge("centre", self.timing.centre)
         return live
 
@@ -542,6 +576,7 @@ class Trainer:
                 if ((reference[(2 * positions + rotation) % PERIOD] > 1) == captured).all():
                     bit.rotation = rotation
                     break
+            bit.shift = 0
             bit.expected = expected_decisions(reference, bit.rotation)
             bit.passes = {}
         self.charge("align", self.timing.align)
@@ -582,40 +617,69 @@ class Trainer:
         return outcomes
 
     # finish
+    def weighted(self, record):
+        margins = record.margins if record.margins is not None else (NO_PASS,) * LEVELS
+        return sum(w * m for w, m in zip(self.weights, margins))
+
+    def judge(self, outcomes, offsets, delay):
+        """Each bit's (worst, weighted sum) at every boost column at one delay, and
+        its best column, the first on a tie."""
+        keys = np.zeros((len(self.bits), len(offsets), 2), dtype=int)
+        for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
+            for column, offset in enumerate(offsets):
+                vertex = (outcome.vertex[0] + offset, *outcome.vertex[1:])
+                record = bit.evaluate(vertex, delay)[1]
+                keys[index, column] = (record.worst, self.weighted(record))
+        choice = [max(range(len(offsets)), key=lambda column, row=row: (tuple(row[column]), -column))
+                  for row in keys]
+        return keys, choice
+
+    def byte_key(self, keys, choice, counted):
+        rows = [keys[index, choice[index]] for index in range(len(self.bits)) if counted[index]]
+        return min(int(row[0]) for row in rows), sum(int(row[1]) for row in rows)
+
     def finish(self, outcomes, offsets):
-        """DLY within four codes of the centre at the simplex's boost and its
-        offsets, judged by the byte's worst margin over the bits that have an
-        eye, then each bit at its best boost there, each slicer at its own
-        midpoint."""
-        centre = self.delay
-        low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
-        delays = range(low, low + FINISH_DELAYS)
-        worst = np.full((len(self.bits), len(offsets), FINISH_DELAYS), NO_PASS)
-        for column, offset in enumerate(offsets):
-            for row, delay in enumerate(delays):
-                for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
-                    vertex = (outcome.vertex[0] + offset, *outcome.vertex[1:])
-                    worst[index, column, row] = bit.evaluate(vertex, delay)[1].worst
+        """The centre of every clean run of the sweep judged at the simplex's
+        boost and its offsets, then DLY within four codes of the best centre,
+        each judged by the byte's worst margin over the bits that have an eye,
+        ties by the summed weighted margins, then nearness to the centre; each
+        bit at its best boost there, each slicer at its own midpoint."""
         counted = [outcome.record.worst > 0 for outcome in outcomes]
         if not any(counted):
             counted = [True] * len(outcomes)
-        choice = worst.argmax(axis=1)
+
+        centre = self.delay
+        if len(self.eyes) > 1 and self.trained_eye is not None:
+            best = None
+            for number, delay in enumerate(self.eyes):
+                for bit in self.bits:
+                    bit.shift_to(number - self.trained_eye)
+                key = (*self.byte_key(*self.judge(outcomes, offsets, delay), counted), number == self.trained_eye)
+                if best is None or key > best[0]:
+                    best = (key, number)
+            for bit in self.bits:
+                bit.shift_to(best[1] - self.trained_eye)
+            centre = self.eyes[best[1]]
+            self.charge("eyes", self.timing.eyes(offsets, len(self.eyes)))
+
+        low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
+        delays = range(low, low + FINISH_DELAYS)
         best = None
         for row, delay in enumerate(delays):
-            score = min(worst[index, choice[index, row], row] for index in range(len(self.bits)) if counted[index])
-            key = (score, -abs(delay - centre), -delay)
+            keys, choice = self.judge(outcomes, offsets, delay)
+            key = (*self.byte_key(keys, choice, counted), -abs(delay - centre), -delay)
             if best is None or key > best[0]:
-                best = (key, row)
-        row = best[1]
+                best = (key, row, choice)
+        _, row, choice = best
         self.delay = delays[row]
 
         chosen = []
         for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
-            vertex = (outcome.vertex[0] + offsets[choice[index, row]], *outcome.vertex[1:])
+            vertex = (outcome.vertex[0] + offsets[choice[index]], *outcome.vertex[1:])
             vertex, record = bit.evaluate(vertex, self.delay)
             codes, margins = bit.settle(vertex, record)
             chosen.append((vertex, codes, margins))
-        self.charge("finish", self.timing.finish(offsets))
+        self.charge("finish", self.timing.finish(offsets) - self.timing.eyes(offsets))
         return chosen
 
     def density(self, boosts):
@@ -631,7 +695,7 @@ class Trainer:
                                      thresholds=thresholds_of(vertex), zeros=bit.zeros.copy(), density=relative,
                                      margins=margins, worst_margin=int(margins.min()),
                                      evaluations=outcome.evaluations, status=status, trace=bit.trace,
-                                     rotation=bit.rotation))
+                                     rotation=(bit.rotation + bit.shift) % PERIOD))
         return ByteResult(results, self.delay, self.clock, dict(self.steps))
 
 

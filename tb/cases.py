@@ -41,22 +41,31 @@ def byte_of(base, seed):
     return bits
 
 
-def synthetic(heights_mv, centre_codes, rotation=5, spacing_mv=120.0, closure_mv=3.0, seed=1):
+def synthetic(heights_mv, centre_codes, rotation=5, spacing_mv=120.0, closure_mv=3.0, seed=1, later=None):
     """A link whose sub-eye heights per boost code are given, closing by
-    closure_mv per DLY code away from each boost's centre code on each side."""
+    closure_mv per DLY code away from each boost's centre code on each side.
+
+    later = (codes, heights_mv, closure_mv) adds the next symbol's eye that many
+    DLY codes after each centre; the codes nearer to it sample one UI later."""
     generator = np.random.default_rng(seed)
     heights = np.asarray(heights_mv, dtype=float)
-    symbols = gray_symbols(PERIOD)[(np.arange(2 * PERIOD) + rotation) % PERIOD].astype(int)
     levels = (np.arange(4) - 1.5) * spacing_mv
     pattern = ((np.arange(2 * PERIOD) * 37) % 5 - 2) / 2.0
     samples = np.zeros((8, 64, 2 * PERIOD))
     for boost in range(8):
         for delay in range(64):
+            height = heights[boost]
             extra = closure_mv * abs(delay - centre_codes[boost])
+            shift = 0
+            if later is not None and 2 * (delay - centre_codes[boost]) > later[0]:
+                height = np.asarray(later[1], dtype=float)[boost]
+                extra = later[2] * abs(delay - centre_codes[boost] - later[0])
+                shift = 1
+            symbols = gray_symbols(PERIOD)[(np.arange(2 * PERIOD) + rotation + shift) % PERIOD].astype(int)
             upper = np.zeros(4)
             lower = np.zeros(4)
             for level in range(3):
-                half = (spacing_mv - heights[boost, level]) / 2 + extra
+                half = (spacing_mv - height[level]) / 2 + extra
                 upper[level] = half
                 lower[level + 1] = half
             upper[3] = lower[0] = 20.0
@@ -88,6 +97,13 @@ def trade_heights():
     heights[5] = (48.0, 66.0, 48.0)
     heights[4] = (36.0, 80.0, 52.0)
     return heights
+
+
+def later_eye_heights():
+    """The first eye is wider at the mid level, which the sweep sees, and the
+    eye one UI later taller at the outer levels, which set the worst margin."""
+    scale = np.clip(1.0 - 0.1 * np.abs(np.arange(8) - 3), 0.4, None)[:, None]
+    return scale * np.array([[40.0, 96.0, 40.0]]), scale * np.array([[66.0, 70.0, 66.0]])
 
 
 def low_boost_heights():
@@ -130,6 +146,10 @@ def cases():
                                                           seed=bit) for bit in range(BITS)])]),
         "low_boost": lambda: ({}, [("reset", [synthetic(low_boost_heights(), [28] * 8, rotation=40 + bit,
                                                         seed=20 + bit) for bit in range(BITS)])]),
+        "later_eye": lambda: ({}, [("reset", [synthetic(later_eye_heights()[0], [20] * 8, rotation=60 + bit,
+                                                        closure_mv=1.5, seed=30 + bit,
+                                                        later=(32, later_eye_heights()[1], 3.0))
+                                              for bit in range(BITS)])]),
         "idle_exit": lambda: ({}, [("reset", tt_byte()), ("retrain", moved())]),
         "half_speed": lambda: ({}, [("reset", tt_byte()), ("hs_on", half()), ("hs_off", tt_byte())]),
         "impossible": lambda: ({}, [("reset", impossible())]),
