@@ -220,6 +220,11 @@ def check(arguments):
     say("subeye_height_mv", float(heights.min()))
     say("subeye_width_ui", float(widths.min()))
     np.savetxt(work / "eye_scan.txt", scan, header="shift_ui height0_mv height1_mv height2_mv")
+    peak_ps = lane_check.eye_peak_shift(scan) * UI * 1e12
+    step_ps = lane_check.dly_step_ps(blocks["line_delays_ps"], codes["delay"])
+    say("eye_peak_shift_ps", peak_ps)
+    say("dly_step_ps", step_ps)
+    say("eye_peak_offset_steps", abs(peak_ps) / step_ps)
 
     say("energy_pj_per_bit", float(np.mean(energy)))
     # a closed transistor sub-eye leaves the agreement undefined, and its row unmeasured

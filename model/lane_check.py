@@ -113,6 +113,32 @@ def model_error_pct(model_heights, lane_heights):
     return float(np.max(np.abs(model_heights - lane_heights) / lane_heights) * 100)
 
 
+def eye_peak_shift(scan):
+    """Shift (UI) of the eye scan's row whose worst sub-eye is the largest; of
+    equal rows the one nearest the trained instant, then the earlier."""
+    scan = np.asarray(scan, dtype=float)
+    if scan.ndim != 2 or scan.shape[1] != 4 or scan.shape[0] < 3 or not np.isfinite(scan).all():
+        raise MeasurementError("the eye scan must be finite rows of a shift and three heights")
+    if np.any(np.diff(scan[:, 0]) <= 0):
+        raise MeasurementError("the eye scan's shifts must rise")
+    worst = scan[:, 1:].min(axis=1)
+    rows = np.flatnonzero(worst == worst.max())
+    return float(min(scan[rows, 0], key=lambda shift: (abs(shift), shift)))
+
+
+def dly_step_ps(delays_ps, code):
+    """Mean of the delay line's steps on either side of a code."""
+    delays = np.asarray(delays_ps, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.isfinite(delays).all():
+        raise MeasurementError("the delay table must be finite delays of at least two codes")
+    if not 0 <= code < delays.size:
+        raise MeasurementError(f"code {code} lies outside the delay table")
+    steps = np.abs(np.diff(delays))[max(code - 1, 0):code + 1]
+    if np.any(steps <= 0):
+        raise MeasurementError(f"the delay line does not move at code {code}")
+    return float(steps.mean())
+
+
 def read_lane(path):
     table = read_table(path)
     needed = ["time", "vdiff", "v(clk0)", "v(clk1)", "v(ck250)", "idd", "iddq"]

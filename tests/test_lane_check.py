@@ -103,3 +103,50 @@ def test_aperture_moves_the_lane_samples_later():
     assert later == pytest.approx(plain + 17.6e-12, abs=1e-15)
     _, _, instants, _ = lane_check.eye_samples(table, VDD, 5e-9, 35e-9, 17.6e-12)
     assert instants == pytest.approx(later, abs=1e-15)
+
+
+def eye_scan(peak_ui, heights=(60.0, 70.0, 80.0), slope=400.0):
+    shifts = np.arange(-25, 26) / 50
+    return np.column_stack([shifts] + [height - slope * np.abs(shifts - peak_ui) for height in heights])
+
+
+@pytest.mark.parametrize("peak_ui", [-0.1, 0.0, 0.06, 0.2])
+def test_eye_peak_is_found_either_side(peak_ui):
+    assert lane_check.eye_peak_shift(eye_scan(peak_ui)) == pytest.approx(peak_ui)
+
+
+@pytest.mark.parametrize("worst_level, worst_peak, other_peak", [(0, 0.1, -0.1), (2, -0.1, 0.1)])
+def test_eye_peak_follows_the_worst_level(worst_level, worst_peak, other_peak):
+    scan = eye_scan(other_peak, heights=(200.0, 200.0, 200.0), slope=100.0)
+    scan[:, 1 + worst_level] = 50.0 - 100.0 * np.abs(scan[:, 0] - worst_peak)
+    assert lane_check.eye_peak_shift(scan) == pytest.approx(worst_peak)
+
+
+def test_flat_eye_peak_takes_the_trained_instant():
+    scan = eye_scan(0.0, slope=0.0)
+    assert lane_check.eye_peak_shift(scan) == 0.0
+    scan[:25, 1:] += 1.0
+    assert lane_check.eye_peak_shift(scan) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("scan", [np.zeros((51, 3)), np.full((51, 4), np.nan), np.zeros((2, 4)),
+                                  eye_scan(0.0)[::-1]])
+def test_garbled_eye_scan_fails(scan):
+    with pytest.raises(MeasurementError):
+        lane_check.eye_peak_shift(scan)
+
+
+def test_dly_step_is_the_local_mean():
+    delays = 1000.0 + np.cumsum(np.r_[0.0, np.full(63, 15.0)])
+    delays[33:] += 10.0
+    assert lane_check.dly_step_ps(delays, 32) == pytest.approx(20.0)
+    assert lane_check.dly_step_ps(delays, 0) == pytest.approx(15.0)
+    assert lane_check.dly_step_ps(delays, 63) == pytest.approx(15.0)
+    assert lane_check.dly_step_ps(delays[::-1], 31) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("delays, code", [(np.full(64, 900.0), 10), (np.arange(64.0), 64), (np.arange(64.0), -1),
+                                          ([1.0], 0), ([1.0, np.nan, 3.0], 1)])
+def test_garbled_delay_table_fails(delays, code):
+    with pytest.raises(MeasurementError):
+        lane_check.dly_step_ps(delays, code)

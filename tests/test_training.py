@@ -8,7 +8,7 @@ import pytest
 from links import ClosedLink, KinkedLink, PulseLink, TinyLink
 from model import training
 from model.prbs import PERIOD, gray_symbols, thermometer
-from model.simplex import divide_round, minimize
+from model.simplex import Outcome, divide_round, minimize
 from model.tables import TableLink
 
 
@@ -462,3 +462,61 @@ def test_sub_eye_codes_refuse_a_falling_dac():
     dac.threshold_mv = lambda bank, level, code: np.nan if code == 90 else code
     with pytest.raises(ValueError):
         training.sub_eye_codes(dac)
+
+
+@pytest.mark.parametrize("flags, centres, trained", [
+    ([(2, 6), (10, 20), (30, 31), (40, 41), (50, 60)], [4, 15, 30, 40], 1),
+    ([(0, 3), (20, 40)], [1, 30], 1),
+    ([(20, 40), (50, 53)], [30, 51], 0),
+    ([(0, 1), (4, 5), (8, 9), (12, 13), (20, 40)], [0, 4, 8, 12], None),
+    ([(60, 63)], [61], 0),
+    ([], [], None),
+])
+def test_eye_centres_in_sweep_order(flags, centres, trained):
+    clean = np.zeros(64, dtype=bool)
+    for first, last in flags:
+        clean[first:last + 1] = True
+    assert training.eye_centres(clean, training.widest_run(clean)) == (centres, trained)
+
+
+@pytest.mark.parametrize("later_is_better", [True, False])
+def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
+    cases = tb_cases()
+    narrow_tall, wide_short = (66.0, 70.0, 66.0), (40.0, 96.0, 40.0)
+    first, second = (wide_short, narrow_tall) if later_is_better else (narrow_tall, wide_short)
+    closures = (1.5, 3.0) if later_is_better else (3.0, 1.5)
+    link = cases.synthetic(np.tile(first, (8, 1)), [20] * 8, rotation=60, closure_mv=closures[0], seed=30,
+                           later=(32, np.tile(second, (8, 1)), closures[1]))
+    trainer = training.Trainer([link])
+    trainer.trim()
+    trainer.seed_and_centre([training.RESET_BOOST], training.RESET_DELAY)
+    assert len(trainer.eyes) == 2 and trainer.trained_eye == (0 if later_is_better else 1)
+
+    byte = training.train(link)
+    best = training.exhaustive(link)
+    taller = 52 if later_is_better else 20
+    assert abs(byte.delay - taller) <= training.FINISH_DELAYS // 2
+    assert byte.bits[0].worst_margin == best
+    assert byte.steps["eyes"] == training.Timing().eyes(training.FINISH_OFFSETS, 2)
+    assert byte.word_clocks == sum(byte.steps.values())
+    passes = truth(link, byte.bits[0].boost, byte.delay, byte.bits[0].rotation)
+    assert all(passes[bank, level, byte.bits[0].dac_codes[bank, level]] for bank in range(2) for level in range(3))
+
+
+@pytest.mark.parametrize("best_delay", [30, 34])
+def test_finish_breaks_worst_margin_ties_by_summed_margins(best_delay, monkeypatch):
+    trainer = training.Trainer([PulseLink()])
+    trainer.trim()
+    trainer.delay, trainer.eyes, trainer.trained_eye = 32, [32], 0
+    bit = trainer.bits[0]
+    vertex = (3, 10, 0, -10)
+
+    def evaluate(candidate, delay):
+        lower = 12 if delay == best_delay else 9 if abs(delay - 32) <= 2 else 5
+        margins = (lower, 8, 10) if abs(delay - 32) <= 2 else (5, 5, 5)
+        margins = margins if candidate[0] == vertex[0] else (4, 4, 4)
+        return tuple(candidate), training.Record(margins, slicers=((8,) * 3,) * 2, spans=((None,) * 3,) * 2)
+
+    monkeypatch.setattr(bit, "evaluate", evaluate)
+    trainer.finish([Outcome(vertex, training.Record((8, 8, 8)), 1, True, False)], training.FINISH_OFFSETS)
+    assert trainer.delay == best_delay
