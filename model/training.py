@@ -30,11 +30,12 @@ PROBES = 15
 ALIGN_SEARCH = PERIOD
 BIAS_WAIT = 64
 FINISH_DELAYS = 9
-EYES = 4
+EYES = 2
+EYE_SHIFTS = 2
 FINISH_OFFSETS = (0, -1, 1)
 RETRAIN_FINISH_OFFSETS = (0,)
-TIMEOUT = 281
-RETRAIN_TIMEOUT = 44
+TIMEOUT = 266
+RETRAIN_TIMEOUT = 39
 START_STEPS = (2, 4, 4, 4)
 REGISTER_DEFAULTS = {"wait": WAIT, "timeout_reset": TIMEOUT, "timeout_retrain": RETRAIN_TIMEOUT,
                      "weights_log2": (0, 0, 0)}
@@ -92,12 +93,9 @@ class Timing:
     def evaluation(self):
         return BOOKKEEPING + PROBES * self.probe(PROBE_WORDS)
 
-    def eyes(self, offsets, count=EYES):
-        """Judging the centre of every clean run, charged only where the sweep found more than one."""
-        return count * len(offsets) * self.evaluation if count > 1 else 0
-
-    def finish(self, offsets):
-        return (len(offsets) * FINISH_DELAYS + 1) * self.evaluation + self.eyes(offsets)
+    def finish(self, offsets, eyes=EYES):
+        """The DLY rows around the centre of each judged eye, and the last evaluation."""
+        return (eyes * len(offsets) * FINISH_DELAYS + 1) * self.evaluation
 
     def budget(self, timeout, retrain=False):
         """Word clocks with every step at its count, the centring retry and the time-out included."""
@@ -271,21 +269,33 @@ def widest_run(flags):
     return best
 
 
-def eye_centres(flags, widest):
-    """Centres of the first EYES clean runs in sweep order, and the index among
-    them of the widest run, or None where it lies beyond them. Consecutive runs
-    are one UI apart, because the sweep passes each symbol's eye in turn."""
-    centres, start = [], None
+def eye_runs(flags):
+    """Every clean run (first, last) in sweep order."""
+    runs, start = [], None
     for index, value in enumerate(list(flags) + [False]):
         if value and start is None:
             start = index
         if not value and start is not None:
-            if len(centres) < EYES:
-                centres.append(((start + index - 1) // 2, start))
+            runs.append((start, index - 1))
             start = None
-    trained = next((number for number, (_, first) in enumerate(centres)
-                    if widest is not None and first == widest[0]), None)
-    return [centre for centre, _ in centres], trained
+    return runs
+
+
+def eye_centres(flags):
+    """Centre and symbol shift of the widest clean run and of the widest of the
+    others, the first of equal runs in sweep order. Consecutive runs are
+    consecutive UIs, because the sweep passes each symbol's eye in turn, so the
+    shift is the difference of the runs' places in the sweep; a second run more
+    than EYE_SHIFTS runs away is left out, because a run split by a dirty code
+    would make the count wrong, and the line spans less than two UIs."""
+    runs = eye_runs(flags)
+    ranked = sorted(range(len(runs)), key=lambda number: (runs[number][0] - runs[number][1], number))
+    eyes = []
+    for number in ranked[:EYES]:
+        shift = number - ranked[0]
+        if abs(shift) <= EYE_SHIFTS:
+            eyes.append(((runs[number][0] + runs[number][1]) // 2, shift))
+    return eyes
 
 
 def bisect_failing(passes, code, direction):
@@ -460,7 +470,7 @@ class Trainer:
         self.clock = 0
         self.steps = {}
         self.delay = RESET_DELAY
-        self.eyes, self.trained_eye = [], None
+        self.eyes = []
 
     def charge(self, step, words):
         self.clock += words
@@ -539,7 +549,7 @@ class Trainer:
             self.delay = int(errors[counted].sum(axis=0).argmin())
         else:
             self.delay = (run[0] + run[1]) // 2
-        self.eyes, self.trained_eye = eye_centres(common, run)
+        self.eyes = eye_centres(common)
         self.charge("centre", self.timing.centre)
         return live
 
@@ -639,39 +649,31 @@ class Trainer:
         return min(int(row[0]) for row in rows), sum(int(row[1]) for row in rows)
 
     def finish(self, outcomes, offsets):
-        """The centre of every clean run of the sweep judged at the simplex's
-        boost and its offsets, then DLY within four codes of the best centre,
-        each judged by the byte's worst margin over the bits that have an eye,
-        ties by the summed weighted margins, then nearness to the centre; each
-        bit at its best boost there, each slicer at its own midpoint."""
+        """DLY within four codes of the centre of the widest clean run of the
+        sweep and of the widest of the others, at the simplex's boost and its
+        offsets, each row judged by the byte's worst margin over the bits that
+        have an eye, ties by the summed weighted margins, then the widest run,
+        then nearness to the centre; each bit at its best boost there, each
+        slicer at its own midpoint. The expected stream is moved by the eye's
+        symbol shift."""
         counted = [outcome.record.worst > 0 for outcome in outcomes]
         if not any(counted):
             counted = [True] * len(outcomes)
+        eyes = self.eyes or [(self.delay, 0)]
 
-        centre = self.delay
-        if len(self.eyes) > 1 and self.trained_eye is not None:
-            best = None
-            for number, delay in enumerate(self.eyes):
-                for bit in self.bits:
-                    bit.shift_to(number - self.trained_eye)
-                key = (*self.byte_key(*self.judge(outcomes, offsets, delay), counted), number == self.trained_eye)
-                if best is None or key > best[0]:
-                    best = (key, number)
-            for bit in self.bits:
-                bit.shift_to(best[1] - self.trained_eye)
-            centre = self.eyes[best[1]]
-            self.charge("eyes", self.timing.eyes(offsets, len(self.eyes)))
-
-        low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
-        delays = range(low, low + FINISH_DELAYS)
         best = None
-        for row, delay in enumerate(delays):
-            keys, choice = self.judge(outcomes, offsets, delay)
-            key = (*self.byte_key(keys, choice, counted), -abs(delay - centre), -delay)
-            if best is None or key > best[0]:
-                best = (key, row, choice)
-        _, row, choice = best
-        self.delay = delays[row]
+        for centre, shift in eyes:
+            for bit in self.bits:
+                bit.shift_to(shift)
+            low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
+            for delay in range(low, low + FINISH_DELAYS):
+                keys, choice = self.judge(outcomes, offsets, delay)
+                key = (*self.byte_key(keys, choice, counted), shift == 0, -abs(delay - centre), -delay)
+                if best is None or key > best[0]:
+                    best = (key, shift, delay, choice)
+        _, shift, self.delay, choice = best
+        for bit in self.bits:
+            bit.shift_to(shift)
 
         chosen = []
         for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
@@ -679,7 +681,7 @@ class Trainer:
             vertex, record = bit.evaluate(vertex, self.delay)
             codes, margins = bit.settle(vertex, record)
             chosen.append((vertex, codes, margins))
-        self.charge("finish", self.timing.finish(offsets) - self.timing.eyes(offsets))
+        self.charge("finish", self.timing.finish(offsets, len(eyes)))
         return chosen
 
     def density(self, boosts):

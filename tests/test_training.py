@@ -464,19 +464,21 @@ def test_sub_eye_codes_refuse_a_falling_dac():
         training.sub_eye_codes(dac)
 
 
-@pytest.mark.parametrize("flags, centres, trained", [
-    ([(2, 6), (10, 20), (30, 31), (40, 41), (50, 60)], [4, 15, 30, 40], 1),
-    ([(0, 3), (20, 40)], [1, 30], 1),
-    ([(20, 40), (50, 53)], [30, 51], 0),
-    ([(0, 1), (4, 5), (8, 9), (12, 13), (20, 40)], [0, 4, 8, 12], None),
-    ([(60, 63)], [61], 0),
-    ([], [], None),
+@pytest.mark.parametrize("flags, eyes", [
+    ([(2, 6), (10, 20), (30, 31), (40, 41), (50, 60)], [(15, 0)]),
+    ([(2, 6), (10, 20), (30, 31), (45, 60)], [(52, 0), (15, -2)]),
+    ([(0, 3), (20, 40)], [(30, 0), (1, -1)]),
+    ([(20, 40), (50, 53)], [(30, 0), (51, 1)]),
+    ([(20, 30), (40, 50)], [(25, 0), (45, 1)]),
+    ([(0, 1), (4, 5), (8, 9), (20, 40)], [(30, 0)]),
+    ([(60, 63)], [(61, 0)]),
+    ([], []),
 ])
-def test_eye_centres_in_sweep_order(flags, centres, trained):
+def test_eye_centres_of_the_two_widest_runs(flags, eyes):
     clean = np.zeros(64, dtype=bool)
     for first, last in flags:
         clean[first:last + 1] = True
-    assert training.eye_centres(clean, training.widest_run(clean)) == (centres, trained)
+    assert training.eye_centres(clean) == eyes
 
 
 @pytest.mark.parametrize("later_is_better", [True, False])
@@ -490,14 +492,14 @@ def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
     trainer = training.Trainer([link])
     trainer.trim()
     trainer.seed_and_centre([training.RESET_BOOST], training.RESET_DELAY)
-    assert len(trainer.eyes) == 2 and trainer.trained_eye == (0 if later_is_better else 1)
+    assert sorted(shift for _, shift in trainer.eyes) == ([0, 1] if later_is_better else [-1, 0])
 
     byte = training.train(link)
     best = training.exhaustive(link)
     taller = 52 if later_is_better else 20
     assert abs(byte.delay - taller) <= training.FINISH_DELAYS // 2
     assert byte.bits[0].worst_margin == best
-    assert byte.steps["eyes"] == training.Timing().eyes(training.FINISH_OFFSETS, 2)
+    assert byte.steps["finish"] == training.Timing().finish(training.FINISH_OFFSETS, 2)
     assert byte.word_clocks == sum(byte.steps.values())
     passes = truth(link, byte.bits[0].boost, byte.delay, byte.bits[0].rotation)
     assert all(passes[bank, level, byte.bits[0].dac_codes[bank, level]] for bank in range(2) for level in range(3))
@@ -507,7 +509,7 @@ def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
 def test_finish_breaks_worst_margin_ties_by_summed_margins(best_delay, monkeypatch):
     trainer = training.Trainer([PulseLink()])
     trainer.trim()
-    trainer.delay, trainer.eyes, trainer.trained_eye = 32, [32], 0
+    trainer.delay, trainer.eyes = 32, [(32, 0)]
     bit = trainer.bits[0]
     vertex = (3, 10, 0, -10)
 
