@@ -547,4 +547,17 @@ Corners and model agreement
        tables, the old delay line, slicer table, slicer offsets and step
        responses with the strobe path each left 8 codes, and only all of
        them together restored 9 codes at DLY 22.
-     - None yet. Both rows are listed.
+     - The finish searches DLY around the widest clean run of the sweep
+       and around the widest of the others, one UI away, and breaks ties of
+       the worst margin by the summed weighted margins. On the ss tables of
+       the model bench of 2026-12-21 (working tree of commit 0bbfe8a) the
+       reference then trains to boost 2, DLY 58 with 9 codes, and retrains
+       there at the exit condition of the retrain bench.
+   * - A finish that judged only the centre of each clean run still left the
+       retrain at ss 8 codes short of 9 (retrain bench of 2026-12-21).
+     - The sweep at the exit condition put the later eye's centre at DLY 57,
+       where the trained boost and thresholds give 8 codes, the same as the
+       first eye's centre, so the first eye won the tie, and only DLY 58
+       gives 9 codes.
+     - Each of the two eyes gets the whole nine-row search, and the
+       time-outs were derived again from the word-clock budgets.

@@ -31,7 +31,6 @@ ALIGN_SEARCH = PERIOD
 BIAS_WAIT = 64
 FINISH_DELAYS = 9
 EYES = 2
-EYE_SHIFTS = 2
 FINISH_OFFSETS = (0, -1, 1)
 RETRAIN_FINISH_OFFSETS = (0,)
 TIMEOUT = 266
@@ -94,8 +93,9 @@ class Timing:
         return BOOKKEEPING + PROBES * self.probe(PROBE_WORDS)
 
     def finish(self, offsets, eyes=EYES):
-        """The DLY rows around the centre of each judged eye, and the last evaluation."""
-        return (eyes * len(offsets) * FINISH_DELAYS + 1) * self.evaluation
+        """The DLY rows around each judged eye, at most two alignments for each
+        eye past the first, and the last evaluation."""
+        return (eyes * len(offsets) * FINISH_DELAYS + 1) * self.evaluation + 2 * (eyes - 1) * self.align
 
     def budget(self, timeout, retrain=False):
         """Word clocks with every step at its count, the centring retry and the time-out included."""
@@ -282,20 +282,21 @@ def eye_runs(flags):
 
 
 def eye_centres(flags):
-    """Centre and symbol shift of the widest clean run and of the widest of the
-    others, the first of equal runs in sweep order. Consecutive runs are
-    consecutive UIs, because the sweep passes each symbol's eye in turn, so the
-    shift is the difference of the runs' places in the sweep; a second run more
-    than EYE_SHIFTS runs away is left out, because a run split by a dirty code
-    would make the count wrong, and the line spans less than two UIs."""
+    """Centres of the widest clean run and of the widest of the others, the
+    first of equal runs in sweep order. A run cut off by either end of the line
+    is centred as far from its inner edge as half the widest run, because
+    its eye goes on past the end."""
     runs = eye_runs(flags)
-    ranked = sorted(range(len(runs)), key=lambda number: (runs[number][0] - runs[number][1], number))
-    eyes = []
-    for number in ranked[:EYES]:
-        shift = number - ranked[0]
-        if abs(shift) <= EYE_SHIFTS:
-            eyes.append(((runs[number][0] + runs[number][1]) // 2, shift))
-    return eyes
+    ranked = sorted(runs, key=lambda run: (run[0] - run[1], runs.index(run)))[:EYES]
+    centres = []
+    for first, last in ranked:
+        centre = (first + last) // 2
+        if centres and first == 0 and last < DELAY_CODES - 1:
+            centre = max(last - (ranked[0][1] - ranked[0][0] + 1) // 2, 0)
+        elif centres and last == DELAY_CODES - 1 and first > 0:
+            centre = min(first + (ranked[0][1] - ranked[0][0] + 1) // 2, DELAY_CODES - 1)
+        centres.append(centre)
+    return centres
 
 
 def bisect_failing(passes, code, direction):
@@ -359,16 +360,7 @@ class Bit:
         self.streams = {}
         self.passes = {}
         self.rotation = 0
-        self.shift = 0
         self.expected = expected_decisions(self.reference, 0)
-
-    def shift_to(self, shift):
-        """Expected stream moved by whole symbols from the aligned rotation, for an eye
-        that many UIs later (earlier where negative)."""
-        if shift != self.shift:
-            self.shift = shift
-            self.expected = expected_decisions(self.reference, self.rotation + shift)
-            self.passes = {}
 
     def inputs(self, boost, delay):
         if (boost, delay) not in self.streams:
@@ -575,6 +567,7 @@ class Trainer:
     # align
     def align(self, boosts, starts):
         """Word rotation from seven bank-0 mid decisions of one word, searched over the 127 phases."""
+        self.starts = starts
         issued = self.timing.first_issued(self.clock)
         positions = window(issued, 1)[:7]
         reference = self.bits[0].reference
@@ -586,7 +579,6 @@ class Trainer:
                 if ((reference[(2 * positions + rotation) % PERIOD] > 1) == captured).all():
                     bit.rotation = rotation
                     break
-            bit.shift = 0
             bit.expected = expected_decisions(reference, bit.rotation)
             bit.passes = {}
         self.charge("align", self.timing.align)
@@ -654,26 +646,32 @@ class Trainer:
         offsets, each row judged by the byte's worst margin over the bits that
         have an eye, ties by the summed weighted margins, then the widest run,
         then nearness to the centre; each bit at its best boost there, each
-        slicer at its own midpoint. The expected stream is moved by the eye's
-        symbol shift."""
+        slicer at its own midpoint. The words are aligned again at the other
+        eye's centre, and back where the first eye wins, because that eye
+        carries other symbols."""
         counted = [outcome.record.worst > 0 for outcome in outcomes]
         if not any(counted):
             counted = [True] * len(outcomes)
-        eyes = self.eyes or [(self.delay, 0)]
+        eyes = self.eyes or [self.delay]
+        boosts = [min(max(int(outcome.vertex[0]), 0), BOOST_CODES - 1) for outcome in outcomes]
 
         best = None
-        for centre, shift in eyes:
-            for bit in self.bits:
-                bit.shift_to(shift)
+        for number, centre in enumerate(eyes):
+            if number:
+                self.delay = centre
+                self.align(boosts, self.starts)
             low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
             for delay in range(low, low + FINISH_DELAYS):
                 keys, choice = self.judge(outcomes, offsets, delay)
-                key = (*self.byte_key(keys, choice, counted), shift == 0, -abs(delay - centre), -delay)
+                key = (*self.byte_key(keys, choice, counted), number == 0, -abs(delay - centre), -delay)
                 if best is None or key > best[0]:
-                    best = (key, shift, delay, choice)
-        _, shift, self.delay, choice = best
-        for bit in self.bits:
-            bit.shift_to(shift)
+                    best = (key, number, delay, choice)
+            self.charge("finish", len(offsets) * FINISH_DELAYS * self.timing.evaluation)
+        _, number, delay, choice = best
+        if number != len(eyes) - 1:
+            self.delay = eyes[number]
+            self.align(boosts, self.starts)
+        self.delay = delay
 
         chosen = []
         for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
@@ -681,7 +679,7 @@ class Trainer:
             vertex, record = bit.evaluate(vertex, self.delay)
             codes, margins = bit.settle(vertex, record)
             chosen.append((vertex, codes, margins))
-        self.charge("finish", self.timing.finish(offsets, len(eyes)))
+        self.charge("finish", self.timing.evaluation)
         return chosen
 
     def density(self, boosts):
@@ -697,7 +695,7 @@ class Trainer:
                                      thresholds=thresholds_of(vertex), zeros=bit.zeros.copy(), density=relative,
                                      margins=margins, worst_margin=int(margins.min()),
                                      evaluations=outcome.evaluations, status=status, trace=bit.trace,
-                                     rotation=(bit.rotation + bit.shift) % PERIOD))
+                                     rotation=bit.rotation))
         return ByteResult(results, self.delay, self.clock, dict(self.steps))
 
 
