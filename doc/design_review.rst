@@ -443,3 +443,146 @@ Findings on the sign-off's own runs
      - The lane's maximum step is 25 ps.
      - Each lane segment still took 958 to 1,317 CPU seconds in that run
        (listed as transient_segments).
+
+Review of the sign-off's own runs
+---------------------------------
+
+A fourth reading took a whole sign-off of a clean clone of commit 0bbfe8a, in
+which every bench simulated what it read, with the CPU of every simulation
+sampled, the lane's eye scan at ss beside the training's choice, and one reader
+outside the block decks hunting figures that can be wrong without the deck
+failing. Each finding was checked against the code or the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - severity
+     - fix
+     - run or test that covers it
+   * - E1: at ss the finish ranked the nine delays around the sweep's centre
+       by the byte's worst margin in whole codes and broke ties by nearness
+       to the centre, so it kept DLY 23 where DLY 21 to 23 tie at 8 codes,
+       though the model and the lane's eye scan both peak at DLY 21. The
+       exhaustive search's 9 codes lay in the eye one UI later (DLY 58),
+       which the finish never judged, so training_margin and retrain_margin
+       ended 11.1 % short.
+     - blocked two rows at ss, cost 3.4 mV of the ss eye
+     - The finish searches DLY within four codes of the centre of the
+       widest clean run of the sweep and of the widest of the others, with
+       the words aligned again at the other eye's centre, and back at the
+       first eye where it wins, because the other eye carries other symbols.
+       Ties of the worst margin are broken by the bits' summed weighted
+       margins, then by the widest run's eye, then by nearness. The
+       reference and the RTL change together, and the time-outs become 266
+       evaluations from reset and 39 at retrain, so that the worst cases
+       (two eyes, two alignments) stay at 199,836 and 39,996 word clocks.
+     - tests/test_training.py (eye centres, the better eye on either side of
+       the widest run, ties broken by the summed margins in both orders,
+       the budgets);
+       the logic bench's later_eye case; the model and retrain benches at
+       ss; the lane's eye scan at ss (doc/margin_ss.png)
+   * - E2: the slicer, slicer_aperture, slicer_table and dac_settle decks
+       take the data pair's common mode from the supply, not from the
+       CTLE.
+     - wrong model tables after any change of the CTLE's bias
+     - Not built yet: the slicer and CTLE bias work passes the CTLE's
+       out_cm_v to the slicer decks of the same bench.
+     - not built yet
+   * - E3: the block decks' adaptive searches (slicer_table, trim, slicer,
+       slicer_aperture, strobe_dly) have no test on a known answer.
+     - a figure that the model reads can be wrong with no check failing
+     - Not built yet for the slicer decks and the full strobe_dly run, which
+       the slicer and delay line work take up. The delay line's bit-weight
+       run of the block sets has its known-answer test.
+     - tests/test_strobe_bits.py for the bit-weight run; the rest not built
+       yet
+   * - E4: dac_settle judges the clocked settling against its own window's
+       tail, and the window cannot show 176 ns.
+     - can pass dac_settling with a DAC that has not settled
+     - Not built yet: settling against the quiet value of the same code,
+       with a window up to 176 ns and a known-answer case.
+     - not built yet
+   * - E5: slicer.sp drives the decision-time input at the bracket's middle
+       ± 5 mV, so the overdrive is 5 ± 0.31 mV.
+     - can pass slicer_decision by a few ps
+     - Not built yet: drive at the flip ± (5 mV plus half the bracket).
+     - not built yet
+   * - E6: strobe_dly.sp places each code's change from the time already
+       run, so whether the first or second edge after a change is measured
+       depends on the code before it.
+     - possible code-to-code pattern in the delay table
+     - The block sets no longer read the 64-code run. Its own fix comes with
+       the delay line work.
+     - not built yet for the full run
+   * - E7: the cheaper decks were compared with the old ones at tt alone,
+       while at ss they moved the trained DLY from 22 to 23 and the lane's
+       worst sub-eye from 53.8 to 50.7 mV.
+     - hid a loss at ss and a failing row
+     - Every change of a deck's accuracy is compared at tt and at ss, with
+       the trained codes and sub-eyes beside the old run's.
+     - doc/bench_cost.rst, comparisons at ss
+   * - E8: the stepped 64-code delay line run is the largest part of each of
+       the nine block sets and holds the lane bench about 8 minutes before
+       its transient.
+     - costs CI time at every landing
+     - The block sets measure the line at code 0 and each bit alone and
+       build the table from the bit weights. The full run with its HS part
+       is the strobe_dly bench of its own, once a corner.
+     - doc/bench_cost.rst (Delay line from its bit weights); cpu_s of the
+       block sets and of the strobe_dly bench in the CI run
+
+Reading of the finish over two eyes
+-----------------------------------
+
+The finish departs from the plan's wording ("the centre of every clean run
+judged"), because judging only each run's centre lost at ss (doc/failures.rst)
+and every further eye costs a nine-row search that the retrain's budget cannot
+carry. It searches the two widest runs, which hold every eye that the line
+reaches at the locked corners (it spans 1.5 to 1.75 UI there). One reader who
+had no part in the change was given the specification, the plan, the review
+findings and the change to the reference, and worked cases through it on the
+model's tables at tt, ff, ss and the retrain's two conditions, on the logic
+bench's cases and on synthetic links. The reader ran no RTL, lane or eye scan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failing case
+     - severity
+     - disposition
+   * - The first form took the second eye's symbol shift from the count of
+       runs between the eyes. A run split by one dirty code, or one ragged
+       code at an eye's edge, adds a place: on the landed ss tables a clean
+       DLY 52 beside the run 54 to 63 judged the later eye two symbols off,
+       and training ended at 8 codes against 9.
+     - costs margin (fails safe, every row of a wrong shift fails)
+     - The words are aligned again at the second eye's centre, 152 word
+       clocks, and back at the first eye where it wins. The time-outs stay
+       at 266 and 39 evaluations, with worst cases of 199,836 and 39,996
+       word clocks.
+   * - A run cut off at DLY 0 or 63 was searched around the middle of its
+       visible part, inside the eye's true centre: a synthetic link with the
+       better eye centred at DLY 60 and its run cut at 63 trained to 8 codes
+       at DLY 58 against 9 at DLY 60.
+     - costs margin
+     - The second eye's centre lies half the widest run from its inner edge
+       when its run touches either end of the line.
+   * - The comment said that the line spans less than two UIs, while at the
+       idle-entry condition it spans 1,047.6 ps (2.1 UI) with three runs.
+     - minor
+     - Reworded. The two widest runs are judged, and a third run at that
+       condition is a cut piece at code 0.
+   * - On one ss exit table with the swing 15 % high the retrain keeps the
+       simplex's boost and ends 10.0 % short, the same with the old
+       time-out of 48.
+     - outside this change
+     - Not changed. The retrain judges only the simplex's boost (one
+       column), as the plan sets it.
+
+Found sound in the reading: the budgets (one evaluation more passes 200,000
+and 40,000), the simplex's evaluations within the new time-outs in every
+logic bench case (at most 51 from reset and 33 at retrain) and in 95 retrain
+variants, the trained codes deciding every symbol right under the reported
+rotation, rows under a wrong shift failing, and the retrain whose stored DLY
+lies in the other eye.
