@@ -93,9 +93,8 @@ class Timing:
         return BOOKKEEPING + PROBES * self.probe(PROBE_WORDS)
 
     def finish(self, offsets, eyes=EYES):
-        """The DLY rows around each judged eye, at most two alignments for each
-        eye past the first, and the last evaluation."""
-        return (eyes * len(offsets) * FINISH_DELAYS + 1) * self.evaluation + 2 * (eyes - 1) * self.align
+        """The DLY rows around the centre of each judged eye, and the last evaluation."""
+        return (eyes * len(offsets) * FINISH_DELAYS + 1) * self.evaluation
 
     def budget(self, timeout, retrain=False):
         """Word clocks with every step at its count, the centring retry and the time-out included."""
@@ -282,21 +281,29 @@ def eye_runs(flags):
 
 
 def eye_centres(flags):
-    """Centres of the widest clean run and of the widest of the others, the
-    first of equal runs in sweep order. A run cut off by either end of the line
-    is centred as far from its inner edge as half the widest run, because
-    its eye goes on past the end."""
+    """Centre and symbol shift of the widest clean run and of the widest of the
+    others, the first of equal runs in sweep order.
+
+    The other run's eye is the next symbol's, one UI later, or the one before,
+    because the sweep passes each symbol's eye in turn, so its shift is the
+    sign of its place against the widest. A stray or split run between them
+    does not change that. A run cut off by either end of the line is centred
+    as far from its inner edge as half the widest run, because its eye goes on
+    past the end."""
     runs = eye_runs(flags)
-    ranked = sorted(runs, key=lambda run: (run[0] - run[1], runs.index(run)))[:EYES]
-    centres = []
-    for first, last in ranked:
+    ranked = sorted(range(len(runs)), key=lambda number: (runs[number][0] - runs[number][1], number))[:EYES]
+    eyes = []
+    for number in ranked:
+        first, last = runs[number]
         centre = (first + last) // 2
-        if centres and first == 0 and last < DELAY_CODES - 1:
-            centre = max(last - (ranked[0][1] - ranked[0][0] + 1) // 2, 0)
-        elif centres and last == DELAY_CODES - 1 and first > 0:
-            centre = min(first + (ranked[0][1] - ranked[0][0] + 1) // 2, DELAY_CODES - 1)
-        centres.append(centre)
-    return centres
+        if eyes:
+            half = (runs[ranked[0]][1] - runs[ranked[0]][0] + 1) // 2
+            if first == 0 and last < DELAY_CODES - 1:
+                centre = max(last - half, 0)
+            elif last == DELAY_CODES - 1 and first > 0:
+                centre = min(first + half, DELAY_CODES - 1)
+        eyes.append((centre, (number > ranked[0]) - (number < ranked[0])))
+    return eyes
 
 
 def bisect_failing(passes, code, direction):
@@ -360,7 +367,16 @@ class Bit:
         self.streams = {}
         self.passes = {}
         self.rotation = 0
+        self.shift = 0
         self.expected = expected_decisions(self.reference, 0)
+
+    def shift_to(self, shift):
+        """Expected stream moved by whole symbols from the aligned rotation, for an eye
+        that many UIs later (earlier where negative)."""
+        if shift != self.shift:
+            self.shift = shift
+            self.expected = expected_decisions(self.reference, self.rotation + shift)
+            self.passes = {}
 
     def inputs(self, boost, delay):
         if (boost, delay) not in self.streams:
@@ -567,7 +583,6 @@ class Trainer:
     # align
     def align(self, boosts, starts):
         """Word rotation from seven bank-0 mid decisions of one word, searched over the 127 phases."""
-        self.starts = starts
         issued = self.timing.first_issued(self.clock)
         positions = window(issued, 1)[:7]
         reference = self.bits[0].reference
@@ -579,6 +594,7 @@ class Trainer:
                 if ((reference[(2 * positions + rotation) % PERIOD] > 1) == captured).all():
                     bit.rotation = rotation
                     break
+            bit.shift = 0
             bit.expected = expected_decisions(reference, bit.rotation)
             bit.passes = {}
         self.charge("align", self.timing.align)
@@ -646,32 +662,26 @@ class Trainer:
         offsets, each row judged by the byte's worst margin over the bits that
         have an eye, ties by the summed weighted margins, then the widest run,
         then nearness to the centre; each bit at its best boost there, each
-        slicer at its own midpoint. The words are aligned again at the other
-        eye's centre, and back where the first eye wins, because that eye
-        carries other symbols."""
+        slicer at its own midpoint. The expected stream is moved by the eye's
+        symbol shift."""
         counted = [outcome.record.worst > 0 for outcome in outcomes]
         if not any(counted):
             counted = [True] * len(outcomes)
-        eyes = self.eyes or [self.delay]
-        boosts = [min(max(int(outcome.vertex[0]), 0), BOOST_CODES - 1) for outcome in outcomes]
+        eyes = self.eyes or [(self.delay, 0)]
 
         best = None
-        for number, centre in enumerate(eyes):
-            if number:
-                self.delay = centre
-                self.align(boosts, self.starts)
+        for centre, shift in eyes:
+            for bit in self.bits:
+                bit.shift_to(shift)
             low = min(max(centre - FINISH_DELAYS // 2, 0), DELAY_CODES - FINISH_DELAYS)
             for delay in range(low, low + FINISH_DELAYS):
                 keys, choice = self.judge(outcomes, offsets, delay)
-                key = (*self.byte_key(keys, choice, counted), number == 0, -abs(delay - centre), -delay)
+                key = (*self.byte_key(keys, choice, counted), shift == 0, -abs(delay - centre), -delay)
                 if best is None or key > best[0]:
-                    best = (key, number, delay, choice)
-            self.charge("finish", len(offsets) * FINISH_DELAYS * self.timing.evaluation)
-        _, number, delay, choice = best
-        if number != len(eyes) - 1:
-            self.delay = eyes[number]
-            self.align(boosts, self.starts)
-        self.delay = delay
+                    best = (key, shift, delay, choice)
+        _, shift, self.delay, choice = best
+        for bit in self.bits:
+            bit.shift_to(shift)
 
         chosen = []
         for index, (bit, outcome) in enumerate(zip(self.bits, outcomes)):
@@ -679,7 +689,7 @@ class Trainer:
             vertex, record = bit.evaluate(vertex, self.delay)
             codes, margins = bit.settle(vertex, record)
             chosen.append((vertex, codes, margins))
-        self.charge("finish", self.timing.evaluation)
+        self.charge("finish", self.timing.finish(offsets, len(eyes)))
         return chosen
 
     def density(self, boosts):
@@ -695,7 +705,7 @@ class Trainer:
                                      thresholds=thresholds_of(vertex), zeros=bit.zeros.copy(), density=relative,
                                      margins=margins, worst_margin=int(margins.min()),
                                      evaluations=outcome.evaluations, status=status, trace=bit.trace,
-                                     rotation=bit.rotation))
+                                     rotation=(bit.rotation + bit.shift) % PERIOD))
         return ByteResult(results, self.delay, self.clock, dict(self.steps))
 
 

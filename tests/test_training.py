@@ -288,8 +288,8 @@ def test_retrain_recovers_a_shifted_eye(trained):
 def test_word_clock_budgets():
     timing = training.Timing()
     assert timing.evaluation == 8 + 15 * 40
-    assert timing.budget(training.TIMEOUT) == 199_836
-    assert timing.budget(training.RETRAIN_TIMEOUT, retrain=True) == 39_996
+    assert timing.budget(training.TIMEOUT) == 199_532
+    assert timing.budget(training.RETRAIN_TIMEOUT, retrain=True) == 39_692
     assert timing.budget(training.TIMEOUT + 1) > 200_000
     assert timing.budget(training.RETRAIN_TIMEOUT + 1, retrain=True) > 40_000
     with pytest.raises(ValueError):
@@ -465,17 +465,17 @@ def test_sub_eye_codes_refuse_a_falling_dac():
 
 
 @pytest.mark.parametrize("flags, eyes", [
-    ([(2, 6), (10, 20), (30, 31), (40, 41), (50, 60)], [15, 55]),
-    ([(2, 6), (10, 20), (30, 31), (45, 60)], [52, 15]),
-    ([(10, 20), (22, 22), (40, 55)], [47, 15]),
-    ([(0, 3), (20, 40)], [30, 0]),
-    ([(0, 12), (20, 40)], [30, 2]),
-    ([(10, 30), (54, 63)], [20, 63]),
-    ([(10, 20), (56, 63)], [15, 61]),
-    ([(20, 40), (50, 53)], [30, 51]),
-    ([(20, 30), (40, 50)], [25, 45]),
-    ([(0, 63)], [31]),
-    ([(60, 63)], [61]),
+    ([(2, 6), (10, 20), (30, 31), (40, 41), (50, 60)], [(15, 0), (55, 1)]),
+    ([(2, 6), (10, 20), (30, 31), (45, 60)], [(52, 0), (15, -1)]),
+    ([(10, 20), (22, 22), (40, 55)], [(47, 0), (15, -1)]),
+    ([(0, 3), (20, 40)], [(30, 0), (0, -1)]),
+    ([(0, 12), (20, 40)], [(30, 0), (2, -1)]),
+    ([(10, 30), (54, 63)], [(20, 0), (63, 1)]),
+    ([(10, 20), (56, 63)], [(15, 0), (61, 1)]),
+    ([(20, 40), (50, 53)], [(30, 0), (51, 1)]),
+    ([(20, 30), (40, 50)], [(25, 0), (45, 1)]),
+    ([(0, 63)], [(31, 0)]),
+    ([(60, 63)], [(61, 0)]),
     ([], []),
 ])
 def test_eye_centres_of_the_two_widest_runs(flags, eyes):
@@ -496,7 +496,7 @@ def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
     trainer = training.Trainer([link])
     trainer.trim()
     trainer.seed_and_centre([training.RESET_BOOST], training.RESET_DELAY)
-    assert len(trainer.eyes) == 2 and (trainer.eyes[0] < trainer.eyes[1]) == later_is_better
+    assert [shift for _, shift in trainer.eyes] == [0, 1 if later_is_better else -1]
 
     byte = training.train(link)
     best = training.exhaustive(link)
@@ -504,8 +504,7 @@ def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
     assert abs(byte.delay - taller) <= training.FINISH_DELAYS // 2
     assert byte.bits[0].worst_margin == best
     timing = training.Timing()
-    assert byte.steps["finish"] == (2 * len(training.FINISH_OFFSETS) * training.FINISH_DELAYS + 1) * timing.evaluation
-    assert byte.steps["align"] == 2 * timing.align
+    assert byte.steps["finish"] == timing.finish(training.FINISH_OFFSETS, 2)
     assert byte.word_clocks == sum(byte.steps.values())
     passes = truth(link, byte.bits[0].boost, byte.delay, byte.bits[0].rotation)
     assert all(passes[bank, level, byte.bits[0].dac_codes[bank, level]] for bank in range(2) for level in range(3))
@@ -515,7 +514,7 @@ def test_finish_takes_the_better_eye_either_side_of_the_widest(later_is_better):
 def test_finish_breaks_worst_margin_ties_by_summed_margins(best_delay, monkeypatch):
     trainer = training.Trainer([PulseLink()])
     trainer.trim()
-    trainer.delay, trainer.eyes = 32, [32]
+    trainer.delay, trainer.eyes = 32, [(32, 0)]
     bit = trainer.bits[0]
     vertex = (3, 10, 0, -10)
 
