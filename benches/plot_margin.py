@@ -29,7 +29,7 @@ if scan.ndim != 2 or scan.shape[1] != 4:
 link = LinkModel.from_folder(work)
 boost, trained = codes["boost"], codes["delay"]
 shifts = (link.clock_delay_s - link.clock_delay_s[trained]) / UI
-model = np.array([subeye_heights(link.sample(boost, delay), link.symbols) for delay in range(link.delay_codes)])
+model = np.array([subeye_heights(link.sample(boost, delay), link.symbols_at(delay)) for delay in range(link.delay_codes)])
 
 figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
 names = ("lower", "mid", "upper")

@@ -470,17 +470,17 @@ failing. Each finding was checked against the code or the run.
      - blocked two rows at ss, cost 3.4 mV of the ss eye
      - The finish searches DLY within four codes of the centre of the
        widest clean run of the sweep and of the widest of the others, with
-       the words aligned again at the other eye's centre, and back at the
-       first eye where it wins, because the other eye carries other symbols.
-       Ties of the worst margin are broken by the bits' summed weighted
-       margins, then by the widest run's eye, then by nearness. The
-       reference and the RTL change together, and the time-outs become 266
-       evaluations from reset and 39 at retrain, so that the worst cases
-       (two eyes, two alignments) stay at 199,836 and 39,996 word clocks.
+       the expected stream moved one symbol later or earlier for the other
+       eye, as its run lies after or before the widest, because the sweep
+       passes each symbol's eye in turn. Ties of the worst margin are broken
+       by the bits' summed weighted margins, then by the widest run's eye,
+       then by nearness. The reference and the RTL change together, and the
+       time-outs become 266 evaluations from reset and 39 at retrain, so
+       that the worst cases (two eyes) stay at 199,532 and 39,692 word
+       clocks.
      - tests/test_training.py (eye centres, the better eye on either side of
        the widest run, ties broken by the summed margins in both orders,
-       the budgets);
-       the logic bench's later_eye case; the model and retrain benches at
+       the budgets); the logic bench's later_eye and cut_eye cases; the model and retrain benches at
        ss; the lane's eye scan at ss (doc/margin_ss.png)
    * - E2: the slicer, slicer_aperture, slicer_table and dac_settle decks
        take the data pair's common mode from the supply, not from the
@@ -557,17 +557,22 @@ bench's cases and on synthetic links. The reader ran no RTL, lane or eye scan.
        DLY 52 beside the run 54 to 63 judged the later eye two symbols off,
        and training ended at 8 codes against 9.
      - costs margin (fails safe, every row of a wrong shift fails)
-     - The words are aligned again at the second eye's centre, 152 word
-       clocks, and back at the first eye where it wins. The time-outs stay
-       at 266 and 39 evaluations, with worst cases of 199,836 and 39,996
-       word clocks.
+     - The shift is the sign of the other run's place against the widest,
+       so a stray or split run between them cannot change it, and the case
+       trains to 9 codes. An eye split in two by a dirty code still judges
+       its smaller half one symbol off, which fails safe: on the ff tables
+       with DLY 34 dirty the training ends at 18 codes against 19 (5.3 %).
+       Aligning the words again at the other eye (152 word clocks) would
+       mend that too, and was tried in the reference, but it needs an
+       alignment step inside the finish of the logic, which was not built.
    * - A run cut off at DLY 0 or 63 was searched around the middle of its
        visible part, inside the eye's true centre: a synthetic link with the
        better eye centred at DLY 60 and its run cut at 63 trained to 8 codes
        at DLY 58 against 9 at DLY 60.
      - costs margin
      - The second eye's centre lies half the widest run from its inner edge
-       when its run touches either end of the line.
+       when its run touches either end of the line. The logic bench's
+       cut_eye case trains to DLY 62 with the exhaustive search's 9 codes.
    * - The comment said that the line spans less than two UIs, while at the
        idle-entry condition it spans 1,047.6 ps (2.1 UI) with three runs.
      - minor

@@ -63,15 +63,17 @@ Register map
    * - 0x003
      - TIMEOUT
      - rw
-     - 0x00300125
-     - 9:0 evaluations of a training from reset (293), 25:16 evaluations of
-       a retrain (48)
+     - 0x0027010A
+     - 9:0 evaluations of a training from reset (266), 25:16 evaluations of
+       a retrain (39)
    * - 0x004
      - WEIGHTS
      - rw
      - 0x0
      - 1:0 lower, 3:2 mid and 5:4 upper level, each the log2 of its weight
-       (0 to 2). A field written as 3 is stored as 2.
+       (0 to 2). A field written as 3 is stored as 2. The weights set the
+       simplex's objective, and the finish breaks ties of the worst margin
+       by the weighted sum of the margins.
    * - 0x005
      - DELAY
      - ro

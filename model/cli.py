@@ -122,7 +122,7 @@ def rtl(arguments):
     say("train_delay", phase["delay"])
     worst = phase_figures("train_", phase, best)
 
-    heights = subeye_heights(link.sample(bits[0]["boost"], phase["delay"]), link.symbols)
+    heights = subeye_heights(link.sample(bits[0]["boost"], phase["delay"]), link.symbols_at(phase["delay"]))
     for level in range(3):
         say(f"model_subeye_height_mv_{level}", float(heights[level]))
     codes = {"boost": int(bits[0]["boost"]), "delay": int(phase["delay"]),

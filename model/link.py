@@ -169,10 +169,18 @@ class LinkModel:
         """Sampling instant after the launch of the UI it belongs to."""
         return UI / 2 + self.clock_delay_s[delay] + self.aperture_s
 
-    def _symbol_shift(self):
+    def _symbol_shift(self, delay=None):
+        """Symbols from the launch of the UI that a DLY code samples to the
+        symbol whose cursor lies nearest, the middle code by default."""
         cursor = self.steps[len(self.steps) // 2].cursor_time()
-        middle = self.sampling_offset(self.delay_codes // 2)
-        return int(round((middle - cursor) / UI))
+        offset = self.sampling_offset(self.delay_codes // 2 if delay is None else delay)
+        return int(round((offset - cursor) / UI))
+
+    def symbols_at(self, delay):
+        """Symbols that the sampling instants of a DLY code carry, which are
+        the next UI's where the code samples an eye one UI later."""
+        instants = self.first_instant + np.arange(2 * PERIOD)
+        return self.victim_symbols[instants + self._symbol_shift(delay)]
 
     def waveform(self, boost, instants_s):
         """Slicer-input voltage in mV at absolute times (launch of symbol 0 at t = 0)."""

@@ -26,8 +26,12 @@ module hydas_bit (
   input  logic               eval_load,
   input  logic               result_load,
   input  logic               row_update,
+  input  logic               row_chosen,
+  input  logic               symbol_later,
+  input  logic               symbol_earlier,
   input  logic               finish_done,
   input  logic               timed_out,
+  input  logic [5:0]         weights_log2,
 
   output logic [2:0]         boost,
   output logic [6:0]         dac_code [6],
@@ -40,6 +44,7 @@ module hydas_bit (
   output logic signed [9:0]  result_margin [3],
   output logic [13:0]        result_excess,
   output logic signed [9:0]  row_worst,
+  output logic signed [11:0] row_sum,
   output logic [2:0]         status,
   output logic [7:0]         density [6],
   output logic [7:0]         margin [3]
@@ -192,7 +197,8 @@ module hydas_bit (
   end
 
   // the expected stream moves on a word each clock, and one symbol more for
-  // every rotation that the search rejects.
+  // every rotation that the search rejects. The finish moves it one symbol
+  // either way to judge the eye one UI later or earlier.
   always_ff @(posedge wck or negedge rst_n)
     if (!rst_n) begin
       captured <= '0;
@@ -207,7 +213,9 @@ module hydas_bit (
     end else if (search && !aligned && !test_match) begin
       test_window <= test_bits[8:2];
       expected_window <= advance(expected_window, 34);
-    end else begin
+    end else if (symbol_later) expected_window <= advance(expected_window, 34);
+    else if (symbol_earlier) expected_window <= advance(expected_window, 30);
+    else begin
       if (search && test_match) aligned <= 1'b1;
       expected_window <= advance(expected_window, 32);
     end
@@ -242,12 +250,13 @@ module hydas_bit (
   logic signed [11:0] vertex [4], chosen [4];
   logic [13:0] excess, chosen_excess;
   logic feasible, chosen_valid;
-  logic [1:0] row_column [9];
+  logic [1:0] row_column [9], chosen_column;
   logic signed [9:0] row_best [9];
+  logic signed [11:0] row_best_sum [9];
   logic [1:0] offset_column;
 
   // finish columns move the boost by 0, -1 and +1
-  assign offset_column = source == FINAL ? row_column[row] : column;
+  assign offset_column = source == FINAL ? chosen_column : column;
 
   always_comb begin
     for (int k = 0; k < 4; k++) chosen[k] = outcome[k];
@@ -365,18 +374,32 @@ module hydas_bit (
     end
 
   logic signed [9:0] result_worst;
+  logic signed [11:0] result_sum;
 
   assign result_worst = worst_of(result_feasible, result_margin[0], result_margin[1], result_margin[2]);
 
+  // weights are powers of two
+  always_comb begin
+    result_sum = '0;
+    for (int l = 0; l < 3; l++) result_sum = result_sum + (12'(result_margin[l]) <<< weights_log2[2*l +: 2]);
+  end
+
   // finish
-  // each DLY row keeps the best of its boost columns, and the last
-  // evaluation puts every slicer at the middle of its own passing span.
+  // each row keeps the best of its boost columns by worst margin and then
+  // weighted sum, the first column on a tie, and the last evaluation puts
+  // every slicer at the middle of its own passing span. The column of the
+  // byte's best row is kept as the row is chosen, because the other eye's
+  // rows reuse the row keys.
   logic [2:0] final_status;
   logic signed [9:0] final_margin [3];
   logic signed [9:0] settle_margin [6];
   logic [6:0] settle_code [6];
+  logic column_better;
 
-  assign row_worst = column == 2'd0 || result_worst > row_best[row] ? result_worst : row_best[row];
+  assign column_better = column == 2'd0 || result_worst > row_best[row]
+                         || (result_worst == row_best[row] && result_sum > row_best_sum[row]);
+  assign row_worst = column_better ? result_worst : row_best[row];
+  assign row_sum = column_better ? result_sum : row_best_sum[row];
 
   always_comb
     for (int s = 0; s < 6; s++) begin
@@ -409,14 +432,18 @@ module hydas_bit (
       for (int s = 0; s < 6; s++) final_code[s] <= 7'd64;
       for (int r = 0; r < 9; r++) begin
         row_best[r] <= NO_PASS;
+        row_best_sum[r] <= '0;
         row_column[r] <= '0;
       end
+      chosen_column <= '0;
       final_status <= '0;
     end else begin
-      if (row_update && (column == 2'd0 || result_worst > row_best[row])) begin
+      if (row_update && column_better) begin
         row_best[row] <= result_worst;
+        row_best_sum[row] <= result_sum;
         row_column[row] <= column;
       end
+      if (row_chosen) chosen_column <= column_better ? column : row_column[row];
       if (finish_done) begin
         for (int s = 0; s < 6; s++) final_code[s] <= settle_code[s];
         for (int l = 0; l < 3; l++)

@@ -32,13 +32,16 @@ module hydas_core (
   logic [8:0] centre_errors [8];
   logic [7:0] boost_retry, stopped, counted, retry;
   logic signed [9:0] row_worst [8];
+  logic signed [11:0] row_sum [8];
+  logic row_chosen, symbol_later, symbol_earlier;
 
   hydas_sequencer sequencer (
     .wck, .rst_n, .start_train, .start_retrain, .wait_words,
-    .centre_errors, .boost_retry, .stopped, .counted, .row_worst,
+    .centre_errors, .boost_retry, .stopped, .counted, .row_worst, .row_sum,
     .start, .retrain, .retry, .slicer_mode, .present, .init, .counting, .probe_end, .probe, .purpose,
     .capture, .search, .source, .column, .row, .begin_search, .eval_load, .result_load, .result_valid,
-    .row_update, .finish_done, .window, .trim(trim_step), .dly, .busy, .done, .word_clocks
+    .row_update, .row_chosen, .symbol_later, .symbol_earlier, .finish_done, .window, .trim(trim_step), .dly, .busy, .done,
+    .word_clocks
   );
 
   assign trim = {8{trim_step}};
@@ -61,10 +64,13 @@ module hydas_core (
       .wck, .rst_n, .dec(dec[b]), .window,
       .start, .retrain, .retry(retry[b]), .slicer_mode, .present, .init, .counting, .probe_end, .probe,
       .purpose, .capture, .search, .source, .column, .row, .take_valid, .take, .outcome, .eval_load,
-      .result_load, .row_update, .finish_done, .timed_out(!converged),
+      .result_load, .row_update, .row_chosen, .symbol_later, .symbol_earlier, .finish_done,
+      .timed_out(!converged),
+      .weights_log2,
       .boost(boost[b]), .dac_code(bit_code), .centre_errors(centre_errors[b]), .start_vertex,
       .zero(bit_zero), .evaluated, .result_vertex, .result_feasible, .result_margin, .result_excess,
-      .row_worst(row_worst[b]), .status(status[b]), .density(bit_density), .margin(bit_margin)
+      .row_worst(row_worst[b]), .row_sum(row_sum[b]), .status(status[b]), .density(bit_density),
+      .margin(bit_margin)
     );
 
     hydas_simplex simplex (

@@ -124,8 +124,8 @@ module hydas_registers (
       access_acknowledge <= 1'b0;
       read_data <= '0;
       wait_words <= 6'd24;
-      timeout_reset <= 10'd293;
-      timeout_retrain <= 10'd48;
+      timeout_reset <= 10'd266;
+      timeout_retrain <= 10'd39;
       weights_log2 <= '0;
     end else begin
       access_acknowledge <= access_synced;

@@ -10,6 +10,7 @@ module hydas_sequencer (
   input  logic [7:0]        stopped,
   input  logic [7:0]        counted,
   input  logic signed [9:0] row_worst [8],
+  input  logic signed [11:0] row_sum [8],
 
   output logic              start,
   output logic              retrain,
@@ -31,6 +32,9 @@ module hydas_sequencer (
   output logic              result_load,
   output logic              result_valid,
   output logic              row_update,
+  output logic              row_chosen,
+  output logic              symbol_later,
+  output logic              symbol_earlier,
   output logic              finish_done,
   output logic [6:0]        window,
   output logic              trim,
@@ -174,12 +178,18 @@ module hydas_sequencer (
     if (!rst_n) live <= '0;
     else if (sweep_end) live <= live_next;
 
-  // widest window, eight codes a clock after the sweep
+  // widest window and the widest of the other runs, eight codes a clock
+  // after the sweep. Runs rank by length, the first of equal runs in sweep
+  // order, and each keeps its place among the runs.
   logic [11:0] least_errors, next_least, code_errors;
   logic [5:0] least_code, run_start, best_start, best_end, next_least_code, next_run_start;
-  logic [5:0] next_best_start, next_best_end, code_index;
-  logic in_run, found_run, next_in_run, next_found_run, code_clean;
+  logic [5:0] next_best_start, next_best_end, code_index, run_end;
+  logic in_run, found_run, next_in_run, next_found_run, code_clean, run_closes;
   logic [6:0] run_length, best_length;
+  logic [5:0] runs, next_runs, best_place, next_best_place, other_place, next_other_place;
+  logic [5:0] other_start, other_end, next_other_start, next_other_end;
+  logic [6:0] other_length, next_other_length;
+  logic found_other, next_found_other;
 
   always_comb begin
     next_least = least_errors;
@@ -189,9 +199,18 @@ module hydas_sequencer (
     next_found_run = found_run;
     next_best_start = best_start;
     next_best_end = best_end;
+    next_runs = runs;
+    next_best_place = best_place;
+    next_found_other = found_other;
+    next_other_place = other_place;
+    next_other_start = other_start;
+    next_other_end = other_end;
+    next_other_length = other_length;
     code_errors = '0;
     code_clean = 1'b0;
     code_index = '0;
+    run_closes = 1'b0;
+    run_end = '0;
     run_length = '0;
     best_length = '0;
     for (int k = 0; k < 8; k++) begin
@@ -205,18 +224,33 @@ module hydas_sequencer (
         next_least_code = code_index;
       end
       if (code_clean && !next_in_run) next_run_start = code_index;
+
       // a run closes at the first dirty code, or after the last code
-      run_length = 7'(code_index) - 7'(next_run_start) + (code_clean ? 7'd1 : 7'd0);
+      run_closes = (next_in_run && !code_clean) || (code_clean && code_index == 6'd63);
+      run_end = code_clean ? 6'd63 : code_index - 6'd1;
+      run_length = 7'(run_end) - 7'(next_run_start) + 7'd1;
       best_length = 7'(next_best_end) - 7'(next_best_start) + 7'd1;
-      if (next_in_run && !code_clean && (!next_found_run || run_length > best_length)) begin
-        next_found_run = 1'b1;
-        next_best_start = next_run_start;
-        next_best_end = code_index - 6'd1;
-      end
-      if (code_clean && code_index == 6'd63 && (!next_found_run || run_length > best_length)) begin
-        next_found_run = 1'b1;
-        next_best_start = next_run_start;
-        next_best_end = 6'd63;
+      if (run_closes) begin
+        if (!next_found_run || run_length > best_length) begin
+          if (next_found_run) begin
+            next_found_other = 1'b1;
+            next_other_place = next_best_place;
+            next_other_start = next_best_start;
+            next_other_end = next_best_end;
+            next_other_length = best_length;
+          end
+          next_found_run = 1'b1;
+          next_best_start = next_run_start;
+          next_best_end = run_end;
+          next_best_place = next_runs;
+        end else if (!next_found_other || run_length > next_other_length) begin
+          next_found_other = 1'b1;
+          next_other_place = next_runs;
+          next_other_start = next_run_start;
+          next_other_end = run_end;
+          next_other_length = run_length;
+        end
+        next_runs = next_runs + 6'd1;
       end
       next_in_run = code_clean;
     end
@@ -231,9 +265,18 @@ module hydas_sequencer (
       best_end <= '0;
       in_run <= 1'b0;
       found_run <= 1'b0;
+      runs <= '0;
+      best_place <= '0;
+      found_other <= 1'b0;
+      other_place <= '0;
+      other_start <= '0;
+      other_end <= '0;
+      other_length <= '0;
     end else if (step == CENTRE && sweep_last) begin
       in_run <= 1'b0;
       found_run <= 1'b0;
+      runs <= '0;
+      found_other <= 1'b0;
     end else if (post[3]) begin
       least_errors <= next_least;
       least_code <= next_least_code;
@@ -242,31 +285,75 @@ module hydas_sequencer (
       best_end <= next_best_end;
       in_run <= next_in_run;
       found_run <= next_found_run;
+      runs <= next_runs;
+      best_place <= next_best_place;
+      found_other <= next_found_other;
+      other_place <= next_other_place;
+      other_start <= next_other_start;
+      other_end <= next_other_end;
+      other_length <= next_other_length;
     end
 
   logic [5:0] centre_code;
 
   assign centre_code = next_found_run ? 6'((7'(next_best_start) + 7'(next_best_end)) >> 1) : next_least_code;
 
-  // finish: DLY rows around the centre, boost columns 0, -1 and +1
-  logic [5:0] centre_held, finish_low, chosen_dly, candidate;
+  // the other eye is the next symbol's or the one before, whatever runs lie
+  // between. A run cut off by an end of the line is centred half the widest
+  // run from its inner edge, because its eye goes on past the end.
+  logic signed [2:0] eye_shift;
+  logic [5:0] other_centre, best_half;
+  logic other_eye;
+
+  assign eye_shift = other_place > best_place ? 3'sd1 : -3'sd1;
+  assign other_eye = found_other;
+
+  always_comb begin
+    best_half = 6'((7'(best_end) - 7'(best_start) + 7'd1) >> 1);
+    other_centre = 6'((7'(other_start) + 7'(other_end)) >> 1);
+    if (other_start == 6'd0 && other_end != 6'd63)
+      other_centre = other_end < best_half ? 6'd0 : other_end - best_half;
+    else if (other_end == 6'd63 && other_start != 6'd0)
+      other_centre = 7'(other_start) + 7'(best_half) > 7'd63 ? 6'd63 : other_start + best_half;
+  end
+
+  // finish: DLY rows around the centre of the widest run and then around the
+  // other eye's, boost columns 0, -1 and +1
+  logic [5:0] centre_held, slot_centre, next_centre, next_low, chosen_dly, candidate;
   logic signed [9:0] byte_worst, chosen_worst;
+  logic signed [14:0] byte_sum, chosen_sum;
   logic [5:0] candidate_distance, chosen_distance;
   logic [1:0] slot_column, next_column, last_column;
-  logic [3:0] slot_row, next_row, chosen_row;
-  logic slot_final, next_final, finish_eval;
+  logic [3:0] slot_row, next_row;
+  logic slot_final, next_final, finish_eval, slot_other, next_other, chosen_other, row_better;
+
+  function automatic logic [5:0] finish_low(input logic [5:0] centre);
+    return centre < 6'd4 ? 6'd0 : centre > 6'd59 ? 6'd55 : centre - 6'd4;
+  endfunction
 
   assign last_column = retrain ? 2'd0 : 2'd2;
 
   always_comb begin
     byte_worst = 10'sd511;
+    byte_sum = '0;
     for (int b = 0; b < 8; b++)
-      if ((counted == 8'd0 || counted[b]) && row_worst[b] < byte_worst) byte_worst = row_worst[b];
-    finish_low = centre_held < 6'd4 ? 6'd0 : centre_held > 6'd59 ? 6'd55 : centre_held - 6'd4;
-    candidate = finish_low + 6'(slot_row);
-    candidate_distance = candidate > centre_held ? candidate - centre_held : centre_held - candidate;
-    chosen_distance = chosen_dly > centre_held ? chosen_dly - centre_held : centre_held - chosen_dly;
+      if (counted == 8'd0 || counted[b]) begin
+        if (row_worst[b] < byte_worst) byte_worst = row_worst[b];
+        byte_sum = byte_sum + 15'(row_sum[b]);
+      end
+    slot_centre = slot_other ? other_centre : centre_held;
+    next_centre = next_other ? other_centre : centre_held;
+    next_low = finish_low(next_centre);
+    candidate = finish_low(slot_centre) + 6'(slot_row);
+    candidate_distance = candidate > slot_centre ? candidate - slot_centre : slot_centre - candidate;
   end
+
+  // rows rank by byte worst, byte sum, the widest run's eye, and then nearness
+  // to their own eye's centre
+  assign row_better = (slot_row == 4'd0 && !slot_other) || byte_worst > chosen_worst
+                      || (byte_worst == chosen_worst && (byte_sum > chosen_sum
+                                                         || (byte_sum == chosen_sum && slot_other == chosen_other
+                                                             && candidate_distance < chosen_distance)));
 
   // strobes of the slot after the last one
   logic [1:0] tail;
@@ -274,15 +361,25 @@ module hydas_sequencer (
   assign result_load = (step == SLOTS && tick == 11'd0) || tail[0];
   assign result_valid = step == SLOTS && tick == 11'd1 && !finishing;
   assign row_update = step == SLOTS && finishing && tick == 11'd1 && finish_eval;
+  assign row_chosen = row_update && slot_column == last_column && row_better;
   assign finish_done = tail[1];
   assign eval_load = step == SLOTS && tick == 11'd7;
   assign source = !finishing && !(&stopped) ? TAKE : next_final ? FINAL : OUTCOME;
   assign column = tick == 11'd7 ? next_column : slot_column;
-  assign row = tick == 11'd7 ? (next_final ? chosen_row : next_row) : slot_row;
+  assign row = tick == 11'd7 ? next_row : slot_row;
 
   logic first_slot;
 
   assign begin_search = step == SLOTS && tick == 11'd0 && first_slot;
+
+  // expected streams moved by the other eye's place against the widest run.
+  // A slot's shift is set with its codes and moves one symbol a clock from
+  // the first probe word, so its two steps at most are over within the
+  // shortest probe wait of three words.
+  logic signed [2:0] shift, shift_target;
+
+  assign symbol_later = shift < shift_target;
+  assign symbol_earlier = shift > shift_target;
 
   // what the bits run and show
   always_comb begin
@@ -350,7 +447,6 @@ module hydas_sequencer (
       centre_held <= RESET_DELAY;
       chosen_dly <= '0;
       chosen_worst <= '0;
-      chosen_row <= '0;
       post <= '0;
       slot_column <= '0;
       slot_row <= '0;
@@ -359,6 +455,13 @@ module hydas_sequencer (
       next_row <= '0;
       next_final <= 1'b0;
       finish_eval <= 1'b0;
+      slot_other <= 1'b0;
+      next_other <= 1'b0;
+      chosen_other <= 1'b0;
+      chosen_sum <= '0;
+      chosen_distance <= '0;
+      shift <= '0;
+      shift_target <= '0;
       tail <= '0;
       words <= '0;
       word_clocks <= '0;
@@ -378,6 +481,9 @@ module hydas_sequencer (
         window <= advance32(window);
       end
 
+      if (symbol_later) shift <= shift + 3'sd1;
+      else if (symbol_earlier) shift <= shift - 3'sd1;
+
       if (probe_over) probe <= probe == last_probe ? 4'd0 : probe + 4'd1;
       if (probe_over || step_over || (step == SLOTS && tick == 11'd7)) probe_tick <= '0;
       else probe_tick <= probe_tick + 11'd1;
@@ -392,6 +498,8 @@ module hydas_sequencer (
         retrain_held <= start_retrain;
         retried <= 1'b0;
         finishing <= 1'b0;
+        shift <= '0;
+        shift_target <= '0;
         tail <= '0;
         words <= '0;
         window <= FIRST_WINDOW;
@@ -448,6 +556,8 @@ module hydas_sequencer (
               next_row <= '0;
               next_final <= 1'b0;
               slot_final <= 1'b0;
+              next_other <= 1'b0;
+              slot_other <= 1'b0;
             end
 
           SLOTS: begin
@@ -458,24 +568,30 @@ module hydas_sequencer (
               finishing <= 1'b1;
               finish_eval <= !next_final;
               slot_column <= next_column;
-              slot_row <= next_final ? chosen_row : next_row;
+              slot_row <= next_row;
               slot_final <= next_final;
-              dly_held <= next_final ? chosen_dly : finish_low + 6'(next_row);
+              slot_other <= next_other;
+              dly_held <= next_final ? chosen_dly : next_low + 6'(next_row);
+              if (next_final) shift_target <= chosen_other ? eye_shift : 3'sd0;
+              else shift_target <= next_other ? eye_shift : 3'sd0;
               if (next_row == 4'd8) begin
                 next_row <= '0;
-                if (next_column == last_column) next_final <= 1'b1;
-                else next_column <= next_column + 2'd1;
+                if (next_column == last_column) begin
+                  next_column <= '0;
+                  if (other_eye && !next_other) next_other <= 1'b1;
+                  else next_final <= 1'b1;
+                end else next_column <= next_column + 2'd1;
               end else next_row <= next_row + 4'd1;
             end
 
             // a row is judged once its last column is in
-            if (tick == 11'd1 && finishing && finish_eval && slot_column == last_column)
-              if (slot_row == 4'd0 || byte_worst > chosen_worst
-                  || (byte_worst == chosen_worst && candidate_distance < chosen_distance)) begin
-                chosen_worst <= byte_worst;
-                chosen_dly <= candidate;
-                chosen_row <= slot_row;
-              end
+            if (row_chosen) begin
+              chosen_worst <= byte_worst;
+              chosen_sum <= byte_sum;
+              chosen_other <= slot_other;
+              chosen_distance <= candidate_distance;
+              chosen_dly <= candidate;
+            end
 
             if (tick == step_words - 11'd1) begin
               tick <= '0;

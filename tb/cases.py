@@ -106,6 +106,17 @@ def later_eye_heights():
     return scale * np.array([[40.0, 96.0, 40.0]]), scale * np.array([[66.0, 70.0, 66.0]])
 
 
+def cut_eye(bit):
+    """The later eye's best point past the line's last code, and one dirty code
+    splitting its run."""
+    link = synthetic(later_eye_heights()[0], [20] * 8, rotation=60 + bit, closure_mv=1.5, seed=40 + bit,
+                     later=(42, later_eye_heights()[1], 3.0))
+    generator = np.random.default_rng(50 + bit)
+    samples = link.samples.copy()
+    samples[:, 57, :] = np.rint(generator.uniform(-150.0, 150.0, samples[:, 57, :].shape) / UNIT_MV)
+    return TableLink(samples, link.thresholds, link.offsets, link.trim, link.rotation, link.settle_ns)
+
+
 def low_boost_heights():
     boosts = np.arange(8)[:, None]
     return np.clip(72.0 - 14.0 * np.abs(boosts - 2), 8.0, None) * np.ones((1, 3))
@@ -150,6 +161,7 @@ def cases():
                                                         closure_mv=1.5, seed=30 + bit,
                                                         later=(32, later_eye_heights()[1], 3.0))
                                               for bit in range(BITS)])]),
+        "cut_eye": lambda: ({}, [("reset", [cut_eye(bit) for bit in range(BITS)])]),
         "idle_exit": lambda: ({}, [("reset", tt_byte()), ("retrain", moved())]),
         "half_speed": lambda: ({}, [("reset", tt_byte()), ("hs_on", half()), ("hs_off", tt_byte())]),
         "impossible": lambda: ({}, [("reset", impossible())]),

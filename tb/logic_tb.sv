@@ -189,7 +189,7 @@ module logic_tb;
   endtask
 
   // case settings
-  int wait_words = 24, timeout_reset = 293, timeout_retrain = 48, reset_at = 0, settle_ps = 0, phases = 0;
+  int wait_words = 24, timeout_reset = 266, timeout_retrain = 39, reset_at = 0, settle_ps = 0, phases = 0;
   int weights [3] = '{0, 0, 0};
   string events [8];
 
@@ -272,7 +272,7 @@ module logic_tb;
     check(0, -1, "TIMEOUT read-back retrain", int'(value[25:16]), timeout_retrain);
     read_register(WEIGHTS, value);
     check(0, -1, "WEIGHTS read-back", int'(value), weights[2] * 16 + weights[1] * 4 + weights[0]);
-    if (wait_words != 24 || timeout_reset != 293 || timeout_retrain != 48 || weights[0] != 0 || weights[1] != 0
+    if (wait_words != 24 || timeout_reset != 266 || timeout_retrain != 39 || weights[0] != 0 || weights[1] != 0
         || weights[2] != 0) begin
       write_register(CTRL, 32'h1);
       await_done(limit_reset);

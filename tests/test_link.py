@@ -279,3 +279,11 @@ def test_garbled_threshold_tables_fail(tmp_path):
                     {"threshold_centre_mv": [0.0, 0.0, 500.0]}):
         with pytest.raises(LinkDataError):
             LinkModel.from_folder(blocks_folder(tmp_path, **changes))
+
+
+@pytest.mark.parametrize("code, shift", [(0, 0), (40, 1), (63, 2)])
+def test_symbols_follow_the_eye_that_a_code_samples(code, shift):
+    link = link_with(ideal_step(300e-12, 300.0), delays=np.linspace(100e-12, 1100e-12, 64))
+    symbols = link.symbols_at(code)
+    assert (symbols == link.victim_symbols[link.first_instant + np.arange(2 * PERIOD) + shift]).all()
+    assert link.sample(2, code) == pytest.approx(-150.0 + 100.0 * symbols, abs=1e-6)
