@@ -44,8 +44,8 @@ xrx dq stbp stbn vtt vdd vddq_rx 0 en trim rstb hs
 * about 140 CPU seconds, and source stepping then finds the same point alone
 .option gminsteps=0
 
-* steps of at most 25 ps, against 10 ps, move no decision and the sub-eyes by
-* less than 1 mV
+* steps of at most 25 ps, against 10 ps, move no decision and read the
+* sub-eyes up to 0.85 mV low at tt and 1.41 mV low at ss
 .tran 10p {tstop} 0 25p
 .control
 set wr_singlescale

@@ -145,7 +145,7 @@ Changes of accuracy
 -------------------
 
 Each change below was compared with the old setting at tt, with everything
-else held.
+else held, and again at ss under "Comparisons at ss".
 
 Step responses (step.sp). The maximum time step is 20 ps in place of the
 deck's 10 ps. The eight step runs at tt of the CI run of commit 373217e were
@@ -291,19 +291,157 @@ offsets moved by at most 0.011 mV, the trim codes not at all and the residuals
 by at most 0.047 mV. With the demux cells those two decks took 161 and 121 CPU
 seconds against 47 and 66.
 
+Comparisons at ss
+-----------------
+
+The comparison runs of 2026-12-21 at ss ran the decks of commit 93e96b4
+against those of commit 1ee71fe on the cells of commit 93e96b4, which have not
+changed since, with the sign-off's ss header (ss devices, wcs passives,
+125 °C, 1.14 V) and its cell netlist. The new decks' results are those of a
+model bench run at ss of commit 1ee71fe. Each old deck's results were put in
+place of the new ones in a copy of that run's tables, one deck at a time and
+then all together, and the reference was trained on each copy with the
+training of commit 95bb28c, whose finish searches DLY around the widest clean
+run and the widest of the others. The sub-eye height is the model's
+worst at the trained boost and DLY code, read against the symbols of the eye
+that the code samples (one UI later at DLY 58). The old strobe path run was
+read after ten strobe periods, as the old model read it, and the old step
+responses ran at the deck's old 10 ps maximum step. trim ran one mismatch
+sample (seed 1). The machine was shared with other runs, at a load of 6 to 12
+on 8 cores, so the CPU seconds carry load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU s at ss, old and new
+     - figures moved, old to new
+     - trained alone
+   * - none (the new decks' tables)
+     -
+     -
+     - boost 2, DLY 58, 9 codes (exhaustive 9), 58.8 mV
+   * - step responses (step.sp), maximum step 20 ps in place of 10 ps
+     - 248.6 and 109.2 (eight runs)
+     - largest difference of a step response 0.86 mV (boost 7, 0.49 mV at
+       boost 0), interpolated onto the old run's points
+     - boost 2, DLY 58, 9 codes (exhaustive 9), 58.7 mV
+   * - strobe path (strobe_path.sp), clock path alone over 13 ns read after
+       five periods, in place of the whole receiver over 18 ns read after ten
+     - 276.4 and 88.5
+     - clock path delay 348.44 to 348.98 ps (the old run read after five
+       periods also gives 348.44 ps)
+     - boost 2, DLY 58, 8 codes (exhaustive 8), 58.8 mV
+   * - stepped delay line (strobe_dly.sp), one transient through the 64 codes
+       in place of 64 settled runs
+     - 764.3 and 254.5 (without the HS part)
+     - delays longer by 1.06 (code 63) to 5.84 ps (code 56), 2.84 ps at code
+       0; range_ps 875.61 to 873.83; step_max_ps 15.44 to 17.41 (codes 55 to
+       56) and step_min_ps 11.28 to 10.01 (codes 56 to 57); duty_error_ps
+       18.62 to 9.63; power_mw within 0.1 %
+     - boost 2, DLY 58, 9 codes (exhaustive 9), 58.8 mV
+   * - slicer (slicer.sp)
+     - 119.4 and 53.7
+     - offsets −1.38 to −1.46 mV; resolution_mv 0.16 to 2.5; decision_ps
+       345.68 to 339.89; power_uw 66.3 to 64.2; hysteresis_mv −1.33 to −1.25
+     - unchanged from the new tables
+   * - slicer_aperture (slicer_aperture.sp)
+     - 83.7 and 50.2
+     - aperture_ps 24.28 to 24.39 (rise 24.05 to 25.45, fall 24.52 to 23.33),
+       resolution 0.47 to 0.94 ps
+     - boost 2, DLY 58, 9 codes (exhaustive 9), 58.8 mV
+   * - slicer_table (slicer_table.sp)
+     - 333.8 and 47.1
+     - thresholds within 0.16 mV at every code; centres −0.79 to −0.70 mV;
+       the old deck left 3 probes unresolved, the new none
+     - boost 1, DLY 24, 8 codes (exhaustive 8), 57.4 mV
+   * - dac_settle (dac_settle.sp)
+     - 270.7 and 61.7
+     - settle_ns 73.475 unchanged; settle_quiet_ns 67.023 to 67.015;
+       kickbacks within 0.012 mV
+     - unchanged from the new tables
+   * - trim (trim.sp), sample 1
+     - 349.4 and 73.6
+     - raw offsets within 0.11 mV (worst 23.32 to 23.34 mV); trim codes 58,
+       60, 68 to 58, 59, 68; residuals 1.76, 3.26, 0.26 to 1.87, 0.00,
+       0.00 mV (worst 3.26 to 1.87 mV)
+     - not read by the model
+   * - demux (demux.sp)
+     - 391.4 and 214.9
+     - hold margins 544.1 to 541.4 ps (bank 0) and 57.4 to 54.7 ps (bank 1),
+       setup margin of bank 1 555.1 to 552.3 ps; setup of bank 0, delays,
+       power and errors unchanged
+     - not read by the model
+   * - every change of the model bench's decks together
+     - 2,097.0 and 664.9
+     - as above
+     - boost 2, DLY 22, 9 codes (exhaustive 9), 58.2 mV
+
+The residuals of 0.00 mV are decisions at the trimmed code that did not
+resolve within 600 ps at 0 mV, which the deck takes as the flip. The old and
+the new slicer_decision figure both lie inside the specification's 350 ps.
+
+Lane transient. Both segments of the lane bench run of 2026-12-21 at ss of
+commit 1ee71fe were run again with the same codes and
+sources and a maximum step of 10 ps in place of 25 ps. The lane took boost 2,
+DLY 58 and DAC codes 40, 64 and 85 on both banks from the RTL, which trained
+on that run's own tables to the reference's codes. Every demux output read at
+the 12 CK250 edges of each segment was the same in both runs (288 decisions a
+segment), and CK250's edges moved by up to 9.1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 25 ps
+     - 10 ps
+   * - symbol errors (127 symbols)
+     - 0
+     - 0
+   * - sub-eye heights (mV)
+     - 50.22, 55.02, 58.99
+     - 51.34, 56.11, 60.40
+   * - sub-eye widths (UI)
+     - 0.572, 0.584, 0.593
+     - 0.570, 0.585, 0.591
+   * - energy (pJ/bit)
+     - 1.8378
+     - 1.8375
+   * - eye peak against the trained instant
+     - −40 ps
+     - −30 ps
+   * - CPU s, segments 0 and 64
+     - 779.7, 751.7
+     - 871.9, 844.4
+
+The 25 ps step reads every sub-eye lower by 1.09 to 1.41 mV at ss, against at
+most 0.85 mV at tt. The 25 ps segments ran at the higher load. The lane check
+printed model_error_pct 595.3 and 584.5 %, because the model's sub-eye heights
+that it compares with were taken at DLY 58 against the symbols of the eye one
+UI earlier (−248.8 mV).
+
+Kept vectors. The step run at boost 0, the strobe path, slicer and
+slicer_aperture of the ss model bench run above were run again with every
+vector saved. step.txt and strobe.txt were identical and every printed figure
+was the same. With every vector they took 15.6, 108.5, 67.9 and 64.5 CPU
+seconds, against 13.2, 88.5, 53.7 and 50.2 in that run (not side by side).
+The lane deck's kept vectors were not run at ss. The lane operating point
+without gmin stepping and the delay line's code placement were compared at ss
+in the runs above and were not run again.
+
 Trained codes at ss
 -------------------
 
-With every change above the model bench's ss tables train to DLY 23 with a
-worst margin of 8 codes, against 9 codes for the exhaustive search (11.1 %
-short, limit 10 %), where the CI run of commit 373217e had trained to DLY 22
-with 9 codes. The old decks were run at ss on the same cells and swapped into
-those tables one at a time: the old delay line, slicer table, slicer offsets
-and aperture, and step responses with the strobe path each left DLY 23 and
-8 codes, and only all of them together gave DLY 22 and 9 codes back. The old
-slicer table alone lowered the exhaustive margin to 8 codes, which met the row
-with the same training. On the new ss tables the training ends at the best of
-the eye that its centring sweep finds: no boost and no DLY code from 0 to 40
-gives more than 8 codes. The exhaustive search's 9 codes lie in the eye one UI
-later, at boost 2 and DLY 58, where the training never looks. training_margin
-and retrain_margin stand in signoff/pending with that reading.
+The comparisons above show why the training at ss fell one code short with
+the cheaper decks. The old slicer table or the old strobe path alone lowers
+the exhaustive margin to 8 codes, and the training of commit 0bbfe8a ended at
+the best of the eye that its centring sweep had found (8 codes at DLY 23),
+while the exhaustive search's 9 codes lay in the eye one UI later. With the
+finish that searches both eyes (doc/design_review.rst, E1) every table above
+trains to the exhaustive margin at ss: 9 codes at boost 2 and DLY 58 with the
+new decks. On the lane bench run of 2026-12-21 at ss the transistor lane's
+worst sub-eye at DLY 58 is 50.2 mV, and its eye scan peaks 40 ps before the
+trained instant at 53.5 mV (30 ps and 54.6 mV at the 10 ps step), where the
+model's own scan at DLY 58 peaks at the trained instant. The model's eye at
+ss falls more steeply before its peak than the lane's, so the trained instant
+sits late in the transistor eye.
