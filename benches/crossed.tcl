@@ -109,7 +109,7 @@ foreach block $blocks {
         set folder [file join $work $corner $block]
         file delete -force $folder
         set ::env(HYDAS_CORNER) $corner
-        set params [expr {$block eq "strobe_dly" ? {halfrate 1} : {}}]
+        set params [expr {$block eq "strobe_dly" ? {halfrate 1 bits 0} : {}}]
         ngspice::prepare [file join $ngspice::root $deck] $folder $params
         lappend runs [list $corner $block $folder $required]
     }

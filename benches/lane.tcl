@@ -1,5 +1,6 @@
 # tclsh benches/lane.tcl ?-blocks-only? ?-tables-only? ?-workers N?
 source [file join [file dirname [info script]] lib script.tcl]
+source [file join [file dirname [info script]] lib line.tcl]
 
 set corner [ngspice::corner]
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -36,11 +37,11 @@ set workers 4
 set option [lsearch $argv -workers]
 if {$option >= 0} { set workers [lindex $argv [expr {$option + 1}]] }
 set folders {}
-# the model reads the delay line at full rate alone, so its benches leave out
-# the HS part, which fails at ss and -40 C (listed)
+# the model's table of the delay line is built from a few codes at full rate,
+# and the strobe_dly bench runs all 64 codes and the HS part
 dict for {block deck} $block_benches {
     set params {}
-    if {$block eq "strobe_dly"} { set params [dict create halfrate [expr {!$blocks_only}]] }
+    if {$block eq "strobe_dly"} { set params [dict create halfrate 0 bits 1] }
     ngspice::prepare [file join $root $deck] [file join $work blocks $block] $params
     lappend folders [file join $work blocks $block]
 }
@@ -106,11 +107,12 @@ for {set level 0} {$level < 3} {incr level} {
 }
 set ctle [dict get $blocks ctle]
 ngspice::require $ctle dc_gain "ctle bench"
-set delays {}
-for {set code 0} {$code < 64} {incr code} {
+set measured [dict create]
+foreach code $line_codes {
     ngspice::require $delay delay_code_${code}_ps "strobe_dly bench"
-    lappend delays [dict get $delay delay_code_${code}_ps]
+    dict set measured $code [dict get $delay delay_code_${code}_ps]
 }
+set delays [line_delays $measured]
 set offsets [list [dict get $slicer offset_mv_0] [dict get $slicer offset_mv_1] [dict get $slicer offset_mv_2]]
 set blocks_json [subst {\{
   "launches": \[[join $launches ", "]\],

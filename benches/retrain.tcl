@@ -65,7 +65,7 @@ dict for {condition entry_item} $conditions {
     }
     say ${condition}_dac_settle_ns $value
     set settle [expr {max($settle, $value)}]
-    foreach name {strobe_dly_range_ps strobe_dly_delay_code_0_ps slicer_decision_ps} {
+    foreach name {strobe_dly_delay_code_0_ps slicer_decision_ps} {
         if {[regexp -line "^$name = (\\S+)$" $text -> value]} { say ${condition}_$name $value }
     }
 }

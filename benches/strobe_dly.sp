@@ -2,9 +2,12 @@ strobe_dly: delay of both strobe phases over all 64 codes, steps, range, duty cy
 
 .param period=1n edge=40p
 .param hs=0
-* halfrate is given by the caller (-param halfrate=1 with sim.tcl): 0 leaves
-* out the HS part, which the model does not read
+* halfrate and bits are given by the caller (-param halfrate=1 -param bits=0
+* with sim.tcl): halfrate=0 leaves out the HS part, which the model does not
+* read, and bits=1 measures only the codes that the block sets build the
+* model's table from and prints their delays alone
 .csparam halfrate={halfrate}
+.csparam bits={bits}
 
 vsupply vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -56,7 +59,24 @@ xdivider ckd vss cparasitic c=5f
 .control
 set noaskquit
 set halfratev = $&halfrate
-set ci = 0
+set bitsv = $&bits
+if $bitsv > 0
+  if $halfratev > 0
+    echo "Error: the HS part needs the range of all 64 codes"
+    quit 1
+  end
+* line_codes of the bench library's line.tcl, in the same order
+  set codes = ( 0 1 2 4 8 16 32 48 63 )
+else
+  set codes = ( 0 )
+  set ci = 1
+  while $ci < 64
+    set codes = ( $codes $ci )
+    let cn = $ci + 1
+    set ci = $&cn
+  end
+end
+set cprev = 0
 set smax = 0
 set smin = 1000
 set nonmono = 0
@@ -66,8 +86,8 @@ set pmax = 0
 
 * one transient steps through the codes in order. Each code is set 200 ps
 * ahead of a clock edge and held until its edges are out. Codes 0 and 63 are
-* also held through the power window.
-while $ci < 64
+* also held through the power window. Code 0 comes first.
+foreach ci $codes
   if $ci = 0
     stop when time > 8n
     tran 10p 1u 0 10p
@@ -89,11 +109,13 @@ while $ci < 64
     let tb = tc + 20p
     set tav = $&ta
     set tbv = $&tb
+    let switched = 0
     foreach k 0 1 2 3 4 5
       let weight = 2^$k
       let bnew = floor($ci/weight) - 2*floor($ci/(2*weight))
-      let bold = floor(($ci - 1)/weight) - 2*floor(($ci - 1)/(2*weight))
+      let bold = floor($cprev/weight) - 2*floor($cprev/(2*weight))
       if abs(bnew - bold) > 0.5
+        let switched = switched + weight
         let va = (1 - bold)*supply
         let vb = (1 - bnew)*supply
         set vav = $&va
@@ -102,11 +124,18 @@ while $ci < 64
       end
     end
 
-* a code that opens three or more bits is measured one period later, because
-* its newly floating plates clamp on their first swing and slow that edge
+* a change that switches bits worth eight or more of DLY0 is measured one
+* period later, because newly floating plates clamp on their first swing and
+* the line takes that long to settle (every eighth code when stepping through
+* all 64). Code 63 after 48 is measured three periods later, because at ss
+* the edges that enter one and two periods after that change still leave
+* 8.4 and 0.7 ps late (Bench cost, Delay line from its bit weights).
     let start = tc
-    if $ci - 8*floor($ci/8) = 0
+    if switched > 7.5
       let start = tc + 1n
+      if $ci = 63
+        let start = tc + 3n
+      end
     end
     set startv = $&start
     let dlast = dprev
@@ -273,20 +302,21 @@ while $ci < 64
   let dprev = dr
   let fprev = df
   let nprev = dn
-  let cn = $ci + 1
-  set ci = $&cn
+  set cprev = $ci
 end
-let range = dprev*1e12 - $d0
-set rangev = $&range
-echo "delay0_ps = $d0"
-echo "range_ps = $rangev"
-echo "step_max_ps = $smax"
-echo "step_min_ps = $smin"
-echo "nonmonotonic_steps = $nonmono"
-echo "duty_error_ps = $duty"
-echo "complement_skew_ps = $skew"
-echo "power_mw = $pmax"
-echo "power_code0_mw = $p0"
+if $bitsv = 0
+  let range = dprev*1e12 - $d0
+  set rangev = $&range
+  echo "delay0_ps = $d0"
+  echo "range_ps = $rangev"
+  echo "step_max_ps = $smax"
+  echo "step_min_ps = $smin"
+  echo "nonmonotonic_steps = $nonmono"
+  echo "duty_error_ps = $duty"
+  echo "complement_skew_ps = $skew"
+  echo "power_mw = $pmax"
+  echo "power_code0_mw = $p0"
+end
 
 * half rate: 500 MHz strobe with HS high, codes 0 and 63, each from its own
 * operating point and measured at its third input edges. The HS taps settle

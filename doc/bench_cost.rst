@@ -445,3 +445,143 @@ trained instant at 53.5 mV (30 ps and 54.6 mV at the 10 ps step), where the
 model's own scan at DLY 58 peaks at the trained instant. The model's eye at
 ss falls more steeply before its peak than the lane's, so the trained instant
 sits late in the transistor eye.
+
+Delay line from its bit weights
+-------------------------------
+
+The block sets of the model, lane and retrain benches run strobe_dly.sp with
+bits=1, which steps the delay line through codes 0, 1, 2, 4, 8, 16, 32, 48 and
+63 in one transient, and the model's 64 delays are built from those nine. The
+stepped run through all 64 codes with its HS part is the strobe_dly bench of
+its own, at every corner. It prints the delays of every code, the steps, range,
+monotonicity, duty, skew, power and the HS figures, which the lane bench no
+longer prints.
+
+Every stage of the line carries two plate units of DLY5, one of DLY4 and one
+of DLY3 to DLY0 (on 8, 4, 2 and 1 stages, the last stage none), and a unit adds
+less delay to a stage that already carries more. Code 0 plus the sum of the six
+bit weights therefore overstates the upper codes, by 20.9 ps at tt and 39.1 ps
+at ss at code 63. The table is built in quarters of equal DLY5 and DLY4. Each
+quarter starts at its measured first code (0, 16, 32 or 48), and DLY3 to DLY0
+add their weights at code 0, scaled by the quarter's own step of one unit on
+every stage, which is the next quarter's first code less its own, over code 16
+less code 0. The last quarter is scaled by code 63 less code 48 over the sum of
+the four weights. The first quarter is the plain sum of the bit weights.
+
+Each code is read as in the 64-code run, and a change that switches bits worth
+eight or more DLY0 units one period later (codes 8 to 48 here, every eighth
+code there). Code 63 is read three periods after its change from 48. In a run
+held at code 48 from the operating point and switched to 63 at ss, the falling
+edges that entered 0.3, 1.3, 2.3 and 3.3 ns after the change left 35.4, 8.4,
+0.7 and 0.02 ps later than settled edges, and the nine-code run, reading code
+63 one period after the change, gave it 8.5 ps too long. At tt the second
+rising edge after that change was within 0.03 ps.
+
+The figures below come from comparison runs of 2026-12-21 on the working tree
+of commit 1ee71fe, all with the sign-off header and cell netlists of the model
+bench at tt and ss: the strobe_dly bench, the nine-code deck through
+benches/sim.tcl, the block sets through lane.tcl with -tables-only and three
+workers, held runs (one code from the operating point, read at its 16th rising
+edge), and the reference training of the model on copies of the model bench's
+folders with line_delays_ps replaced. The 64-code run of the strobe_dly bench
+printed the same delays as the model bench's run of the deck before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ss
+   * - strobe_dly bench, 64 codes and HS
+     - 289.4 CPU s, 209.1 ns simulated
+     - 290.6 CPU s, 237.3 ns simulated
+   * - nine-code run, beside it
+     - 52.3 CPU s (0.18), 36.8 ns (0.18)
+     - 56.3 CPU s (0.19), 40.8 ns (0.17)
+   * - nine-code run inside the block set
+     - 61.5 CPU s
+     - 68.1 CPU s
+   * - block set, tables only
+     - 556.6 CPU s
+     - 573.3 CPU s
+   * - model bench's block set with the 64-code run (its delay line)
+     - 827.2 CPU s (314.8)
+     - 678.8 CPU s (254.5)
+
+The nine-code run takes 3 to 17 % more CPU time a simulated nanosecond than the
+64-code run, so it stays near a fifth of the bench's CPU time rather than well
+under it. A second pair started together, with a variant of the nine-code deck
+that waited for rising edges alone (36.7 and 40.5 ns), took 52.4 against 256.0
+CPU seconds at tt (0.205) and 55.6 against 283.1 at ss (0.196). The same bench
+took 256.0 to 377.3 CPU seconds at tt and 283.1 to 452.2 at ss in the runs of
+that day, with the machine's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest difference from the 64-code run
+     - tt
+     - ss
+   * - nine-code run at its own codes
+     - 0.13 ps, code 63 0.64 ps short
+     - 0.29 ps
+   * - code 0 plus the bit weights
+     - 20.9 ps (code 63)
+     - 39.1 ps (code 63)
+   * - quarters
+     - 1.39 ps (code 41)
+     - 4.76 ps (code 56)
+
+At ss, codes 40 and 48 to 63 were also run held. The 64-code run lies within
+0.9 ps of them except at code 56, which it reads 3.6 ps long one period after
+the change from 55, and the quarters lie within 1.6 ps (1.57 ps long at code
+54, 1.35 ps short at 57, 0.69 ps short at 58). At tt code 41 held is 0.16 ps
+below the 64-code run and 1.23 ps above the quarters. Code 63 held at tt gives
+2,145.10 ps, as the 64-code run does, and the nine-code run reads it 0.64 ps
+shorter one and three periods after its change; the cause was not found.
+
+The reference training on each table gave the codes below, with the training of
+commit 1ee71fe. The sub-eye heights are the model's at the trained boost and
+DLY code, against the symbols of the eye that they sample (one UI later at ss
+and DLY 58).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - tt: boost, DLY, worst margin, exhaustive
+     - tt sub-eyes (mV)
+     - ss: boost, DLY, worst margin, exhaustive
+     - ss sub-eyes (mV)
+   * - 64-code run
+     - 2, 21, 10, 10
+     - 71.19, 71.42, 73.21
+     - 2, 58, 9, 9
+     - 58.77, 59.38, 61.76
+   * - code 0 plus the bit weights
+     - 2, 21, 10, 10
+     - 71.19, 71.48, 73.25
+     - 1, 24, 8, 8
+     - 57.36, 58.31, 58.28
+   * - quarters
+     - 2, 21, 10, 10
+     - 71.19, 71.39, 73.19
+     - 2, 58, 8, 8
+     - 58.73, 59.25, 61.74
+   * - 64-code run, codes 40 and 48 to 63 held
+     - not run
+     - not run
+     - 2, 58, 9, 9
+     - 58.77, 59.38, 61.76
+
+At ss the best margin of 9 codes turns on fractions of a picosecond. The
+64-code table made 0.5 or 1.0 ps shorter from code 48 up, or 0.7 ps shorter at
+code 58 alone, or given 0.3 ps rms of noise (seed 1) at every code, gives 8
+codes to the exhaustive search and the training (boost 1 and DLY 24 for the
+first two), while the table made 0.5 or 1.0 ps longer from code 48 up, or
+0.7 ps longer at code 58, keeps 9. The quarters, 0.69 ps short at code 58,
+give 8. The margin at ss is therefore decided below the accuracy of either
+table, and so is the shortfall of training_margin at ss, which compares the
+RTL with the exhaustive search. With the training of commits 6272e65 and
+b2444db the tables give the same codes and margins, except code 0 plus the bit
+weights at ss (boost 2, DLY 56, 8 codes).
