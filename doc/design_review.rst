@@ -492,11 +492,12 @@ failing. Each finding was checked against the code or the run.
    * - E3: the block decks' adaptive searches (slicer_table, trim, slicer,
        slicer_aperture, strobe_dly) have no test on a known answer.
      - a figure that the model reads can be wrong with no check failing
-     - Not built yet for the slicer decks and the full strobe_dly run, which
-       the slicer and delay line work take up. The delay line's bit-weight
-       run of the block sets has its known-answer test.
-     - tests/test_strobe_bits.py for the bit-weight run; the rest not built
-       yet
+     - Not built yet for the slicer decks, which the slicer work takes up.
+       The delay line's deck runs on a behavioural line of known delays,
+       in its nine-code and its 64-code form, with codes read too early
+       planted in copies.
+     - tests/test_strobe_bits.py for the delay line; the slicer decks not
+       built yet
    * - E4: dac_settle judges the clocked settling against its own window's
        tail, and the window cannot show 176 ns.
      - can pass dac_settling with a DAC that has not settled
@@ -513,8 +514,9 @@ failing. Each finding was checked against the code or the run.
        depends on the code before it.
      - possible code-to-code pattern in the delay table
      - The block sets no longer read the 64-code run. Its own fix comes with
-       the delay line work.
-     - not built yet for the full run
+       the delay line work. Held runs at ss showed the 64-code run reading
+       code 56 3.6 ps long, which sets its largest step (17.41 ps).
+     - not built yet for the full run (listed as e6_strobe_edge)
    * - E7: the cheaper decks were compared with the old ones at tt alone,
        while at ss they moved the trained DLY from 22 to 23 and the lane's
        worst sub-eye from 53.8 to 50.7 mV.
@@ -526,9 +528,12 @@ failing. Each finding was checked against the code or the run.
        the nine block sets and holds the lane bench about 8 minutes before
        its transient.
      - costs CI time at every landing
-     - The block sets measure the line at code 0 and each bit alone and
-       build the table from the bit weights. The full run with its HS part
-       is the strobe_dly bench of its own, once a corner.
+     - The block sets measure the line at nine codes (0, 1, 2, 4, 8, 16, 32,
+       48 and 63) and build the table in quarters of equal DLY5 and DLY4,
+       because the sum of the bit weights alone misses code 63 by 20.9 ps at
+       tt and 39.1 ps at ss (a plate adds less delay to a stage that already
+       carries more). The full run with its HS part is the strobe_dly bench
+       of its own, once a corner.
      - doc/bench_cost.rst (Delay line from its bit weights); cpu_s of the
        block sets and of the strobe_dly bench in the CI run
 

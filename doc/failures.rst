@@ -156,6 +156,19 @@ Strobe delay line
        counting landed a period off.
      - HS at ss and code 63 at ss swallow the first pulses.
      - Edges are counted only for code 0 at the full rate.
+   * - The model's table built as code 0 plus the six bit weights missed
+       code 63 by 20.9 ps at tt and 39.1 ps at ss, and moved the training at
+       ss to another eye (comparison runs of 2026-12-21).
+     - Every stage carries DLY5 and DLY4 plates, and a plate adds less delay
+       to a stage that already carries more, so the bits do not add.
+     - Nine codes (0, 1, 2, 4, 8, 16, 32, 48, 63), the table built in
+       quarters of equal DLY5 and DLY4 from the quarters' measured first
+       codes and the low bits' weights scaled by each quarter's step: within
+       1.39 ps of the 64-code run at tt and 1.6 ps of held runs at ss.
+   * - Code 63 read after code 48 came out 8.4 and 0.7 ps late on the first
+       two edges at ss.
+     - The line had not settled from a change of four bits at once.
+     - Code 63 is read on the fourth edge after its change.
 
 Lane and model
 --------------
