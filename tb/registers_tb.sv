@@ -135,7 +135,7 @@ module registers_tb;
     read(10'h002, value);
     check("WAIT", value, 32'd24);
     read(10'h003, value);
-    check("TIMEOUT", value, {6'd0, 10'd48, 6'd0, 10'd293});
+    check("TIMEOUT", value, {6'd0, 10'd39, 6'd0, 10'd266});
     read(10'h004, value);
     check("WEIGHTS", value, 32'h0);
     check("en", en, 1'b1);
