@@ -23,13 +23,16 @@ The budget of each bench, in CPU minutes a corner, is the plan's.
      - what runs
    * - model
      - 8 blocks, 1 training
-     - ctle, strobe_dly at full rate, slicer, slicer_aperture, slicer_table,
+     - ctle, strobe_dly at nine codes, slicer, slicer_aperture, slicer_table,
        dac_settle, eight step responses and the strobe path, then the model and
        the RTL trained on it
    * - lane
      - 10 blocks, 28 lane
-     - the model bench's runs with strobe_dly's HS part, then two transient
-       segments of the whole lane side by side
+     - the model bench's runs, then two transient segments of the whole lane
+       side by side
+   * - strobe_dly
+     - 8
+     - the delay line through its 64 codes, then codes 0 and 63 with HS
    * - retrain
      - 16 (ss)
      - the model bench's block runs at the idle-entry condition and at ss
