@@ -55,14 +55,15 @@ holds every one of them on transistors.
 Measured
 --------
 
-The CI run of commit 4714db5 took 70.7 minutes (4,240 s) on 8 cores and 397.6
-CPU minutes, with every bench simulating what it read: 53.5 minutes for the
-spec group, 9.8 for the faults and the rest for the set-up, the netlists,
-the logic synthesis and the unit tests. The CI run of commit f434d9a, the same
-benches with gmin stepping still in the lane, took 62.7 minutes and 363.3 CPU
-minutes, and that of commit 671c39c, before the kept vectors, the delay line's
-end-code power and the four workers, 59.5 minutes and 315.7 CPU minutes. Each
-bench of the run of commit 4714db5 printed the CPU seconds below.
+The CI run of commit db02b90 took 44.1 minutes (2,644 s) on 8 cores and 260.1
+CPU minutes, with every bench simulating what it read: 35.8 minutes for the
+spec group, 3.9 for the faults and the rest for the set-up, the netlists, the
+logic synthesis and the unit tests. It left out the strobe_dly bench, which
+the sign-off runs only for a row; the CI run of commit d956d58 added its rows
+(STROBE_RUN). The CI run of commit 4714db5, before the delay line's table was
+built from nine codes, took 70.7 minutes and 397.6 CPU minutes on the same
+kind of machine. Each bench of the run of commit db02b90 printed the CPU
+seconds below.
 
 .. list-table::
    :header-rows: 1
@@ -73,53 +74,54 @@ bench of the run of commit 4714db5 printed the CPU seconds below.
      - ff
      - budget a corner
    * - model
-     - 1,543 s
-     - 1,581 s
-     - 1,506 s
+     - 992 s
+     - 980 s
+     - 1,006 s
      - 540 s
    * - lane (blocks, model and RTL)
-     - 4,123 s (1,500 s)
-     - 3,742 s (1,556 s)
-     - 4,456 s (1,471 s)
+     - 2,809 s (938 s)
+     - 2,492 s (949 s)
+     - 2,976 s (958 s)
      - 2,280 s (600 s)
    * - retrain
      -
-     - 3,072 s
+     - 1,758 s
      -
      - 960 s
+   * - strobe_dly
+     - STROBE_CPU_TT
+     - STROBE_CPU_SS
+     - STROBE_CPU_FF
+     - 480 s
    * - dac
-     - 5.9 s
-     - 5.1 s
-     - 5.9 s
+     - 3.4 s
+     - 4.2 s
+     - 3.9 s
      - 60 s
    * - dac_settle
-     - 118.6 s
-     - 125.7 s
-     - 118.7 s
+     - 103.7 s
+     - 93.5 s
+     - 91.3 s
      - 240 s
    * - trim, ten samples
-     - 90.4 to 104.7 s a sample
+     - 76.6 to 103.4 s a sample
      -
      -
      - 120 s a sample
    * - logic, reset
-     - 209.6 s, 2.5 s
+     - 255.5 s, 3.2 s
      -
      -
      - 120 s, 60 s
 
-The model, lane and retrain benches stay over the table and stand in
-signoff/pending. Inside the model and lane benches the stepped delay line run
-took 471 to 612 CPU seconds (the lane's with its HS part), the eight step
-responses 188 to 216, the strobe path 185 to 205, the slicer decks together
-272 to 312 and dac_settle 101 to 123. The lane's transient segments took 1,082
-to 1,501 CPU seconds each, more than the 15 CPU minutes that the plan allows
-one run. Against the run of commit f434d9a every deck took 13 to 20 % more CPU
-time, dac_settle and the trim samples too, which no change touched, and a tt
-segment whose operating point converged without gmin stepping in both runs
-took 1,315 CPU seconds against 1,130. The machine's speed under full load
-therefore moves a whole CI run by more than the last two changes save, and the
-savings are taken from the side-by-side runs below.
+The model, lane, retrain and logic benches stay over the table and stand in
+signoff/pending. Inside each block set the nine-code delay line run took 75 to
+91 CPU seconds (409 to 612 for the 64-code run in the run of commit 4714db5),
+the two halves of the strobe path 169 to 171, and a step response about 24.
+The lane's transient segments took 761 to 1,010 CPU seconds each, more than
+the 15 CPU minutes that the plan allows one run at tt and ff. The lane bench
+is CI's longest path: about 13 minutes of blocks, 3 minutes of model and RTL,
+then 16 to 20 minutes of transient.
 
 Load. A tt step response run of the CI run of commit 7f47699, with only its
 vectors kept, was started in 1, 2, 4, 6, 8, 16 and 24 copies
@@ -128,21 +130,15 @@ seconds each. The sign-off keeps every core busy, so its decks cost about 23 %
 more than on an idle machine, and more processes than cores cost nothing
 further. Four workers a lane bench in place of two shortened the CTLE fault's
 model run, which has the machine nearly to itself, from 11 minutes to 8.3 and
-9.8 minutes in the two runs since.
+9.8 minutes in the two runs before.
 
 Where the budget stands. The sign-off runs the block set nine times: in the
 lane and model benches at three corners each, in the retrain bench at two
-conditions and in the CTLE fault's model run at ss. At 1,300 to 1,400 CPU
-seconds a set in the runs of commits f434d9a and 4714db5 (the stepped delay
-line alone 409 to 612) that is some 200 CPU minutes, and the three lane
-transients add 120 to 130. The trim samples, dac, dac_settle, logic and the
-RTL runs bring the total to between 316 and 397.6 in the last three CI runs,
-against the plan's 250 in every one. The delay line's run needs one pass of an
-edge through the line at every code (1.4 to 2.1 ns at tt) and a clock-grid
-wait, so it cannot fall much below its 192 ns of simulated time, and the lane
-transient is bound by its devices (about 3,000 transistors, of which the six
-demuxes hold 1,188 and the six DACs 870) and by the 40 symbols of preamble and
-flush that each segment carries.
+conditions and in the CTLE fault's model run at ss. At 790 to 880 CPU seconds
+a set in the run of commit db02b90 that is some 125 CPU minutes, and the three
+lane transients add about 90. The lane and model benches must each simulate
+their own block sets, because the rows read the model's figures from the model
+bench and the lane's from the lane bench, and benches share no results.
 
 Changes of accuracy
 -------------------

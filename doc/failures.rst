@@ -574,3 +574,13 @@ Corners and model agreement
        gives 9 codes.
      - Each of the two eyes gets the whole nine-row search, and the
        time-outs were derived again from the word-clock budgets.
+   * - At ss the training takes DLY 58 in the later eye, and the lane's eye
+       scan there peaks 40 ps before the trained instant, 3.3 mV above it
+       (CI run of commit db02b90).
+     - The model puts that eye 30 ps later than the lane does. Strobe path
+       runs at ss put the clock path at DLY 58 23 ps later than the model's
+       single anchor at DLY 32 and the delay line's own table give, so the
+       line's steps are about 5 % longer in the receiver than in its bench.
+     - None yet (eye_peak_ss is listed). Anchoring the model at two codes
+       of the strobe path was tried outside the tree and moves the trained
+       DLY to 57 or 56, still 28 or 17 ps from the lane's peak.

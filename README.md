@@ -17,31 +17,34 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 4714db5 on an 8-core machine with an empty HOME, which ran for 70.7 minutes (4,240 s) and used 397.6 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group failed on two rows, training_margin and retrain_margin at ss, which this commit's signoff/pending lists, and on pending rows, and its faults check caught all three faults. Every bench in it simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit db02b90 on an 8-core machine with an empty HOME, which ran for 44.1 minutes (2,644 s) and used 260.1 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group passed 22 of 30 items. The eight that failed (the 1 GBd lane, the six flow rows and the ss eye peak) stand in signoff/pending, and its faults check caught all three faults. That run left out the `strobe_dly` bench, which the sign-off runs only for a row, so the strobe_dly figures come from the CI run of commit d956d58, which added its rows (see Block figures). Every bench simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 trained symbols compared | 0 | 0 | 0 | 0 | transistors, RTL's codes |
-| worst sub-eye height at the slicer inputs (lower, mid, upper) | 65.0 mV (65.0, 70.6, 74.4) | 50.7 mV (50.7, 55.1, 59.4) | 68.7 mV (68.7, 75.4, 80.5) | 30 mV at ss | transistors |
-| worst sub-eye width at the slicer inputs | 0.62 UI | 0.57 UI | 0.59 UI | 0.30 UI at ss | transistors |
-| receiver energy, termination excluded | 1.90 pJ/bit | 1.77 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
-| model against transistor sub-eye heights | 9.2 % | 9.9 % | 13.1 % | 20 % | model and transistors |
-| trained boost and DLY codes | 2, 22 | 2, 23 | 3, 15 | | RTL |
+| worst sub-eye height at the slicer inputs (lower, mid, upper) | 66.3 mV (66.3, 71.5, 73.3) | 50.2 mV (50.2, 55.0, 59.0) | 68.7 mV (68.7, 75.4, 80.5) | 30 mV at ss | transistors |
+| worst sub-eye width at the slicer inputs | 0.63 UI | 0.57 UI | 0.59 UI | 0.30 UI at ss | transistors |
+| receiver energy, termination excluded | 1.90 pJ/bit | 1.84 pJ/bit | 2.14 pJ/bit | 4 pJ/bit at tt | transistors |
+| model against transistor sub-eye heights | 7.4 % | 16.9 % | 13.1 % | 20 % | model and transistors |
+| eye scan's peak from the trained instant | 0 ps (0 steps) | −40 ps (3.1 steps), unmet | −20 ps (2.3 steps) | 1 DLY step at ss | transistors |
+| trained boost and DLY codes | 2, 21 | 2, 58 | 3, 15 | | RTL |
 
-A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant (the bank clock's edge plus the slicers' aperture, as the lane bench judges them), all from the run above.
+A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. At ss the training takes the eye one UI after the one that its centring sweep centres on (DLY 58), where the exhaustive search finds its best margin. The lane's eye scan there peaks 40 ps before the trained instant, on a flat top 3.3 mV above the trained instant's 50.2 mV, because the model puts that eye 30 ps later than the lane does; the analysis stands in signoff/pending (eye_peak_ss). doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant (the bank clock's edge plus the slicers' aperture, as the lane bench judges them), all from the run above.
 
 ### Training on the RTL
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| shortfall against the exhaustive search (exhaustive worst margin) | 0 % (10 codes) | 11.1 % (9 codes), unmet | 0 % (10 codes) | 10 % | model, RTL |
-| word clocks from reset to trained | 46,580 | 41,716 | 41,108 | 200,000 | RTL |
+| shortfall against the exhaustive search (exhaustive worst margin) | 0 % (10 codes) | 0 % (8 codes) | 0 % (10 codes) | 10 % | model, RTL |
+| word clocks from reset to trained | 62,996 | 58,132 | 57,524 | 200,000 | RTL |
 | RTL results that differ from the reference | 0 | 0 | 0 | 0 | RTL against model |
 | failing codes outside the DAC, swing ±15 %, VREF ±25 mV, offsets ±30 mV | 0 | 0 | 0 | 0 at ss | model |
 
-The `logic` bench runs twelve cases and found 0 failed checks. The worst cases at the register defaults are 199,532 word clocks from reset and 29,012 at retrain (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It ended 11.1 % short of the exhaustive search at the exit condition (8 codes against 9), in 22,324 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The ss training and retrain rows are listed in signoff/pending with their analysis: on the ss tables no boost and no DLY code of the eye that the training centres on gives more than 8 codes, and the exhaustive search's 9 codes lie in the eye one UI later (DLY 58), which the training does not visit. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
+The `logic` bench runs fourteen cases and found 0 failed checks, among them a byte whose better eye lies one UI after the widest clean run (later_eye) and one whose later eye is cut off by the line's last code and split by a dirty code (cut_eye). The worst cases at the register defaults (time-outs of 266 evaluations from reset and 39 at retrain) are 199,532 word clocks from reset and 34,484 measured at retrain, against budgets of 199,532 and 39,692 (limits 200,000 and 40,000). The `reset` bench found 0 unknown outputs after reset in Icarus. The `retrain` bench trains the RTL at ss, 1.26 V and -40 °C and retrains it at ss after idle. It trained to DLY 52 at entry and retrained to DLY 58 at exit with 8 codes, 0 % short of the exhaustive search, in 27,796 word clocks (limits 10 % and 40,000), with 0 RTL results that differ from the reference. The reach case leaves 2 failing codes at the entry condition, which is listed in signoff/pending, and none at the exit.
+
+The exhaustive margin at ss is 8 codes in this run and was 9 in the model bench runs of the same day that read the delay line's 64-code run: it turns on fractions of a picosecond of the line's table near DLY 58 (doc/bench_cost.rst, Delay line from its bit weights), and the training reaches it either way.
 
 ### Block figures
 
@@ -54,9 +57,11 @@ The `logic` bench runs twelve cases and found 0 failed checks. The worst cases a
 | CTLE saturation margin | 151.0 mV | 82.0 mV | 150.8 mV | 50 mV | ctle (lane) |
 | slicer decision for 5 mV at the CTLE's output common mode, demux cells as the load | 247.3 ps | 339.9 ps | 170.1 ps | 350 ps | slicer (lane) |
 | slicer aperture after the clock's 50 % crossing | 15.8 ps | 24.4 ps | 10.0 ps | | slicer_aperture (lane) |
+| delay line range, largest step, steps that do not rise | STROBE_TT | STROBE_SS | STROBE_FF | at least 500 ps, 16 ps at ss (plan), 0 | strobe_dly (run of commit d956d58) |
+| delay line duty error in HS | HS_TT | HS_SS | HS_FF | 25 ps (plan) | strobe_dly (run of commit d956d58) |
 | POD driver rise-fall skew | -0.3 ps | 1.1 ps | -0.6 ps | | pod_driver (make blocks, doc/blocks.rst) |
 
-Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 29.9 to 76.2 mV, and the trim leaves the worst slicer of each sample 1.93 to 3.37 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
+Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 29.9 to 76.2 mV, and the trim leaves the worst slicer of each sample 1.93 to 3.37 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The model's delay line table is built from nine codes of the line (doc/bench_cost.rst), and the full 64-code run with its HS part is the `strobe_dly` bench. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
 
 ## Blocks
 
