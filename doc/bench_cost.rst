@@ -55,15 +55,15 @@ holds every one of them on transistors.
 Measured
 --------
 
-The CI run of commit db02b90 took 44.1 minutes (2,644 s) on 8 cores and 260.1
-CPU minutes, with every bench simulating what it read: 35.8 minutes for the
-spec group, 3.9 for the faults and the rest for the set-up, the netlists, the
-logic synthesis and the unit tests. It left out the strobe_dly bench, which
-the sign-off runs only for a row; the CI run of commit d956d58 added its rows
-(STROBE_RUN). The CI run of commit 4714db5, before the delay line's table was
-built from nine codes, took 70.7 minutes and 397.6 CPU minutes on the same
-kind of machine. Each bench of the run of commit db02b90 printed the CPU
-seconds below.
+The CI run of commit d956d58 took 40.8 minutes (2,450 s) on 8 cores and 253.2
+CPU minutes, with every bench simulating what it read: 32.4 minutes for the
+spec group, 4.4 for the faults and the rest for the set-up, the netlists, the
+logic synthesis and the unit tests. The CI run of commit db02b90, the same
+benches but for the strobe_dly bench, which the sign-off runs only for a row
+and which had none yet, took 44.1 minutes and 260.1 CPU minutes, and that of
+commit 4714db5, before the delay line's table was built from nine codes, 70.7
+minutes and 397.6 CPU minutes. Each bench of the run of commit d956d58
+printed the CPU seconds below.
 
 .. list-table::
    :header-rows: 1
@@ -74,54 +74,56 @@ seconds below.
      - ff
      - budget a corner
    * - model
-     - 992 s
-     - 980 s
-     - 1,006 s
+     - 758 s
+     - 760 s
+     - 768 s
      - 540 s
    * - lane (blocks, model and RTL)
-     - 2,809 s (938 s)
-     - 2,492 s (949 s)
-     - 2,976 s (958 s)
+     - 2,630 s (777 s)
+     - 2,365 s (787 s)
+     - 2,817 s (792 s)
      - 2,280 s (600 s)
    * - retrain
      -
-     - 1,758 s
+     - 1,447 s
      -
      - 960 s
    * - strobe_dly
-     - STROBE_CPU_TT
-     - STROBE_CPU_SS
-     - STROBE_CPU_FF
+     - 407 s
+     - 440 s
+     - 364 s
      - 480 s
    * - dac
-     - 3.4 s
-     - 4.2 s
-     - 3.9 s
+     - 3.3 s
+     - 4.7 s
+     - 4.7 s
      - 60 s
    * - dac_settle
-     - 103.7 s
-     - 93.5 s
-     - 91.3 s
+     - 85.6 s
+     - 78.6 s
+     - 81.6 s
      - 240 s
    * - trim, ten samples
-     - 76.6 to 103.4 s a sample
+     - 70.5 to 81.6 s a sample
      -
      -
      - 120 s a sample
    * - logic, reset
-     - 255.5 s, 3.2 s
+     - 173.9 s, 1.8 s
      -
      -
      - 120 s, 60 s
 
 The model, lane, retrain and logic benches stay over the table and stand in
-signoff/pending. Inside each block set the nine-code delay line run took 75 to
-91 CPU seconds (409 to 612 for the 64-code run in the run of commit 4714db5),
-the two halves of the strobe path 169 to 171, and a step response about 24.
-The lane's transient segments took 761 to 1,010 CPU seconds each, more than
-the 15 CPU minutes that the plan allows one run at tt and ff. The lane bench
-is CI's longest path: about 13 minutes of blocks, 3 minutes of model and RTL,
-then 16 to 20 minutes of transient.
+signoff/pending. Inside each block set of the lane bench the nine-code delay
+line run took 78.8, 86.2 and 67.2 CPU seconds at tt, ss and ff, 0.19, 0.20 and
+0.18 of the strobe_dly bench's 64-code run at the same corner (409 to 612 CPU
+seconds for the 64-code run in the block sets of the run of commit 4714db5).
+The strobe path took 121 to 127 CPU seconds and a step response about 24. The
+lane's transient segments took 781 to 1,017 CPU seconds each, more than the 15
+CPU minutes that the plan allows one run at tt and ff. The lane bench is CI's
+longest path: about 9.5 minutes of blocks, 2.3 minutes of model and RTL, then
+17 to 21 minutes of transient.
 
 Load. A tt step response run of the CI run of commit 7f47699, with only its
 vectors kept, was started in 1, 2, 4, 6, 8, 16 and 24 copies
@@ -134,8 +136,8 @@ model run, which has the machine nearly to itself, from 11 minutes to 8.3 and
 
 Where the budget stands. The sign-off runs the block set nine times: in the
 lane and model benches at three corners each, in the retrain bench at two
-conditions and in the CTLE fault's model run at ss. At 790 to 880 CPU seconds
-a set in the run of commit db02b90 that is some 125 CPU minutes, and the three
+conditions and in the CTLE fault's model run at ss. At 670 to 690 CPU seconds
+a set in the run of commit d956d58 that is some 100 CPU minutes, and the three
 lane transients add about 90. The lane and model benches must each simulate
 their own block sets, because the rows read the model's figures from the model
 bench and the lane's from the lane bench, and benches share no results.

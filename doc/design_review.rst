@@ -434,9 +434,9 @@ Findings on the sign-off's own runs
      - The CI run of commit 671c39c printed 3,569 s and 315.7 CPU minutes,
        those of commits f434d9a and 4714db5 3,764 s and 363.3 CPU minutes
        and 4,240 s and 397.6 CPU minutes on a slower machine, and that of
-       commit db02b90, with the delay line's table from nine codes, 2,644 s
-       and 260.1 CPU minutes, still over the plan's 250 (listed as ci_time
-       and bench_budget).
+       commit d956d58, with the delay line's table from nine codes and the
+       strobe_dly bench of its own, 2,450 s and 253.2 CPU minutes, still
+       over the plan's 250 (listed as ci_time and bench_budget).
    * - D5: the slicer's timing benches loaded by 5 fF.
      - slicer and slicer_aperture are loaded by demux cells.
      - lane bench, slicer_decision_ps 247.3, 339.9 and 170.1 ps at tt, ss
@@ -484,7 +484,7 @@ failing. Each finding was checked against the code or the run.
        the widest run, ties broken by the summed margins in both orders,
        the budgets); the logic bench's later_eye and cut_eye cases; the
        model and retrain benches (0 % short at every corner and at retrain
-       in the CI run of commit db02b90); the lane's eye scan at ss
+       in the CI run of commit d956d58); the lane's eye scan at ss
        (doc/margin_ss.png, the project row eye_peak_ss), which in that run
        peaks 40 ps before the trained instant at DLY 58 and stands in
        signoff/pending

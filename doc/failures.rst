@@ -576,7 +576,7 @@ Corners and model agreement
        time-outs were derived again from the word-clock budgets.
    * - At ss the training takes DLY 58 in the later eye, and the lane's eye
        scan there peaks 40 ps before the trained instant, 3.3 mV above it
-       (CI run of commit db02b90).
+       (CI run of commit d956d58).
      - The model puts that eye 30 ps later than the lane does. Strobe path
        runs at ss put the clock path at DLY 58 23 ps later than the model's
        single anchor at DLY 32 and the delay line's own table give, so the

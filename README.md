@@ -17,7 +17,7 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit db02b90 on an 8-core machine with an empty HOME, which ran for 44.1 minutes (2,644 s) and used 260.1 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `retrain` benches at tt, ss and ff as their rows ask, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group passed 22 of 30 items. The eight that failed (the 1 GBd lane, the six flow rows and the ss eye peak) stand in signoff/pending, and its faults check caught all three faults. That run left out the `strobe_dly` bench, which the sign-off runs only for a row, so the strobe_dly figures come from the CI run of commit d956d58, which added its rows (see Block figures). Every bench simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit d956d58 on an 8-core machine with an empty HOME, which ran for 40.8 minutes (2,450 s) and used 253.2 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `strobe_dly` benches at tt, ss and ff, the `retrain` bench at ss, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group passed 24 of 32 items. The eight that failed (the 1 GBd lane, the six flow rows and the ss eye peak) stand in signoff/pending, and its faults check caught all three faults. Every bench simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
@@ -57,11 +57,11 @@ The exhaustive margin at ss is 8 codes in this run and was 9 in the model bench 
 | CTLE saturation margin | 151.0 mV | 82.0 mV | 150.8 mV | 50 mV | ctle (lane) |
 | slicer decision for 5 mV at the CTLE's output common mode, demux cells as the load | 247.3 ps | 339.9 ps | 170.1 ps | 350 ps | slicer (lane) |
 | slicer aperture after the clock's 50 % crossing | 15.8 ps | 24.4 ps | 10.0 ps | | slicer_aperture (lane) |
-| delay line range, largest step, steps that do not rise | STROBE_TT | STROBE_SS | STROBE_FF | at least 500 ps, 16 ps at ss (plan), 0 | strobe_dly (run of commit d956d58) |
-| delay line duty error in HS | HS_TT | HS_SS | HS_FF | 25 ps (plan) | strobe_dly (run of commit d956d58) |
+| delay line range, largest step, steps that do not rise | 744.7 ps, 13.3 ps, 0 | 873.8 ps, 17.4 ps, 0 | 548.5 ps, 9.6 ps, 0 | at least 500 ps, 16 ps at ss (plan), 0 | strobe_dly |
+| delay line duty error in HS, read at start-up | 25.8 ps | 406.2 ps | 24.8 ps | 25 ps (plan) | strobe_dly |
 | POD driver rise-fall skew | -0.3 ps | 1.1 ps | -0.6 ps | | pod_driver (make blocks, doc/blocks.rst) |
 
-Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 29.9 to 76.2 mV, and the trim leaves the worst slicer of each sample 1.93 to 3.37 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The model's delay line table is built from nine codes of the line (doc/bench_cost.rst), and the full 64-code run with its HS part is the `strobe_dly` bench. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
+Over the ten mismatch samples the worst raw offset of the whole path (CTLE and slicer) in each sample is 29.9 to 76.2 mV, and the trim leaves the worst slicer of each sample 1.93 to 3.37 mV from its zero. The model and the logic's stand-in take each slicer's threshold from the slicer_table bench, which finds the flip at nine DAC codes with the data pair at the CTLE's output common mode. The model's delay line table is built from nine codes of the line (doc/bench_cost.rst), and the full 64-code run with its HS part is the `strobe_dly` bench. In that run the line's steps at ss reach 17.4 ps against the plan's 16 ps, and its HS duty error, which the bench reads at start-up, is 406 ps at ss; both stand in signoff/pending with the delay line's own work. The threshold DAC has taps 48 codes either side of its centre (VLOW, VHIGH) that were tried as the outer slicers' references; the lane leaves them unused, for the reasons in doc/failures.rst. The blocks were also run outside CI at the crossings that the specification's ranges allow (doc/crossed_corners.rst).
 
 ## Blocks
 
