@@ -256,18 +256,6 @@ def self_sync_errors(bits, positions):
     return int((predicted != bits[positions]).sum())
 
 
-def widest_run(flags):
-    best, start = None, None
-    for index, value in enumerate(list(flags) + [False]):
-        if value and start is None:
-            start = index
-        if not value and start is not None:
-            if best is None or index - start > best[1] - best[0] + 1:
-                best = (start, index - 1)
-            start = None
-    return best
-
-
 def eye_runs(flags):
     """Every clean run (first, last) in sweep order."""
     runs, start = [], None
@@ -278,6 +266,11 @@ def eye_runs(flags):
             runs.append((start, index - 1))
             start = None
     return runs
+
+
+def widest_run(flags):
+    """The longest clean run, the first of equal ones, or None."""
+    return max(eye_runs(flags), key=lambda run: run[1] - run[0], default=None)
 
 
 def eye_centres(flags):

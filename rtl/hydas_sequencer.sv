@@ -374,8 +374,8 @@ module hydas_sequencer (
 
   // expected streams moved by the other eye's place against the widest run.
   // A slot's shift is set with its codes and moves one symbol a clock from
-  // the first probe word, so its two steps at most are over within the
-  // shortest probe wait of three words.
+  // the first probe word, so its one step is over within the shortest probe
+  // wait of three words.
   logic signed [2:0] shift, shift_target;
 
   assign symbol_later = shift < shift_target;
