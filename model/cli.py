@@ -202,9 +202,8 @@ def check(arguments):
                                     segment["first"], segment["compared"])
         say(f"symbol_errors_{folder.name}", result[0])
         say(f"word_rotation_{folder.name}", result[1])
-        say(f"first_bank_{folder.name}", result[2])
         errors += result[0]
-        bubbles += result[3]
+        bubbles += result[2]
         symbols += segment["compared"]
         runs.append(lane_check.eye_samples(table, vdd, window_start, window_stop,
                                            blocks["aperture_ps"] * 1e-12))

@@ -4,6 +4,7 @@ from model import measure
 from model.link import UI, read_table
 from model.measure import MeasurementError
 from model.prbs import gray_symbols, PERIOD
+from model.training import OLDER_BANK
 
 BIT_RATE = 2 / UI
 
@@ -26,35 +27,29 @@ def demux_words(table, vdd, sample_before):
     return edges, words
 
 
-def symbol_stream(words, bank_first):
-    """Symbols in time order: within a word Q0 to Q3 of each bank, the banks
-    interleaved, bank_first taking the earlier UI of each pair."""
-    other = 1 - bank_first
+def symbol_stream(words):
+    """Symbols in time order as the logic decodes them: within a word Q0 to Q3
+    of each bank, the banks interleaved, OLDER_BANK taking the earlier UI of
+    each pair."""
     decisions = []
     for word in words:
         for slot in range(4):
-            decisions.append(word[bank_first, :, slot])
-            decisions.append(word[other, :, slot])
+            decisions.append(word[OLDER_BANK, :, slot])
+            decisions.append(word[1 - OLDER_BANK, :, slot])
     return measure.decode_thermometer(np.array(decisions).T)
 
 
 def compare(edges, words, start, first=0, count=PERIOD):
     """Symbol errors over the sent symbols first to first + count - 1 (of the
-    periodic PRBS7), decoded from the words whose edge lies after start. The
-    word rotation and bank order are those with the fewest errors over the
-    whole decoded stream, as the logic's align step finds them. Returns
-    (errors, shift, bank_first, bubbles)."""
+    periodic PRBS7), decoded in the logic's bank order from the words whose
+    edge lies after start. The word rotation is the one with the fewest errors
+    over the whole decoded stream, as the logic's align step finds it. Returns
+    (errors, shift, bubbles)."""
     sent = gray_symbols(PERIOD)
-    late = words[edges > start]
-    best = None
-    for bank_first in (0, 1):
-        symbols, bubbles = symbol_stream(late, bank_first)
-        if symbols.size < count:
-            raise MeasurementError(f"{symbols.size} symbols decoded after the preamble, {count} needed")
-        shift, errors = measure.align(symbols, sent)
-        if best is None or errors < best[0]:
-            best = (errors, shift, bank_first, bubbles, symbols)
-    _, shift, bank_first, bubbles, symbols = best
+    symbols, bubbles = symbol_stream(words[edges > start])
+    if symbols.size < count:
+        raise MeasurementError(f"{symbols.size} symbols decoded after the preamble, {count} needed")
+    shift, _ = measure.align(symbols, sent)
 
     index = (np.arange(symbols.size) + shift) % PERIOD
     starts = np.nonzero(index == first)[0]
@@ -62,7 +57,7 @@ def compare(edges, words, start, first=0, count=PERIOD):
         raise MeasurementError(f"the decoded stream does not hold sent symbols {first} to {first + count - 1}")
     chosen = slice(starts[0], starts[0] + count)
     errors = int(np.count_nonzero(symbols[chosen] != sent[index[chosen]]))
-    return errors, shift, bank_first, bubbles
+    return errors, shift, bubbles
 
 
 def sampling_instants(table, vdd, start, stop, aperture):

@@ -14,6 +14,9 @@ BITS = 8
 UI_COUNT = 2 * PERIOD
 PER_WORD = 8
 NO_PASS = -128
+# The logic's order of the two banks within a pair of UIs: symbol u of a word
+# is decision u // 2 of bank u % 2, so bank 0 carries the older UI of each pair.
+OLDER_BANK = 0
 RESET_BOOST = 4
 RESET_DELAY = DELAY_CODES // 2
 RETRY_BOOST = BOOST_CODES - 1
@@ -198,17 +201,24 @@ def check_symbols(link):
     return symbols
 
 
+def ui_of(bank, position):
+    """UI of a bank's decision at a stream position, in the logic's order."""
+    return 2 * position + (bank != OLDER_BANK)
+
+
+BANK_UIS = ui_of(np.arange(BANKS)[:, None], np.arange(PERIOD)[None, :])
+
+
 def bank_streams(link, boost, delay):
     sample = np.asarray(link.sample(boost, delay), dtype=float)
     if sample.shape != (UI_COUNT,) or not np.isfinite(sample).all():
         raise ValueError(f"sample({boost}, {delay}) must be {UI_COUNT} finite values")
-    return sample.reshape(PERIOD, BANKS).T
+    return sample[BANK_UIS]
 
 
 def expected_decisions(symbols, rotation):
     """Reference decisions (bank, level, position) with UI i carrying symbol i + rotation."""
-    index = np.arange(BANKS)[:, None] + 2 * np.arange(PERIOD)[None, :]
-    return np.moveaxis(thermometer(symbols[(index + rotation) % len(symbols)]), 0, 1).astype(bool)
+    return np.moveaxis(thermometer(symbols[(BANK_UIS + rotation) % len(symbols)]), 0, 1).astype(bool)
 
 
 def window(first_word, words):
@@ -584,7 +594,7 @@ class Trainer:
             captured = bit.inputs(boost, self.delay)[0, 1, positions] > bit.table[0, 1, code]
             bit.rotation = 0
             for rotation in range(PERIOD):
-                if ((reference[(2 * positions + rotation) % PERIOD] > 1) == captured).all():
+                if ((reference[(ui_of(0, positions) + rotation) % PERIOD] > 1) == captured).all():
                     bit.rotation = rotation
                     break
             bit.shift = 0

@@ -87,7 +87,10 @@ module hydas_standin (
 
   // issued word k is sliced with the codes presented during word k, its first
   // four decisions of each slicer are sampled at the next rise of wck and
-  // the last four half a word later
+  // the last four half a word later. The banks come in the order of
+  // hydas_rx_demux, which retimes both on CLK1: the CLK1 bank's decision a
+  // whole period after it is taken and the CLK0 bank's half a period after,
+  // so bank 1 (the CLK1 bank) carries the older UI of each pair.
   longint word = 0;
   logic [7:0][23:0] late;
 
@@ -100,7 +103,7 @@ module hydas_standin (
             int bank, position, ui, input_value;
             bank = s / 3;
             position = int'((longint'(8) * word + longint'(i)) % PERIOD);
-            ui = 2 * position + bank;
+            ui = 2 * position + 1 - bank;
             if (trim[n]) input_value = value(trims[n][bank]);
             else input_value = value(samples[n][(int'(boost[n]) * 64 + int'(dly)) * UI_COUNT + ui]);
             input_value = input_value + value(offsets[n][s]);

@@ -78,7 +78,9 @@ module registers_tb;
     if (dut.start_retrain) retrains++;
   end
 
-  // decisions: UI x of the stream carries symbol (x % 16 + x / 16) % 4
+  // decisions: UI x of the stream carries symbol (x % 16 + x / 16) % 4, with
+  // the banks in hydas_rx_demux's order: bank 1 (the CLK1 bank) carries the
+  // older UI of each pair
   int word_index = 0;
   int half, symbol;
 
@@ -88,7 +90,7 @@ module registers_tb;
     for (int b = 0; b < 8; b++)
       for (int bank = 0; bank < 2; bank++)
         for (int t = 0; t < 4; t++) begin
-          symbol = (2*(4*half + t) + bank + word_index + b) % 4;
+          symbol = (2*(4*half + t) + 1 - bank + word_index + b) % 4;
           for (int level = 0; level < 3; level++)
             q[b*24 + (bank*3 + level)*4 + t] = symbol > level;
         end

@@ -9,7 +9,7 @@ from model.prbs import gray_symbols, thermometer
 VDD = 1.2
 
 
-def synthetic_lane(symbols, bank_first=0, flip=()):
+def synthetic_lane(symbols, bank_first=lane_check.OLDER_BANK, flip=()):
     """Demux outputs as a 250 MHz word clock would present them: each CK250
     period carries eight UIs, the earlier UI of each pair in bank_first."""
     decisions = thermometer(symbols)
@@ -36,28 +36,30 @@ def test_clean_stream_has_no_errors():
     symbols = np.resize(gray_symbols(127), 8 * 40)
     table = synthetic_lane(symbols)
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
-    errors, shift, bank_first, bubbles = lane_check.compare(edges, words, 0.0)
-    assert errors == 0 and bubbles == 0 and bank_first == 0
+    errors, shift, bubbles = lane_check.compare(edges, words, 0.0)
+    assert errors == 0 and bubbles == 0
 
 
-def test_bank_order_is_found():
+def test_banks_in_the_other_order_are_errors():
+    """The decoder takes the logic's bank order and has no choice of its own,
+    so a receiver that delivers the other order fails, whatever the rotation."""
     symbols = np.resize(gray_symbols(127), 8 * 40)
-    table = synthetic_lane(symbols, bank_first=1)
+    table = synthetic_lane(symbols, bank_first=1 - lane_check.OLDER_BANK)
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
-    errors, _, bank_first, _ = lane_check.compare(edges, words, 0.0)
-    assert errors == 0 and bank_first == 1
+    errors, _, _ = lane_check.compare(edges, words, 0.0)
+    assert errors > 30
 
 
 def test_flipped_decisions_are_counted():
     symbols = np.resize(gray_symbols(127), 8 * 40)
     table = synthetic_lane(symbols, flip=(100, 101, 150))
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
-    errors, _, _, bubbles = lane_check.compare(edges, words, 8 * UI * 10, first=90, count=20)
+    errors, _, bubbles = lane_check.compare(edges, words, 8 * UI * 10, first=90, count=20)
     assert errors == 2
     assert bubbles >= 1
-    errors, _, _, _ = lane_check.compare(edges, words, 8 * UI * 10)
+    errors, _, _ = lane_check.compare(edges, words, 8 * UI * 10)
     assert errors == 1
-    errors, _, _, _ = lane_check.compare(edges, words, 8 * UI * 10, first=0, count=20)
+    errors, _, _ = lane_check.compare(edges, words, 8 * UI * 10, first=0, count=20)
     assert errors == 0
 
 
@@ -67,7 +69,7 @@ def test_too_few_symbols_fails():
     edges, words = lane_check.demux_words(table, VDD, 0.5e-9)
     with pytest.raises(MeasurementError):
         lane_check.compare(edges, words, 0.0)
-    errors, _, _, _ = lane_check.compare(edges, words, 0.0, first=3, count=64)
+    errors, _, _ = lane_check.compare(edges, words, 0.0, first=3, count=64)
     assert errors == 0
     with pytest.raises(MeasurementError):
         lane_check.compare(edges, words, 0.0, first=70, count=64)
