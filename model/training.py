@@ -14,9 +14,11 @@ BITS = 8
 UI_COUNT = 2 * PERIOD
 PER_WORD = 8
 NO_PASS = -128
-# The logic's order of the two banks within a pair of UIs: symbol u of a word
-# is decision u // 2 of bank u % 2, so bank 0 carries the older UI of each pair.
-OLDER_BANK = 0
+# hydas_rx_demux retimes both banks on CLK1, the CLK1 bank's decision a whole
+# period after it is taken and the CLK0 bank's half a period after, so bank 1
+# (the CLK1 bank) carries the older UI of each pair. Symbol u of a word is
+# decision u // 2 of bank 1 - u % 2.
+OLDER_BANK = 1
 RESET_BOOST = 4
 RESET_DELAY = DELAY_CODES // 2
 RETRY_BOOST = BOOST_CODES - 1

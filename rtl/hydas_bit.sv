@@ -192,8 +192,9 @@ module hydas_bit (
     test_bits[6:0] = test_window;
     for (int k = 7; k < 48; k++) test_bits[k] = test_bits[k-7] ^ test_bits[k-6];
     test_match = 1'b1;
+    // bank 0's decision i is symbol 2i + 1 of the word, whose MSB is bit 4i + 2
     for (int i = 0; i < 7; i++)
-      if (test_bits[4*i] != captured[i]) test_match = 1'b0;
+      if (test_bits[4*i + 2] != captured[i]) test_match = 1'b0;
   end
 
   // the expected stream moves on a word each clock, and one symbol more for

@@ -22,17 +22,20 @@ module hydas_checker (
     bits = sequence_bits[31:0];
   end
 
-  // expected decisions per slicer
+  // expected decisions per slicer; symbol m is decision m/2 of bank
+  // 1 - m % 2, as hydas_gray decodes it
   logic [47:0] expected;
 
   always_comb
     for (int m = 0; m < 16; m++) begin
       logic msb, lsb;
+      int bank;
       msb = bits[2*m];
       lsb = bits[2*m+1];
-      expected[((m % 2)*3 + 0)*8 + m/2] = msb || lsb;
-      expected[((m % 2)*3 + 1)*8 + m/2] = msb;
-      expected[((m % 2)*3 + 2)*8 + m/2] = msb && !lsb;
+      bank = 1 - m % 2;
+      expected[(bank*3 + 0)*8 + m/2] = msb || lsb;
+      expected[(bank*3 + 1)*8 + m/2] = msb;
+      expected[(bank*3 + 2)*8 + m/2] = msb && !lsb;
     end
 
   always_comb

@@ -3,10 +3,11 @@ module hydas_gray (
   output logic [31:0] word
 );
 
-  // symbol u of the word is decision u / 2 of bank u % 2; a bubble decodes
-  // as the mid slicer plus the outer slicer on its side
+  // symbol u of the word is decision u / 2 of bank 1 - u % 2, because
+  // hydas_rx_demux delivers the CLK1 bank's decision as the older of each
+  // pair; a bubble decodes as the mid slicer plus the outer slicer on its side
   for (genvar symbol = 0; symbol < 16; symbol++) begin : symbols
-    localparam int BANK = symbol % 2;
+    localparam int BANK = 1 - symbol % 2;
     localparam int INDEX = symbol / 2;
 
     logic lower, mid, upper;

@@ -232,6 +232,9 @@ def test_centre_window_is_common_to_the_byte():
     trainer = training.Trainer([early, late])
     trainer.trim()
     trainer.seed_and_centre([training.RESET_BOOST] * 2, training.RESET_DELAY)
+    # a bit alone may centre on the eye one UI (40 codes of PulseLink) away
+    # from the byte's, so each is taken in the byte's eye
+    alone = [delay + 40 * round((trainer.delay - delay) / 40) for delay in alone]
     assert alone[0] < trainer.delay < alone[1] or alone[1] < trainer.delay < alone[0]
 
 
