@@ -31,6 +31,8 @@ Every figure below comes from one run of .ci/run on a clean clone of commit d956
 | eye scan's peak from the trained instant | 0 ps (0 steps) | −40 ps (3.1 steps), unmet | −20 ps (2.3 steps) | 1 DLY step at ss | transistors |
 | trained boost and DLY codes | 2, 21 | 2, 58 | 3, 15 | | RTL |
 
+The sub-eye width is the span of sampling phases, around the trained instant, over which the sub-eye is open at some threshold (its vertical opening at each phase above zero), so it is wider than the opening at the one threshold that a slicer is trained to.
+
 A transient run proves no low error rate: the 127 compared symbols are carried in two runs side by side (symbols 0 to 63 and 64 to 126 of the PRBS7 period), each preceded by the 24 symbols before it and followed by 16, and ngspice's devices are silent in transient. The codes that the transistor lane uses come from hydas_byte, simulated in Verilator and trained on the model built from that corner's block benches. At ss the training takes the eye one UI after the one that its centring sweep centres on (DLY 58), where the exhaustive search finds its best margin. The lane's eye scan there peaks 40 ps before the trained instant, on a flat top 3.3 mV above the trained instant's 50.2 mV, because the model puts that eye 30 ps later than the lane does; the analysis stands in signoff/pending (eye_peak_ss). doc/margin_ss.png sets the lane's eye scan at ss beside the model's sub-eye heights at every DLY code of the trained boost, and doc/eye_tt.png and doc/eye_ss.png show the slicer inputs around every sampling instant (the bank clock's edge plus the slicers' aperture, as the lane bench judges them), all from the run above.
 
 ### Training on the RTL
