@@ -602,3 +602,17 @@ logic bench case (at most 51 from reset and 33 at retrain) and in 95 retrain
 variants, the trained codes deciding every symbol right under the reported
 rotation, rows under a wrong shift failing, and the retrain whose stored DLY
 lies in the other eye.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - change
+     - run or test that covers it
+   * - The CLK1 bank, retimed a period after its decision (finding 5),
+       carries each pair's older symbol; the logic took bank 0's.
+     - Symbol u of a word is decision u/2 of bank 1 − u mod 2.
+     - lane and logic benches

@@ -238,6 +238,25 @@ Logic and training
        words each probe waited.
      - The probe wait is a register of 24 words by default, and the
        time-outs are set so that both budgets hold with it.
+   * - The logic decoded each pair of decisions in the opposite order to
+       the one the receiver delivers. With the benches taking the
+       receiver's order (lane bench run at tt, logic bench and registers
+       testbench of 2026-12-22, commit eceae3b), the lane had 45 of 127
+       symbols wrong, the RTL's training ended TIMEOUT and MARGIN_LOW at
+       -128 codes, the logic bench counted 1,767 failed checks and the
+       registers testbench 21,696 word errors.
+     - hydas_rx_demux retimes both banks on CLK1, the CLK1 bank's decision
+       a whole period after it is taken and the CLK0 bank's half a period
+       after, so the CLK1 bank carries the older symbol. The logic and its
+       reference took bank 0 as the older. The lane bench's decoder chose
+       the bank order with fewer errors, and the logic bench's stand-in
+       delivered the logic's order, so neither showed it.
+     - The logic takes symbol u of a word as decision u/2 of bank
+       1 − u mod 2 (hydas_gray, the checker, the align step and
+       model/training.py), and the decoder has no choice of order. The
+       logic bench then counts 0 failures, and the lane at ss (run of
+       2026-12-22, commit 540bef2) has 0 errors with the same codes as
+       before.
    * - With both banks on one threshold code a level, a ±2 % spread of
        slicer gain cost one code of nine against the exhaustive search.
      - The exhaustive search sets every slicer at its own best code.

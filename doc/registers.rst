@@ -146,12 +146,41 @@ not run again from reset.
 training, because a delay code gives another phase once the delay line's unit
 doubles.
 
+Joined to the receiver
+----------------------
+
+For DQ bit n, ``hydas_byte`` meets that bit's ``hydas_rx`` as below, with b the
+bank (0 for the CLK0 bank, xbank0; 1 for the CLK1 bank, xbank1), l the level
+(0 lower, 1 mid, 2 upper), k the demux slot (0 the oldest of the four) and j
+a bit of a code. Slicer s of the bit's registers is 3b + l. ``hydas_rx_demux``
+retimes both banks on CLK1, so the CLK1 bank's decision is the older of each
+pair of UIs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - ``hydas_byte``
+     - ``hydas_rx``
+   * - ``q[n][(3b + l)·4 + k]``
+     - Qbl_k
+   * - ``dac_code[n][3b + l][j]``
+     - Cbl_j
+   * - ``boost[n][j]``
+     - BSTj
+   * - ``trim[n]``
+     - TRIM
+   * - ``dly[j]``, ``hs``, ``en``
+     - DLYj, HS, EN, the same for the byte's eight bits
+   * - ``ck250``
+     - CK250, from the byte's one strobe
+
 Read data
 ---------
 
 Each DQ bit gives one 32-bit word of ``rd_data`` per word clock, with
 ``rd_valid`` high in the ``clk`` cycle in which the words are new. Symbol u of
-the word (u = 0 earliest, decision u/2 of bank u mod 2) is in bits 2u+1 to 2u,
+the word (u = 0 earliest, decision u/2 of bank 1 − u mod 2) is in bits 2u+1 to 2u,
 Gray coded (00, 01, 11, 10 for symbols 0 to 3). A thermometer bubble is
 decoded from the mid slicer and the outer slicer on its side. The words cross
 into ``clk`` through a four-entry FIFO with Gray-coded pointers. Its writer

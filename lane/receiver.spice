@@ -47,7 +47,8 @@ xwire_ck500 CK500 VSS cparasitic c=15f
 xwire_ck250 CK250 VSS cparasitic c=20f
 .ends hydas_rx_clock
 
-* six demuxes, both banks retimed on CLK1
+* six demuxes, both banks retimed on CLK1, so the CLK1 bank carries the
+* older decision of each pair of UIs
 .subckt hydas_rx_demux D02 D01 D00 D12 D11 D10 CLK1 CK500 CK250
 + Q00_3 Q00_2 Q00_1 Q00_0
 + Q01_3 Q01_2 Q01_1 Q01_0

@@ -85,7 +85,7 @@ The leaf blocks are xschem schematics in cells/, the lane above them is SPICE in
 
 ## Logic
 
-hydas_byte (rtl/) trains the eight bits of a byte at once: it trims each slicer's offset through its DAC, seeds the thresholds from decision densities, centres the strobe delay on a window common to both banks and every bit, aligns the words, runs one integer Nelder-Mead simplex per bit over the boost and three thresholds with an adaptive mask, and finishes by searching the delay and boost around the result, in the eye that the centring sweep chose and in the widest other eye one UI away, with every slicer at the middle of its own passing span. At idle exit it retrains from the stored codes. The Python reference of the same sequence is model/training.py, with the same integer arithmetic and word-clock accounting. The registers are listed in doc/registers.rst.
+hydas_byte (rtl/) trains the eight bits of a byte at once: it trims each slicer's offset through its DAC, seeds the thresholds from decision densities, centres the strobe delay on a window common to both banks and every bit, aligns the words, runs one integer Nelder-Mead simplex per bit over the boost and three thresholds with an adaptive mask, and finishes by searching the delay and boost around the result, in the eye that the centring sweep chose and in the widest other eye one UI away, with every slicer at the middle of its own passing span. At idle exit it retrains from the stored codes. The Python reference of the same sequence is model/training.py, with the same integer arithmetic and word-clock accounting. The registers, and the pins of hydas_rx that each port of hydas_byte meets, are listed in doc/registers.rst.
 
 The logic testbench (benches/logic.tcl) runs hydas_byte in Verilator against a stand-in that answers its codes with slicer decisions from the model's tables, applying the threshold DAC's measured settling, and compares every code, margin, status bit and word-clock count with the reference. Its cases are written by tb/cases.py.
 
