@@ -55,15 +55,18 @@ holds every one of them on transistors.
 Measured
 --------
 
-The CI run of commit d956d58 took 40.8 minutes (2,450 s) on 8 cores and 253.2
-CPU minutes, with every bench simulating what it read: 32.4 minutes for the
-spec group, 4.4 for the faults and the rest for the set-up, the netlists, the
-logic synthesis and the unit tests. The CI run of commit db02b90, the same
-benches but for the strobe_dly bench, which the sign-off runs only for a row
-and which had none yet, took 44.1 minutes and 260.1 CPU minutes, and that of
-commit 4714db5, before the delay line's table was built from nine codes, 70.7
-minutes and 397.6 CPU minutes. Each bench of the run of commit d956d58
-printed the CPU seconds below.
+The CI run of commit 23b5026 took 29.1 minutes (1,745 s) on 8 cores and 172.3
+CPU minutes, with every bench simulating what it read: 22.6 minutes for the
+spec group, 2.7 for the faults and the rest for the set-up, the netlists, the
+logic synthesis and the unit tests. Every figure that its benches printed
+and that the README quotes equals that of the CI run of commit d956d58, which
+took 40.8 minutes (2,450 s) and 253.2 CPU minutes for the same simulations, so
+the same decks cost about 30 % less CPU on the machine of the later run. The
+CI run of commit db02b90, without the strobe_dly bench, took 44.1 minutes and
+260.1 CPU minutes, and that of commit 4714db5, before the delay line's table
+was built from nine codes, 70.7 minutes and 397.6 CPU minutes. Each bench
+printed the CPU seconds below, those of the run of commit d956d58 in
+brackets.
 
 .. list-table::
    :header-rows: 1
@@ -74,56 +77,61 @@ printed the CPU seconds below.
      - ff
      - budget a corner
    * - model
-     - 758 s
-     - 760 s
-     - 768 s
+     - 555 s (758 s)
+     - 546 s (760 s)
+     - 561 s (768 s)
      - 540 s
    * - lane (blocks, model and RTL)
-     - 2,630 s (777 s)
-     - 2,365 s (787 s)
-     - 2,817 s (792 s)
+     - 1,803 s, 528 s (2,630 s, 777 s)
+     - 1,624 s, 535 s (2,365 s, 787 s)
+     - 1,937 s, 544 s (2,817 s, 792 s)
      - 2,280 s (600 s)
    * - retrain
      -
-     - 1,447 s
+     - 1,022 s (1,447 s)
      -
      - 960 s
    * - strobe_dly
-     - 407 s
-     - 440 s
-     - 364 s
+     - 236 s (407 s)
+     - 246 s (440 s)
+     - 211 s (364 s)
      - 480 s
    * - dac
-     - 3.3 s
-     - 4.7 s
-     - 4.7 s
+     - 2.3 s (3.3 s)
+     - 2.1 s (4.7 s)
+     - 3.0 s (4.7 s)
      - 60 s
    * - dac_settle
-     - 85.6 s
-     - 78.6 s
-     - 81.6 s
+     - 56.6 s (85.6 s)
+     - 51.7 s (78.6 s)
+     - 53.3 s (81.6 s)
      - 240 s
    * - trim, ten samples
-     - 70.5 to 81.6 s a sample
+     - 47.5 to 61.4 s a sample (70.5 to 81.6 s)
      -
      -
      - 120 s a sample
    * - logic, reset
-     - 173.9 s, 1.8 s
+     - 120.0 s, 1.2 s (173.9 s, 1.8 s)
      -
      -
      - 120 s, 60 s
 
-The model, lane, retrain and logic benches stay over the table and stand in
-signoff/pending. Inside each block set of the lane bench the nine-code delay
-line run took 78.8, 86.2 and 67.2 CPU seconds at tt, ss and ff, 0.19, 0.20 and
-0.18 of the strobe_dly bench's 64-code run at the same corner (409 to 612 CPU
+In the run of commit 23b5026 the model and retrain benches stay over the
+table, the logic bench is at it, and the lane benches are inside it; in that
+of commit d956d58 the model, lane, retrain and logic benches were over it.
+They stand in signoff/pending until CI's own runs, on a machine about a third
+slower than an idle one, show them inside. Inside each block set of the lane
+bench the nine-code delay line run took 44.8, 49.5 and 39.8 CPU seconds at tt,
+ss and ff, 0.19, 0.20 and 0.19 of the strobe_dly bench's 64-code run at the
+same corner (0.19, 0.20 and 0.18 in the run of commit d956d58; 409 to 612 CPU
 seconds for the 64-code run in the block sets of the run of commit 4714db5).
-The strobe path took 121 to 127 CPU seconds and a step response about 24. The
-lane's transient segments took 781 to 1,017 CPU seconds each, more than the 15
-CPU minutes that the plan allows one run at tt and ff. The lane bench is CI's
-longest path: about 9.5 minutes of blocks, 2.3 minutes of model and RTL, then
-17 to 21 minutes of transient.
+The strobe path took 103 to 110 CPU seconds and a step response 12 to 16. The
+lane's transient segments took 535 to 696 CPU seconds each (781 to 1,017 in
+the run of commit d956d58, more than the 15 CPU minutes that the plan allows
+one run at tt and ff). The lane bench is CI's longest path: 6.7 to 7.6 minutes
+of blocks, 1.2 to 1.4 minutes of model and RTL, then 11.6 to 13.9 minutes of
+transient, from its files' times.
 
 Load. A tt step response run of the CI run of commit 7f47699, with only its
 vectors kept, was started in 1, 2, 4, 6, 8, 16 and 24 copies
@@ -138,7 +146,7 @@ Where the budget stands. The sign-off runs the block set nine times: in the
 lane and model benches at three corners each, in the retrain bench at two
 conditions and in the CTLE fault's model run at ss. At 670 to 690 CPU seconds
 a set in the run of commit d956d58 that is some 100 CPU minutes, and the three
-lane transients add about 90. The lane and model benches must each simulate
+lane transients add about 90 (about 70 and 62 in the run of commit 23b5026). The lane and model benches must each simulate
 their own block sets, because the rows read the model's figures from the model
 bench and the lane's from the lane bench, and benches share no results.
 
