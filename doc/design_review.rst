@@ -438,7 +438,7 @@ Findings on the sign-off's own runs
        strobe_dly bench of its own, 2,450 s and 253.2 CPU minutes, still
        over the plan's 250 (listed as ci_time and bench_budget); that of
        commit 23b5026, the same simulations with the same figures, 1,745 s
-       and 172.3 CPU minutes on a less loaded machine.
+       and 172.3 CPU minutes, its CPU seconds about 30 % lower.
    * - D5: the slicer's timing benches loaded by 5 fF.
      - slicer and slicer_aperture are loaded by demux cells.
      - lane bench, slicer_decision_ps 247.3, 339.9 and 170.1 ps at tt, ss
