@@ -152,9 +152,8 @@ Joined to the receiver
 For DQ bit n, ``hydas_byte`` meets that bit's ``hydas_rx`` as below, with b the
 bank (0 for the CLK0 bank, xbank0; 1 for the CLK1 bank, xbank1), l the level
 (0 lower, 1 mid, 2 upper), k the demux slot (0 the oldest of the four) and j
-a bit of a code. Slicer s of the bit's registers is 3b + l. ``hydas_rx_demux``
-retimes both banks on CLK1, so the CLK1 bank's decision is the older of each
-pair of UIs.
+a bit of a code. ``hydas_rx_demux`` retimes both banks on CLK1, so the CLK1
+bank's decision is the older of each pair of UIs.
 
 .. list-table::
    :header-rows: 1

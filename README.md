@@ -17,7 +17,7 @@ Hydas is the read path of one DQ bit of an accelerator's DRAM interface, in the 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 23b5026 on an 8-core machine with an empty HOME, which ran for 29.1 minutes (1,745 s) and used 172.3 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `strobe_dly` benches at tt, ss and ff, the `retrain` bench at ss, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group passed 24 of 32 items. Its lane decodes the demux outputs in the logic's own bank order (doc/registers.rst), and every figure that this README quotes from it equals that of the run of commit d956d58, before the bank order was mended, while its benches took about 30 % fewer CPU seconds (doc/bench_cost.rst). The eight that failed (the 1 GBd lane, the six flow rows and the ss eye peak) stand in signoff/pending, and its faults check caught all three faults. Every bench simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
+Every figure below comes from one run of .ci/run on a clean clone of commit 23b5026 on an 8-core machine with an empty HOME, which ran for 29.1 minutes (1,745 s) and used 172.3 CPU minutes, both as .ci/run printed them (`signoff run signoff/hydas.toml`: the `lane`, `model`, `dac`, `dac_settle` and `strobe_dly` benches at tt, ss and ff, the `retrain` bench at ss, the `trim` bench over ten mismatch samples at tt, the `logic` and `reset` benches once, and three faults). Its spec group passed 24 of 32 items. The eight that failed (the 1 GBd lane, the six flow rows and the ss eye peak) stand in signoff/pending, and its faults check caught all three faults. Every bench simulated all that it read. "Transistors" means the schematics of cells/ simulated in ngspice with the kit's junction areas and estimated wire loads; no layout is extracted yet, so the rows that the specification judges after extraction are met on the schematic only. What is not met stands in signoff/pending.
 
 ### Lane on transistors
 
